@@ -1,0 +1,57 @@
+# vtmon build and test
+
+KIT ?= ihp-sg13g2
+export KIT
+CELLS := copier_cell keeper dut steer swn amp drv slot_delay
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+RTL := rtl/seq_line.sv rtl/vtmon_seq.sv rtl/vtmon_seq_cosim.sv
+VVP := build/rtl/vtmon_seq_pc2.vvp build/rtl/vtmon_seq_pc4.vvp
+CONFIG := signoff/vtmon.toml
+CORNER ?= tt
+
+.PHONY: all kit netlists rtl levels check-levels tools-test signoff test sim floor clean
+
+all: netlists rtl
+
+# Stop early, and clearly, without the kit
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
+	@test -d "$(PDK_ROOT)/$(KIT)/libs.tech" || { echo "make: kit $(KIT) not found under $(PDK_ROOT)" >&2; exit 1; }
+
+netlists: kit $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc tools/netlist_cell.tcl | kit
+	tclsh tools/netlist_cell.tcl $* build/xschem
+
+rtl: $(VVP)
+
+build/rtl/vtmon_seq_pc%.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -P vtmon_seq_cosim.PHASE_CYCLES=$* -o $@ -s vtmon_seq_cosim $(RTL)
+
+# The sequencer and driver levels are generated; keep the committed copies current
+levels:
+	tclsh spice/gen_levels.tcl
+
+check-levels:
+	@mkdir -p build/levels
+	tclsh spice/gen_levels.tcl build/levels
+	diff -q build/levels/sequencer.spice spice/sequencer.spice
+	diff -q build/levels/drivers.spice spice/drivers.spice
+
+tools-test:
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: all check-levels tools-test signoff
+
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+floor: netlists
+	tclsh tools/floor.tcl build/floor
+
+clean:
+	rm -rf build

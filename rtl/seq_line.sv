@@ -1,0 +1,52 @@
+// Sequencer control line
+
+`timescale 1ps / 1ps
+
+// One switch line driven from two toggle flops through one XOR. The set flop
+// moves only on its set slot and the clear flop only on its clear slot, so at
+// most one XOR input changes at a time and the line cannot glitch. The clear
+// slot's enable tap also masks the line, which opens it in slot order as soon
+// as en falls, whatever the clock is doing.
+module seq_line #(
+    parameter bit SET_ON_RISE   = 1'b0,
+    parameter int SET_SLOT      = 0,
+    parameter bit CLEAR_ON_RISE = 1'b0,
+    parameter int CLEAR_SLOT    = 0
+) (
+    input  logic [9:0] clk_tap,
+    input  logic [9:0] en_tap,
+    input  logic       set_target,
+    input  logic       clear_target,
+    output logic       line
+);
+
+    logic set_q;
+    logic clear_q;
+    logic enable;
+
+    assign enable = en_tap[CLEAR_SLOT];
+    assign line   = (set_q ^ clear_q) & enable;
+
+    // Set flop
+    if (SET_ON_RISE) begin : g_set_rise
+        always_ff @(posedge clk_tap[SET_SLOT] or negedge enable)
+            if (!enable) set_q <= 1'b0;
+            else if (set_target) set_q <= !clear_q;
+    end else begin : g_set_fall
+        always_ff @(negedge clk_tap[SET_SLOT] or negedge enable)
+            if (!enable) set_q <= 1'b0;
+            else if (set_target) set_q <= !clear_q;
+    end
+
+    // Clear flop
+    if (CLEAR_ON_RISE) begin : g_clear_rise
+        always_ff @(posedge clk_tap[CLEAR_SLOT] or negedge enable)
+            if (!enable) clear_q <= 1'b0;
+            else if (!clear_target) clear_q <= set_q;
+    end else begin : g_clear_fall
+        always_ff @(negedge clk_tap[CLEAR_SLOT] or negedge enable)
+            if (!enable) clear_q <= 1'b0;
+            else if (!clear_target) clear_q <= set_q;
+    end
+
+endmodule

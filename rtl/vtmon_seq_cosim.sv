@@ -1,0 +1,34 @@
+// Sequencer for d_cosim
+
+`timescale 1ps / 1ps
+
+// d_cosim takes its ports in declaration order. The ngspice 45 Icarus shim
+// hangs on a port wider than 32 bits, so the lines leave in two vectors.
+module vtmon_seq_cosim #(
+    parameter int PHASE_CYCLES = 2
+) (
+    input  logic [19:0] taps,
+    output logic [20:0] lines_high,
+    output logic [20:0] lines_low
+);
+
+    logic [41:0] lines;
+
+    assign {lines_high, lines_low} = lines;
+
+    vtmon_seq #(.PHASE_CYCLES(PHASE_CYCLES)) u_seq (
+        .clk_tap(taps[9:0]),
+        .en_tap(taps[19:10]),
+        .sc_line(lines[9:0]),
+        .steer_line(lines[13:10]),
+        .sa(lines[19:14]),
+        .sb(lines[25:20]),
+        .sc(lines[31:26]),
+        .sd(lines[37:32]),
+        .run(lines[38]),
+        .keeper_off(lines[39]),
+        .valid(lines[40]),
+        .ready(lines[41])
+    );
+
+endmodule

@@ -1,0 +1,46 @@
+# Tests of the strobe measurements
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. tools strobe.tcl]
+
+test strobe-1.1 {worst deviation picks the largest, listed first} -body {
+    format %.4f [strobe::worst_deviation {0.3021 0.3004 0.3000} 0.3000]
+} -result 0.0021
+
+test strobe-1.2 {worst deviation picks the largest, listed last} -body {
+    format %.4f [strobe::worst_deviation {0.3000 0.3004 0.3021} 0.3000]
+} -result 0.0021
+
+test strobe-1.3 {worst deviation counts a value below final} -body {
+    format %.4f [strobe::worst_deviation {0.2950 0.3004 0.3000} 0.3000]
+} -result 0.0050
+
+test strobe-1.4 {no strobe fails} -body {
+    strobe::worst_deviation {} 0.3
+} -returnCodes error -result "strobe: no strobe values"
+
+test strobe-1.5 {garbled strobe fails} -body {
+    strobe::worst_deviation {0.3 x} 0.3
+} -returnCodes error -result "strobe: strobe value 'x' is not a number"
+
+test strobe-2.1 {figures are read from a log} -body {
+    set figures [strobe::read_figures [file join [file dirname [info script]] cases run_figures.log]]
+    list [strobe::figure $figures vout_s1] [strobe::figure $figures id_ua]
+} -result {0.2841 2.2513}
+
+test strobe-2.2 {a missing figure fails} -body {
+    set figures [strobe::read_figures [file join [file dirname [info script]] cases run_figures.log]]
+    strobe::figure $figures vout_s9
+} -returnCodes error -result "strobe: the run printed no figure vout_s9"
+
+test strobe-2.3 {a missing log fails} -body {
+    strobe::read_figures [file join [temporaryDirectory] no_such_run.log]
+} -returnCodes error -match glob -result "strobe: no log *"
+
+test strobe-2.4 {a garbled value is not taken as a figure} -body {
+    set figures [strobe::read_figures [file join [file dirname [info script]] cases run_figures.log]]
+    dict exists $figures ready_s1
+} -result 0
+
+cleanupTests

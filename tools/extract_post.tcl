@@ -1,0 +1,52 @@
+#!/usr/bin/env tclsh
+# Extract bench post-processing
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here vtref.tcl]
+source [file join $here strobe.tcl]
+
+proc main {} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "extract_post: SIGNOFF_DIR is not set"
+    }
+    set folder $::env(SIGNOFF_DIR)
+    set figures [strobe::read_figures [file join $folder run.log]]
+
+    # Collect the trusted strobes: the last one is the final output
+    set count [strobe::figure $figures strobe_count]
+    set values {}
+    set ready_values {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set vout [strobe::figure $figures vout_s$k]
+        lappend values $vout
+        if {[strobe::figure $figures ready_s$k] > 0.5} {
+            lappend ready_values $vout
+        }
+    }
+    set final [lindex $values end]
+    if {[llength $ready_values] == 0} {
+        error "extract_post: ready was low at every strobe"
+    }
+    set ready_error [strobe::worst_deviation $ready_values $final]
+
+    # Fit the reference on the same DUT at the delivered current
+    set id [expr {[strobe::figure $figures id_ua] * 1e-6}]
+    set t_sweep [strobe::figure $figures sweep_start_s]
+    set sweep [vtref::read_sweep [file join $folder sweep.txt] $t_sweep]
+    set fit [vtref::fit [dict get $sweep vgs] [dict get $sweep current] $id]
+    set vt_ref [dict get $fit vt]
+    set floor [expr {2.0 * [dict get $fit vgs1] - [dict get $fit vgs2] - $vt_ref}]
+
+    # Print the figures, all from this run of the schematic
+    puts "extract_post: figures from the schematic"
+    puts [format "vt_ext_mv = %.4f" [expr {1000.0 * $final}]]
+    puts [format "vt_ref_mv = %.4f" [expr {1000.0 * $vt_ref}]]
+    puts [format "error_mv = %.4f" [expr {1000.0 * abs($final - $vt_ref)}]]
+    puts [format "ready_error_mv = %.4f" [expr {1000.0 * $ready_error}]]
+    puts [format "floor_mv = %.4f" [expr {1000.0 * $floor}]]
+}
+
+if {[catch main message]} {
+    puts stderr $message
+    exit 1
+}

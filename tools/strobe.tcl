@@ -1,0 +1,54 @@
+# Output strobe measurements
+
+namespace eval strobe {}
+
+proc strobe::fail {message} {
+    return -code error "strobe: $message"
+}
+
+# Worst |value - final| over the values; both must be finite numbers
+proc strobe::worst_deviation {values final} {
+    if {[llength $values] == 0} {
+        fail "no strobe values"
+    }
+    foreach value [concat $values [list $final]] {
+        if {![string is double -strict $value]} {
+            fail "strobe value '$value' is not a number"
+        }
+    }
+    set worst 0.0
+    foreach value $values {
+        set deviation [expr {abs($value - $final)}]
+        if {$deviation > $worst} {
+            set worst $deviation
+        }
+    }
+    return $worst
+}
+
+# Read every 'name = number' line of an ngspice log into a dict. A name
+# printed twice keeps its last value, as ngspice's own meas does.
+proc strobe::read_figures {path} {
+    if {![file isfile $path]} {
+        fail "no log $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set figures [dict create]
+    foreach {whole name value} [regexp -all -inline -line \
+            {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $text] {
+        if {[string is double -strict $value]} {
+            dict set figures [string tolower $name] $value
+        }
+    }
+    return $figures
+}
+
+# Take one figure, failing clearly when the deck did not print it
+proc strobe::figure {figures name} {
+    if {![dict exists $figures $name]} {
+        fail "the run printed no figure $name"
+    }
+    return [dict get $figures $name]
+}

@@ -1,0 +1,20 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+P 4 5 -80 -60 80 -60 80 60 -80 60 -80 -60 {}
+T {keeper} -75 -85 0 0 0.25 0.25 {}
+T {@name} 20 -85 0 0 0.2 0.2 {}
+L 4 0 -80 0 -60 {}
+T {vdda} -12 -56 0 0 0.2 0.2 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdda dir=inout}
+L 4 80 0 100 0 {}
+T {iref} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=iref dir=inout}
+L 4 -100 -20 -80 -20 {}
+T {kp} -75 -26 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=kp dir=in}
+L 4 -100 20 -80 20 {}
+T {kp_b} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=kp_b dir=in}
