@@ -3,7 +3,7 @@ Whole circuit, product DUT 0.5/0.35 um
 .param dut_w=0.5u dut_l=0.35u run_cycles=76
 .model vtmon_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vtmon_seq_pc2.vvp"]
 .include extract_body.inc
-.tran 5n {t_end}
+.tran 5n {t_end} 0 50n uic
 .control
 set num_threads=1
 save v(vout) v(valid) v(ready) v(vddl) v(xip.vg) v(iref) i(vvdda) i(vvddl) i(vmeter) i(vsweepmeter)

@@ -7,13 +7,15 @@
 // most one XOR input changes at a time and the line cannot glitch. The clear
 // slot's enable tap also masks the line, which opens it in slot order as soon
 // as en falls, whatever the clock is doing.
+//
+// Slots are taps of the gap strobe: its rising edges order the openings at the
+// start of a gap, its falling edges the closings at the start of a phase.
 module seq_line #(
-    parameter bit SET_ON_RISE   = 1'b0,
-    parameter int SET_SLOT      = 0,
-    parameter bit CLEAR_ON_RISE = 1'b0,
-    parameter int CLEAR_SLOT    = 0
+    parameter bit SET_AT_PHASE = 1'b0,
+    parameter int SET_SLOT     = 0,
+    parameter int CLEAR_SLOT   = 0
 ) (
-    input  logic [9:0] clk_tap,
+    input  logic [9:0] gap_tap,
     input  logic [9:0] en_tap,
     input  logic       set_target,
     input  logic       clear_target,
@@ -28,25 +30,19 @@ module seq_line #(
     assign line   = (set_q ^ clear_q) & enable;
 
     // Set flop
-    if (SET_ON_RISE) begin : g_set_rise
-        always_ff @(posedge clk_tap[SET_SLOT] or negedge enable)
+    if (SET_AT_PHASE) begin : g_set_phase
+        always_ff @(negedge gap_tap[SET_SLOT] or negedge enable)
             if (!enable) set_q <= 1'b0;
             else if (set_target) set_q <= !clear_q;
-    end else begin : g_set_fall
-        always_ff @(negedge clk_tap[SET_SLOT] or negedge enable)
+    end else begin : g_set_gap
+        always_ff @(posedge gap_tap[SET_SLOT] or negedge enable)
             if (!enable) set_q <= 1'b0;
             else if (set_target) set_q <= !clear_q;
     end
 
     // Clear flop
-    if (CLEAR_ON_RISE) begin : g_clear_rise
-        always_ff @(posedge clk_tap[CLEAR_SLOT] or negedge enable)
-            if (!enable) clear_q <= 1'b0;
-            else if (!clear_target) clear_q <= set_q;
-    end else begin : g_clear_fall
-        always_ff @(negedge clk_tap[CLEAR_SLOT] or negedge enable)
-            if (!enable) clear_q <= 1'b0;
-            else if (!clear_target) clear_q <= set_q;
-    end
+    always_ff @(posedge gap_tap[CLEAR_SLOT] or negedge enable)
+        if (!enable) clear_q <= 1'b0;
+        else if (!clear_target) clear_q <= set_q;
 
 endmodule

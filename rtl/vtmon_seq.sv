@@ -5,8 +5,10 @@
 module vtmon_seq #(
     parameter int PHASE_CYCLES = 2
 ) (
-    input  logic [9:0] clk_tap,
+    input  logic       clk,
+    input  logic [9:0] gap_tap,
     input  logic [9:0] en_tap,
+    output logic       gap,
     output logic [9:0] sc_line,
     output logic [3:0] steer_line,
     output logic [5:0] sa,
@@ -55,7 +57,6 @@ module vtmon_seq #(
     localparam int T4 = 2;
     localparam int D4 = 3;
 
-    logic           clk;
     logic           reset_n;
     logic [1:0]     en_sync;
     logic           enabled;
@@ -81,8 +82,9 @@ module vtmon_seq #(
 
     logic           valid_rise_q;
     logic           valid_fall_q;
+    logic           gap_rise_q;
+    logic           gap_fall_q;
 
-    assign clk     = clk_tap[0];
     assign enabled = en_sync[1];
     assign reset_n = en_tap[0];
 
@@ -238,6 +240,19 @@ module vtmon_seq #(
 
     assign valid = valid_rise_q & ~valid_fall_q;
 
+    // Gap strobe: high from the falling edge that opens a gap to the rising
+    // edge that starts the next phase. Its taps clock the line flops, so they
+    // see two edges a phase and none while the IP is disabled.
+    always_ff @(negedge clk or negedge reset_n)
+        if (!reset_n) gap_rise_q <= 1'b0;
+        else gap_rise_q <= running && cycle == CW'(PHASE_CYCLES - 1);
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) gap_fall_q <= 1'b0;
+        else gap_fall_q <= running_next && cycle_next == '0;
+
+    assign gap = gap_rise_q & ~gap_fall_q;
+
     // SC lines: closed on rising slots, opened on falling slots
     // Summing side opens first and the reset closes last; on the way in the
     // reset opens first, then the feedback and summing side, then the input.
@@ -261,10 +276,9 @@ module vtmon_seq #(
 
     for (genvar i = 0; i < 10; i++) begin : g_sc
         seq_line #(
-            .SET_ON_RISE(1'b1), .SET_SLOT(sc_set_slot(i)),
-            .CLEAR_ON_RISE(1'b0), .CLEAR_SLOT(sc_clear_slot(i))
+            .SET_AT_PHASE(1'b1), .SET_SLOT(sc_set_slot(i)), .CLEAR_SLOT(sc_clear_slot(i))
         ) u_line (
-            .clk_tap(clk_tap), .en_tap(en_tap),
+            .gap_tap(gap_tap), .en_tap(en_tap),
             .set_target(phase_sc[i]), .clear_target(gap_sc[i]),
             .line(sc_line[i])
         );
@@ -273,7 +287,7 @@ module vtmon_seq #(
     // Steering: the new path closes before the old one opens
     for (genvar i = 0; i < 4; i++) begin : g_steer
         seq_line #(.SET_SLOT(4), .CLEAR_SLOT(5)) u_line (
-            .clk_tap(clk_tap), .en_tap(en_tap),
+            .gap_tap(gap_tap), .en_tap(en_tap),
             .set_target(gap_steer[i]), .clear_target(gap_steer[i]),
             .line(steer_line[i])
         );
@@ -282,30 +296,30 @@ module vtmon_seq #(
     // Copier cells, in the gap after the SC switches have opened
     for (genvar i = 0; i < 6; i++) begin : g_cell
         seq_line #(.SET_SLOT(8), .CLEAR_SLOT(4)) u_sa (
-            .clk_tap(clk_tap), .en_tap(en_tap),
+            .gap_tap(gap_tap), .en_tap(en_tap),
             .set_target(gap_sa[i]), .clear_target(gap_sa[i]), .line(sa[i])
         );
         seq_line #(.SET_SLOT(6), .CLEAR_SLOT(7)) u_sb (
-            .clk_tap(clk_tap), .en_tap(en_tap),
+            .gap_tap(gap_tap), .en_tap(en_tap),
             .set_target(gap_sb[i]), .clear_target(gap_sb[i]), .line(sb[i])
         );
         seq_line #(.SET_SLOT(4), .CLEAR_SLOT(9)) u_sc (
-            .clk_tap(clk_tap), .en_tap(en_tap),
+            .gap_tap(gap_tap), .en_tap(en_tap),
             .set_target(gap_sc_cell[i]), .clear_target(gap_sc_cell[i]), .line(sc[i])
         );
         seq_line #(.SET_SLOT(8), .CLEAR_SLOT(5)) u_sd (
-            .clk_tap(clk_tap), .en_tap(en_tap),
+            .gap_tap(gap_tap), .en_tap(en_tap),
             .set_target(gap_sd[i]), .clear_target(gap_sd[i]), .line(sd[i])
         );
     end
 
     // Cell release and keeper: the keeper takes iref before any Sb opens
     seq_line #(.SET_SLOT(4), .CLEAR_SLOT(9)) u_run (
-        .clk_tap(clk_tap), .en_tap(en_tap),
+        .gap_tap(gap_tap), .en_tap(en_tap),
         .set_target(gap_run), .clear_target(gap_run), .line(run)
     );
     seq_line #(.SET_SLOT(7), .CLEAR_SLOT(4)) u_keeper (
-        .clk_tap(clk_tap), .en_tap(en_tap),
+        .gap_tap(gap_tap), .en_tap(en_tap),
         .set_target(gap_keeper_off), .clear_target(gap_keeper_off), .line(keeper_off)
     );
 

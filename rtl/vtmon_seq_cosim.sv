@@ -7,18 +7,20 @@
 module vtmon_seq_cosim #(
     parameter int PHASE_CYCLES = 2
 ) (
-    input  logic [19:0] taps,
-    output logic [20:0] lines_high,
+    input  logic [20:0] taps,
+    output logic [21:0] lines_high,
     output logic [20:0] lines_low
 );
 
-    logic [41:0] lines;
+    logic [42:0] lines;
 
     assign {lines_high, lines_low} = lines;
 
     vtmon_seq #(.PHASE_CYCLES(PHASE_CYCLES)) u_seq (
-        .clk_tap(taps[9:0]),
+        .clk(taps[20]),
+        .gap_tap(taps[9:0]),
         .en_tap(taps[19:10]),
+        .gap(lines[42]),
         .sc_line(lines[9:0]),
         .steer_line(lines[13:10]),
         .sa(lines[19:14]),

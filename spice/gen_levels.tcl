@@ -51,29 +51,32 @@ puts $out "* testbench defines with the compiled sequencer of its choice."
 puts $out [wrap [concat .subckt sequencer vddl vss clk en [lmap name $switch_lines {string cat l_$name}] $status_lines] ""]
 puts $out ""
 puts $out "* Input cells"
-puts $out "xclk_in clk_tap0 clk vddl vss sg13g2_buf_1"
+puts $out "xclk_in clk_buf clk vddl vss sg13g2_buf_1"
 puts $out "xen_in en_tap0 en vddl vss sg13g2_buf_1"
 puts $out ""
-puts $out "* Slot taps, one slot_delay apart"
+puts $out "* Slot taps of the gap strobe and of en, one slot_delay apart"
+puts $out "xgap_out gap_tap0 b_gap vddl vss sg13g2_buf_1"
 for {set i 1} {$i < 10} {incr i} {
-    puts $out "xclk_tap$i vddl vss clk_tap[expr {$i - 1}] clk_tap$i slot_delay"
+    puts $out "xgap_tap$i vddl vss gap_tap[expr {$i - 1}] gap_tap$i slot_delay"
 }
 for {set i 1} {$i < 10} {incr i} {
     puts $out "xen_tap$i vddl vss en_tap[expr {$i - 1}] en_tap$i slot_delay"
 }
 puts $out ""
 puts $out "* Bridges into the RTL"
-set analog [concat [taps clk_tap] [taps en_tap]]
+set analog [concat clk_buf [taps en_tap] [taps gap_tap]]
 set digital [lmap name $analog {string cat d_$name}]
 puts $out [wrap [concat atap_bridge \[ $analog \] \[ $digital \] tap_bridge] ""]
 puts $out ".model tap_bridge adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p"
 puts $out ""
-puts $out "* Sequencer RTL, one input and one output vector"
-set digital_out [lmap name $all_lines {string cat d_$name}]
-puts $out [wrap [concat aseq \[ [lreverse $digital] \] \[ [lreverse $digital_out] \] vtmon_seq_model] ""]
+puts $out "* Sequencer RTL, one input vector; the output leaves in two vectors"
+set outputs [concat $all_lines gap]
+set digital_out [lmap name $outputs {string cat d_$name}]
+set digital_in [concat d_clk_buf [lreverse [lmap name [taps en_tap] {string cat d_$name}]] [lreverse [lmap name [taps gap_tap] {string cat d_$name}]]]
+puts $out [wrap [concat aseq \[ $digital_in \] \[ [lreverse $digital_out] \] vtmon_seq_model] ""]
 puts $out ""
 puts $out "* Bridges out of the RTL"
-set bridged [lmap name $all_lines {string cat b_$name}]
+set bridged [lmap name $outputs {string cat b_$name}]
 puts $out [wrap [concat aline_bridge \[ $digital_out \] \[ $bridged \] line_bridge] ""]
 puts $out ".model line_bridge dac_bridge out_low=0 out_high={vddl} t_rise=200p t_fall=200p"
 puts $out ""

@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed before design work started, by reading and hand
+calculation, from three sides: ordinary operation, limits and mode changes, and
+the budgets. A second review of the plan and the specification added the cases
+R1 to R4. Each row gives the failing case, its severity, the fix or the reason
+for none, and the bench, figure or test that covers it. A row that names a run
+which does not exist yet says so, and its part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The amplifier was left open-loop in every 250 ns gap while ``valid``
+       spanned the gap. A 0.4 mV input residue drifts vout by about 5 mV
+       before the next stage samples.
+     - Breaks ready_accuracy and the extraction rows
+     - The amplifier is held in transfer or in unity-gain reset at every
+       moment. The reset switch closes (slot 3) only after the input side
+       (slot 1) and the feedback plate (slot 2) have opened, and it is closed
+       in every gap. ``valid`` falls on the last rising clock edge of phase 6,
+       half a cycle before the first phase-6 switch opens.
+     - extract_product prints vout at every strobe (``vout_sN``) and 50 ns
+       earlier (``vout_eN``) at every corner and mismatch sample.
+   * - DR2
+     - A self-biased stacked cascode shares the storage gate, so the output
+       resistance falls to 28 to 56 Mohm and the ratio error to -1100 to
+       -2200 ppm.
+     - Breaks copier_ratio_error
+     - The cascode gate sits on vcas, which the amplifier's bias makes from a
+       1u/5u HV PMOS diode. The cell's output resistance is 2.3 Gohm or more.
+     - copier bench (``ratio_ppm``) at every corner. The held cell's output
+       step check ran outside CI in the block's development runs.
+   * - DR3
+     - Switch types did not fit the node voltages, and the drivers controlled
+       only falling edges.
+     - Breaks the function
+     - The SC network uses NMOS switches only (``swn``). The copier's Sa, Sb
+       and Sr are PMOS, Sc and Sd NMOS. Every driver controls both turn-off
+       edges (ph falling and phb rising) and matches them.
+     - drivers bench: ``ph_fall_ns``, ``phb_rise_ns``, ``edge_skew_ns`` and the
+       ``swn`` on-resistance at 0, 0.6 and 1.2 V, at every corner.
+   * - DR4
+     - iref floated in every gap and while en was low, when the bench sink
+       drives it far below ground.
+     - Device ratings broken at start-up
+     - Sb is make-before-break (the next cell's Sb closes in slot 6, the old
+       one opens in slot 7) and the switched keeper carries iref whenever the
+       IP is disabled, also while vddl is down.
+     - extract_product and the copier bench print ``iref_min_v`` and
+       ``iref_max_v`` from the ramp on.
+   * - DR5
+     - All four sampling capacitors on vg in phase 1 gave tau = 143 ns at
+       1 pF each.
+     - Uses the settling budget
+     - C1 to C4 are 0.5 pF and Cc is 1 pF. The subtractor bench drives vg
+       through 35 kohm.
+     - extract_product at ff_hot with PHASE_CYCLES 2 and 4. The PHASE_CYCLES 4
+       run is not built yet.
+   * - DR6
+     - The copier routing and DUT steering changed on the same edge as the
+       switches that trap the sample.
+     - Breaks the extraction rows and the DUT range
+     - Every line has its own slot on a chain of RC taps of the gap strobe:
+       summing side (slot 0), input side (1), feedback (2), reset (3), then
+       the copier and steering in slots 4 to 9, each tap about 3.4 ns apart
+       at ff_hot. Routing is make-before-break.
+     - extract_product at every corner. The printout of the least time between
+       ordered edges is not built yet.
+   * - DR7
+     - A step between vout and a plate at closure couples to vg through the
+       summing node; with the amplifier at a rail, vg reached 1.5 V.
+     - Breaks the DUT range rows
+     - The amplifier and its bias run from the supply ramp. The reset switch is
+       closed whenever the line ``free`` is low, which is also its state while
+       the drivers are unpowered.
+     - extract_* print ``dut_max_v`` and ``dut_min_v``; amp_startup. The run with
+       the start-up slowed is not built yet.
+   * - DR8
+     - The reference ran at a fixed 2 to 8 uA while the bench delivers 10 to
+       13% more, which nearly cancels the floor.
+     - Hides errors in the extraction rows
+     - The reference takes ID from the current measured at the iref pin in the
+       same run, and fits points evenly spaced in VGS from VGS(ID) to
+       VGS(4 ID).
+     - tests/vtref.test (a bent square law that catches half or twice the
+       current and a swapped sign, both sweep orders, garbled input), the
+       floor table in the design notes.
+   * - DR9
+     - Leakage droop with a younger out1 cell gave 900 to 2200 ppm.
+     - Breaks copier_ratio_error at ff_hot
+     - out1 takes the cell refreshed three phases earlier.
+     - copier bench at ff_hot. The PHASE_CYCLES 4 comparison ran in the copier's
+       development runs (-34.3 against -33.7 ppm), not in CI.
+   * - DR10
+     - A whole run of 192 cycles with 400 PSP devices costs 5 to 9
+       CPU-minutes, beyond CI's limit for 39 runs.
+     - CI fails to land
+     - Each whole run ends four frames after ready, the slot taps toggle only
+       at phase boundaries, and planted circuit faults aim at block benches.
+     - extract_product prints ngspice's analysis time. The 2.5 CPU-minute
+       budget is not met (see the design notes).
+   * - DR11
+     - A fully driven HV switch at vdda = 3.6 V sees 3.6 V from gate to
+       source, 9% above the process specification.
+     - Reliability caveat
+     - None in the circuit. Lengths stay at 0.6 um (NMOS) and 0.5 um (PMOS).
+     - The datasheet's operating conditions, which are not written yet.
+   * - R1
+     - The extraction and subtractor rows are judged on the schematic, so a
+       layout parasitic of a few fF on a 0.5 pF plate can add several mV
+       unseen.
+     - Hides layout errors in binding rows
+     - A kind analog configuration of the drawn core must run extract_* and
+       subtractor on its extracted netlist at every corner.
+     - Not built: the core is not drawn yet, and the rows stay pending.
+   * - R2
+     - Before clk runs, registers that wake in any state can close a vg switch
+       and a vout switch together while the reset is open.
+     - DUT range at start-up
+     - Every sequencer register is reset asynchronously by en low and released
+       through the synchroniser, and every line is masked by its slot's en tap.
+       With vddl down the drivers hold every line low, which keeps the reset
+       closed.
+     - A start-up run with clk stopped is not built yet.
+   * - R3
+     - A real next stage samples after phase-6 switches start to open.
+     - About 30 mV at the sampler
+     - ``valid`` falls half a clock cycle before the gap.
+     - extract_product strobes vout at valid's fall. A bench sampler built from
+       a transistor switch is not built yet.
+   * - R4
+     - Decoded control lines can glitch or lose the 2 ns order after routing.
+     - Breaks the extraction rows after place and route
+     - Every line comes from its own pair of flops through one XOR and one AND,
+       and only one XOR input moves at a time.
+     - The flow's skew limit and a run with routed line delays are not built
+       yet.
