@@ -84,7 +84,7 @@ set numdgt=10
 save i(vmeter1) i(vmeter4) i(vmeter) v(iref) v(vdda) v(t1) v(t4)
 echo "copier: B1 from the supply ramp to the end of the second calibration frame"
 run
-rusage totaltime
+rusage time
 
 * Take the DUT current as what the closed steering switch passes into vg
 meas tran vdda_run find v(vdda) at=3u
@@ -100,25 +100,33 @@ let t_gap = 0.5u + 0.5u * gap_edges
 let frame_start_us = 1e6 * (t_gap + 6.25u)
 echo "copier: rotation of the second calibration frame, from $&frame_start_us us"
 
-* Sample each phase 1 ns before its gap opens, and the refresh 250 ns before that
+* Sample each phase 1 ns before its gap opens, and the refresh 250 ns before
+* that. meas keeps only 7 digits, so each value is taken again as an offset
+* from its first reading to resolve a few ppm.
 let missing = 0
 let residual_ppm = 0
 let p = 1
 foreach name i1_p1_ua i2_p2_ua i2_p3_ua i1_p4_ua i1_p5_ua i1_p6_ua
   let t_end = t_gap + (6 + p) * 1u - 1n
   let t_early = t_end - 250n
-  let i_dut = 0
-  let i_late = 0
-  let i_early = 0
-  meas tran i_dut find dut_current at=$&t_end
-  meas tran i_late find i(vmeter) at=$&t_end
-  meas tran i_early find i(vmeter) at=$&t_early
-  if (i_dut = 0) | (i_late = 0) | (i_early = 0)
+  let dut_coarse = 0
+  let dut_fine = 1
+  let sink_coarse = 0
+  let sink_late = 1
+  let sink_early = 1
+  meas tran dut_coarse find dut_current at=$&t_end
+  let dut_offset = dut_current - dut_coarse
+  meas tran dut_fine find dut_offset at=$&t_end
+  meas tran sink_coarse find i(vmeter) at=$&t_end
+  let sink_offset = i(vmeter) - sink_coarse
+  meas tran sink_late find sink_offset at=$&t_end
+  meas tran sink_early find sink_offset at=$&t_early
+  if (dut_coarse = 0) | (dut_fine = 1) | (sink_coarse = 0) | (sink_late = 1) | (sink_early = 1)
     let missing = missing + 1
   else
-    let $name = 1e6 * i_dut
+    let $name = 1e6 * (dut_coarse + dut_fine)
     print $name
-    let change = 1e6 * abs(i_late - i_early) / abs(i_late)
+    let change = 1e6 * abs(sink_late - sink_early) / abs(sink_coarse + sink_late)
     if change > residual_ppm
       let residual_ppm = change
     end

@@ -119,6 +119,14 @@ else
     let k = k + 1
   end
   echo "strobe_count = $&count"
+
+  * Check the output range over the swept frames
+  let vout_min_v = -1e9
+  let vout_max_v = -1e9
+  meas tran vout_min_v min v(vout) from=$&t_from
+  meas tran vout_max_v max v(vout) from=$&t_from
+  echo "vout_min_v = $&vout_min_v"
+  echo "vout_max_v = $&vout_max_v"
 end
 .endc
 .end
