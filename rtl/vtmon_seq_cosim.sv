@@ -4,6 +4,8 @@
 
 // d_cosim takes its ports in declaration order. The ngspice 45 Icarus shim
 // hangs on a port wider than 32 bits, so the lines leave in two vectors.
+// They leave inverted, because each enters the analog side through a kit
+// inverter, which costs half the transistors of a buffer in simulation.
 module vtmon_seq_cosim #(
     parameter int PHASE_CYCLES = 2
 ) (
@@ -14,7 +16,7 @@ module vtmon_seq_cosim #(
 
     logic [42:0] lines;
 
-    assign {lines_high, lines_low} = lines;
+    assign {lines_high, lines_low} = ~lines;
 
     vtmon_seq #(.PHASE_CYCLES(PHASE_CYCLES)) u_seq (
         .clk(taps[20]),
