@@ -77,7 +77,7 @@ xcw_vcas vcas 0 cparasitic c=50f
 xcw_iref iref 0 cparasitic c=40f
 xcw_vcm vcm 0 cparasitic c=40f
 
-.tran 5n {t_stop}
+.tran 5n {t_stop} 0 50n uic
 .control
 set num_threads=1
 set numdgt=10

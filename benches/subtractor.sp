@@ -74,7 +74,7 @@ xcw_vout vout 0 cparasitic c=40f
 xcw_vcas vcas 0 cparasitic c=50f
 xcw_vcm vcm 0 cparasitic c=40f
 
-.tran 5n {t_end}
+.tran 5n {t_end} 0 50n uic
 .control
 set num_threads=1
 save v(vout) v(vg) v(vg_src) v(valid) v(ready) v(vddl)

@@ -100,3 +100,26 @@ gates that couple it up with vdda. The latch is now asymmetric, with a keeper
 on the ph side, and with vddl down ph stays below 43 uV and phb within 1.5 mV
 of vdda in the driver's power-up runs. The asymmetry then kept the latch from
 flipping at ss_cold with 1.08 V inputs, which the wider 3u pull-downs fixed.
+
+Time step and tolerance
+-----------------------
+
+The plain ``.tran 5n`` limited every step to 5 ns, so the idle stretches of a
+phase cost as many points as its edges. The extraction benches now give a
+50 ns ceiling and start from ``uic``, because every supply starts at 0 V and
+the operating point at t = 0 cost 3049 iterations. ngspice's relative
+tolerance went from 1e-4 to 1e-3, with KLU. On the product DUT at tt
+(extract_product with 76 cycles, the same deck) the final strobe moved from
+277.676 mV to 277.559 mV, 0.12 mV against the 10 mV row, and the reference
+did not move (282.923 mV in both runs). The run took about 19 CPU-minutes
+with 1e-3 and over 40 with 1e-4.
+
+Extraction at typical
+---------------------
+
+The first whole-circuit run (extract_product at tt, reltol 1e-3, 76 cycles)
+gave vout = 277.56 mV at every trusted strobe within 8 uV, and the regression
+gave 282.92 mV on the same DUT at the delivered 2.222 uA, so the error was
+5.4 mV. Of that, 2.1 mV is the floor and 3.3 mV comes from the circuit. vout
+50 ns before each strobe agreed with the strobe within 0.02 mV, and the supply
+current over the frames after ready was 108 uA.
