@@ -18,7 +18,7 @@ xcw_vcas vcas 0 cparasitic c=30f
 
 .control
 set num_threads=1
-echo "amp_startup: supply ramp 1 us to 6 us, strobe at 16 us"
+echo "amp_startup: figures from the schematic, supply ramp 1 us to 6 us, strobe at 16 us"
 tran 5n 16.5u
 
 * Preset every value so that a failed meas stays visible

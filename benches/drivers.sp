@@ -28,7 +28,7 @@ xsw_1p2 node_1p2 out_1p2 vdda 0 0 swn
 
 .control
 set num_threads=1
-echo "drivers: one drv with 30 fF loads, in high from 21 ns to 1 us"
+echo "drivers: figures from the schematic, one drv with 30 fF loads, in high from 21 ns to 1 us"
 save v(a) v(ph) v(phb) v(vdda) v(vddl) i(vdda) i(vddl) v(node_0) v(out_0) v(node_0p6) v(out_0p6) v(node_1p2) v(out_1p2)
 tran 50p 2u
 

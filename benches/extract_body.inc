@@ -56,7 +56,7 @@ vsweepmeter sweep xip.vg 0
 .control
 set num_threads=1
 save v(vout) v(valid) v(ready) v(vddl) v(en) v(xip.vg) v(iref) i(vvdda) i(vvddl) i(vmeter) i(vsweepmeter)
-echo "extract: whole circuit from the supply ramp, then the reference sweep"
+echo "extract: figures from the schematic, whole circuit from the supply ramp, then the reference sweep"
 run
 rusage totaltime
 
