@@ -19,6 +19,14 @@
 vvdda vdda 0 pwl(0 0 {t_vdda} 0 {t_vdda + t_ramp} {vdd})
 vvddl vddl 0 pwl(0 0 {t_vddl} 0 {t_vddl + t_ramp} {vddl})
 
+* Time points through both supply ramps: a source on its own node whose
+* edges set a breakpoint every 5 ns from the start of the vdda ramp to
+* 0.1 us after the end of the vddl ramp. Without it the solver took long
+* steps as the drivers' latches and the keeper resolved, and two of the
+* 25 extraction decks stopped with "timestep too small" at node iref.
+vstep step 0 pulse(0 1 {t_vdda} 1n 1n 1.5n 5n {(t_vddl + t_ramp - t_vdda) / 5n + 20})
+rstep step 0 1meg
+
 * ID sink: 2 uA with 10 Mohm and 0.5 pF across it, on once vdda is up.
 * vmeter reads the current that the bench delivers.
 vmeter iref isink 0
@@ -58,7 +66,7 @@ set num_threads=1
 save v(vout) v(valid) v(ready) v(vddl) v(en) v(xip.vg) v(iref) i(vvdda) i(vvddl) i(vmeter) i(vsweepmeter)
 echo "extract: figures from the schematic, whole circuit from the supply ramp, then the reference sweep"
 run
-rusage totaltime
+rusage time
 
 * Strobes at the falling edges of valid: one in the last calibration frame, then four more
 meas tran vddl_run find v(vddl) at=30u

@@ -80,7 +80,7 @@ set num_threads=1
 save v(vout) v(vg) v(vg_src) v(valid) v(ready) v(vddl)
 echo "subtractor: figures from the schematic, B3, B4, B5 and the sequencer"
 run
-rusage totaltime
+rusage time
 
 * Find ready, then strobe at the next seven falls of valid
 meas tran vddl_run find v(vddl) at=30u

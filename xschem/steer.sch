@@ -8,7 +8,10 @@ T {DUT steering} -200 -520 0 0 0.5 0.5 {}
 T {To the DUT. Under 620 ohm up to 0.7 V at
 ss_cold and ff_hot, so the 6 uA between I2
 and I1 costs under 4 mV} 460 -270 0 0 0.2 0.2 {}
-T {Half-size dummy on vg} 660 -270 0 0 0.2 0.2 {}
+T {Half-size dummy on out, not on vg: a dummy on vg
+released its charge onto the floating DUT node
+at the first closure and took vg 70 mV below ground
+(ff_hot); out is held by the dump whenever to moves} 660 -270 0 0 0.2 0.2 {}
 T {To the dump, sized like the DUT switch
 so that the out node sees the same charge} 460 30 0 0 0.2 0.2 {}
 T {Half-size dummy on out} 660 30 0 0 0.2 0.2 {}
@@ -41,8 +44,8 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 -230 0 0 {name=l5 lab=vg}
-C {lab_pin.sym} 620 -170 0 0 {name=l6 lab=vg}
+C {lab_pin.sym} 620 -230 0 0 {name=l5 lab=out}
+C {lab_pin.sym} 620 -170 0 0 {name=l6 lab=out}
 C {lab_pin.sym} 580 -200 0 0 {name=l7 lab=to_b}
 C {lab_pin.sym} 620 -200 0 0 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=Mdm
