@@ -19,11 +19,10 @@
 vvdda vdda 0 pwl(0 0 {t_vdda} 0 {t_vdda + t_ramp} {vdd})
 vvddl vddl 0 pwl(0 0 {t_vddl} 0 {t_vddl + t_ramp} {vddl})
 
-* Time points through both supply ramps: a source on its own node whose
-* edges set a breakpoint every 5 ns from the start of the vdda ramp to
-* 0.1 us after the end of the vddl ramp. Without it the solver took long
-* steps as the drivers' latches and the keeper resolved, and two of the
-* 25 extraction decks stopped with "timestep too small" at node iref.
+* Set a time point every 5 ns through both supply ramps
+* Without these edges the solver took long steps while the drivers' latches
+* and the keeper resolved, and two of the 25 extraction runs stopped with
+* "timestep too small" at iref. The source sits on its own node.
 vstep step 0 pulse(0 1 {t_vdda} 1n 1n 1.5n 5n {(t_vddl + t_ramp - t_vdda) / 5n + 20})
 rstep step 0 1meg
 

@@ -123,3 +123,81 @@ gave 282.92 mV on the same DUT at the delivered 2.222 uA, so the error was
 5.4 mV. Of that, 2.1 mV is the floor and 3.3 mV comes from the circuit. vout
 50 ns before each strobe agreed with the strobe within 0.02 mV, and the supply
 current over the frames after ready was 108 uA.
+
+DUT node below ground at the first closure
+------------------------------------------
+
+The architecture's rule is that dummies cancel switch feedthrough at the DUT
+node, so that a node at 0 V cannot be pushed below ground. In the first
+whole sign-off run the product DUT's node reached -71.5 mV at ff_hot, the long
+DUT's -41 mV at tt and -68 mV at ff_hot, and the short DUT's -24.5 mV at ff_hot
+(dut_min_v). All of it happened at the first closure of a DUT steering switch
+after the load frame, while vg still floated at 0 V. In development runs that
+saved the node voltages, the half-size dummy on vg released its channel charge
+onto the floating node before the switch conducted. The driver's phb stage is
+driven from the latch and its ph stage through one more inverter, so at a
+turn-on phb falls first.
+
+Attempt 1: the dummy moved to the copier side of the switch (the out node),
+which the dump holds whenever the switch moves. In the whole sign-off run the
+minimum then lay between -0.16 and -0.41 mV at every corner and geometry but
+the short DUT at ff_hot (+0.17 uV), always at the first closure (9.52 us). A
+cut-down extract_product run at tt that saved the line voltages shows what is
+left. As the to line's driver turns over, its phb starts to fall and its ph
+dips 21 mV below ground (the output pull-down's channel charge leaves as its
+gate falls), and the dip couples through the switch's gate overlap onto vg,
+which floats at 6 uV, and takes it to -0.41 mV before the switch conducts. A
+dummy on vg cannot cancel this, because no line that drives one rises at that
+moment. The dut_low rows stay pending. Next attempts: a ph output stage that
+does not dip at its rising edge, or a DUT node that does not float at 0 V at
+the first closure.
+
+Convergence in the supply ramp
+------------------------------
+
+In the first whole sign-off run, extract_long at ss_cold and extract_product's
+first mismatch sample at tt stopped with "timestep too small" at node iref,
+at 0.32 and 0.36 us, inside the vdda ramp. Changing abstol, trtol, itl4, gmin
+or chgtol only moved the failure to other decks of the 25 extraction runs
+(three corners on three geometries, and the mismatch samples). A 5 ns step
+ceiling let all 25 through both ramps, and so does a source on its own node
+whose edges set a time point every 5 ns from the start of the vdda ramp to the
+end of the vddl ramp, which costs nothing after the ramps. The extraction
+benches now carry that source (vstep in benches/extract_body.inc).
+
+Subtractor error, first cut
+---------------------------
+
+The subtractor bench's error is negative at every step and depends on the
+signal: at tt it runs from -4.5 mV at vg = 0.4 V to -2.5 mV at 1.0 V. The
+worst over the sweep was 4.54 mV at tt, 2.56 mV at ss_cold and 7.22 mV at
+ff_hot in the whole sign-off run, against the 4 mV row.
+
+The cause is the charge that the vg-side switches of C3 and C4 leave on their
+plates when they open at the end of phases 1 and 4. The amplifier's reset
+still holds inn then, because the amplifier must never be left open-loop, so
+the charge on p3 and p4 flows into the inn island and is stored with the
+sample. It depends on vg through the switch's overdrive, and the half-size
+dummies cancel it only as far as the channel charge splits evenly, which a
+5 ns edge into 0.5 pF on one side and the DUT node on the other does not give.
+C1 and C2 do not show this, because their summing switch opens first. Two
+subtractor runs at tt with vg held at 0.4 V and at 1.0 V, cut off after the
+first strobe, show it. With the transistor switches, the first strobe was off
+by -4.54 mV and -2.46 mV. With ideal switches (no charge) in place of the two
+vg-side switches of C3 and C4 only, it was off by -0.18 mV and +0.08 mV. The
+inn island's charge, computed from the saved node voltages, moved by 2.7 fC
+more at 1.0 V than at 0.4 V while those two switches opened.
+
+The row stays pending. Sampling C3 and C4 from the inn side first, as C1 and
+C2 are, would leave the amplifier open-loop for one slot and so breaks the
+architecture's first rule at phase boundaries. The next attempt looks at the
+split itself (the turn-off edge and the dummies' edge on these two lines) or at
+a change of the rule.
+
+Run time against the budget
+---------------------------
+
+Each whole run prints ngspice's total analysis time. In the whole sign-off
+run, the nine extraction runs took 645 to 800 s each (700.8 s for
+extract_product at tt), against the plan's 2.5 CPU-minutes. Where the time goes has not been
+measured yet. The budget stays pending.

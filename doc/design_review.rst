@@ -82,7 +82,10 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
        closed whenever the line ``free`` is low, which is also its state while
        the drivers are unpowered.
      - extract_* print ``dut_max_v`` and ``dut_min_v``; amp_startup. The run with
-       the start-up slowed is not built yet.
+       the start-up slowed is not built yet. dut_max_v stays at or below 0.76 V;
+       dut_min_v falls 0.16 to 0.41 mV below ground at the first steering
+       closure (a different cause, see the design notes), and the dut_low rows
+       stay pending.
    * - DR8
      - The reference ran at a fixed 2 to 8 uA while the bench delivers 10 to
        13% more, which nearly cancels the floor.
@@ -105,8 +108,9 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
      - CI fails to land
      - Each whole run ends four frames after ready, the slot taps toggle only
        at phase boundaries, and planted circuit faults aim at block benches.
-     - extract_product prints ngspice's analysis time. The 2.5 CPU-minute
-       budget is not met (see the design notes).
+     - extract_product prints ngspice's analysis time, 700.8 s at tt in the
+       sign-off run. The 2.5 CPU-minute budget is not met and stays pending
+       (see the design notes).
    * - DR11
      - A fully driven HV switch at vdda = 3.6 V sees 3.6 V from gate to
        source, 9% above the process specification.

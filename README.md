@@ -33,17 +33,33 @@ Every test, as CI runs them (the tool tests, then the sign-off):
 
 ## Results
 
-Every figure comes from the schematic (the layout is not drawn yet) and names
-the run that made it. ``signoff/pending`` lists every row that is not met yet.
+Every figure comes from the schematic (the layout is not drawn yet). Unless a
+row says otherwise, the figures were printed by the sign-off run of this
+version (`make test`), worst over the corners tt, ss_cold and ff_hot.
+`signoff/pending` lists every row that is not met yet, with its reason.
 
-| row | limit | figure | run |
+| row | limit | figure | status |
 |---|---|---|---|
-| function_tt (extract_product.error_mv, tt) | 10 mV | see below | `make sim BENCH=extract_product CORNER=tt` |
-| amp_startup.error_mv | 5 mV | 0.57 / 0.47 / 0.63 mV (tt / ss_cold / ff_hot) | `make sim BENCH=amp_startup CORNER=...` |
-| extraction floor, worst geometry and corner | 5 mV budget | -2.99 mV (short DUT, ff_hot) | `make floor` |
+| function_tt, product DUT at tt | 10 mV | 5.47 mV | met |
+| extraction error, product DUT 0.5/0.35 um | 10 mV | 8.92 mV (ff_hot) | met |
+| extraction error, long DUT 2/1 um | 10 mV | 5.73 mV (tt) | met |
+| extraction error, short DUT 0.3/0.13 um | 10 mV | 8.96 mV (ff_hot) | met |
+| extraction error, 16 mismatch samples at tt | 10 mV | 6.02 mV | met |
+| subtractor error, VGS1 = VGS2 from 0.4 to 1.0 V | 4 mV | 7.22 mV (ff_hot), 4.54 mV (tt) | pending |
+| copier ratio error | 2000 ppm | 17.95 ppm (ff_hot) | met |
+| amplifier phase margin, transfer configuration | 55 deg min | 87.8 deg (ff_hot) | met |
+| amplifier start-up error | 5 mV | 0.63 mV (ff_hot) | met |
+| cycles from en to ready | 128 | 50.3 | met |
+| output change after ready | 2 mV | 0.016 mV | met |
+| supply current at tt | 500 uA | 117 uA | met |
+| DUT node, highest | 1.2 V | 0.76 V (short DUT, ss_cold) | met |
+| DUT node, lowest | 0 V | -0.41 mV (tt, at the first steering closure) | pending |
+| phase driver turn-off edges | 3 to 10 ns | 5.2 to 7.0 ns | met |
+| extraction floor, worst geometry and corner | 5 mV budget | -2.99 mV (short DUT, ff_hot), from `make floor` | within budget |
 
 The full table of rows, figures and corners is written by `signoff run` to
-`build/signoff/vtmon/spec/table.md`.
+`build/signoff/vtmon/spec/table.md`. The design notes (`doc/design_notes.rst`)
+explain each pending row.
 
 ## Ports
 
