@@ -144,13 +144,24 @@ minimum then lay between -0.16 and -0.41 mV at every corner and geometry but
 the short DUT at ff_hot (+0.17 uV), always at the first closure (9.52 us). A
 cut-down extract_product run at tt that saved the line voltages shows what is
 left. As the to line's driver turns over, its phb starts to fall and its ph
-dips 21 mV below ground (the output pull-down's channel charge leaves as its
-gate falls), and the dip couples through the switch's gate overlap onto vg,
+dips 21 mV below ground as the output stage's gate falls, and the dip couples through the switch's gate overlap onto vg,
 which floats at 6 uV, and takes it to -0.41 mV before the switch conducts. A
 dummy on vg cannot cancel this, because no line that drives one rises at that
-moment. The dut_low rows stay pending. Next attempts: a ph output stage that
-does not dip at its rising edge, or a DUT node that does not float at 0 V at
-the first closure.
+moment.
+
+Attempt 2, tried in the same cut-down runs and not taken into the design: an
+HV NMOS of 0.3/0.6 um in every driver with its gate on the latch node and both
+ends on ph, which pulls ph up by its channel charge as the latch turns over,
+before the output stage dips. The to line's dip fell from -21 mV to -5.8 mV at
+tt, and vg's minimum to -0.11 mV at tt (product and long DUT), -0.12 mV at
+ss_cold (product and short DUT) and +0.21 mV at ff_hot (product). The device
+also brings a dip of about -10 uV on vg just before its lift, which these runs
+did not trace further. The row still fails in four of the five runs,
+so the device, which would sit in all 43 drivers, was left out.
+
+The dut_low rows stay pending after two attempts. The third should keep the DUT
+node from floating at 0 V at the first closure, which needs a change to the
+architecture's start-up sequence.
 
 Convergence in the supply ramp
 ------------------------------
@@ -162,7 +173,7 @@ or chgtol only moved the failure to other decks of the 25 extraction runs
 (three corners on three geometries, and the mismatch samples). A 5 ns step
 ceiling let all 25 through both ramps, and so does a source on its own node
 whose edges set a time point every 5 ns from the start of the vdda ramp to the
-end of the vddl ramp, which costs nothing after the ramps. The extraction
+end of the vddl ramp, and stops there. The extraction
 benches now carry that source (vstep in benches/extract_body.inc).
 
 Subtractor error, first cut
@@ -178,9 +189,9 @@ plates when they open at the end of phases 1 and 4. The amplifier's reset
 still holds inn then, because the amplifier must never be left open-loop, so
 the charge on p3 and p4 flows into the inn island and is stored with the
 sample. It depends on vg through the switch's overdrive, and the half-size
-dummies cancel it only as far as the channel charge splits evenly, which a
-5 ns edge into 0.5 pF on one side and the DUT node on the other does not give.
-C1 and C2 do not show this, because their summing switch opens first. Two
+dummies cancel it only as far as the channel charge splits evenly between the
+two sides. Why it does not split evenly here has not been measured yet. C1 and
+C2 do not show this, because their summing switch opens first. Two
 subtractor runs at tt with vg held at 0.4 V and at 1.0 V, cut off after the
 first strobe, show it. With the transistor switches, the first strobe was off
 by -4.54 mV and -2.46 mV. With ideal switches (no charge) in place of the two
@@ -199,5 +210,5 @@ Run time against the budget
 
 Each whole run prints ngspice's total analysis time. In the whole sign-off
 run, the nine extraction runs took 645 to 800 s each (700.8 s for
-extract_product at tt), against the plan's 2.5 CPU-minutes. Where the time goes has not been
-measured yet. The budget stays pending.
+extract_product at tt), against the plan's 2.5 CPU-minutes. Where the time
+goes has not been measured yet. The budget stays pending.
