@@ -82,7 +82,8 @@ across the pin from the start.
 Amplifier first cut
 -------------------
 
-The first cut gave 79.5 dB at tt, because the mirror load, the bias mirrors and
+In the amplifier's development runs (outside CI), the first cut gave
+79.5 dB at tt, because the mirror load, the bias mirrors and
 the NMOS output device were too short. They are now 4 um (mirror and bias) and
 2 um (output). The bias current was 7.6 uA instead of 5 uA with 60 squares of
 rppd, now 80 squares. The unity-gain phase margin was 46.7 degrees at ff_hot
@@ -212,3 +213,7 @@ Each whole run prints ngspice's total analysis time. In the whole sign-off
 run, the nine extraction runs took 645 to 800 s each (700.8 s for
 extract_product at tt), against the plan's 2.5 CPU-minutes. Where the time
 goes has not been measured yet. The budget stays pending.
+
+The first whole runs printed no time at all, because ``rusage totaltime``
+prints nothing in this ngspice. The benches now call ``rusage time``, which
+prints the total analysis time.

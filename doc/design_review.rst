@@ -35,7 +35,8 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
        -2200 ppm.
      - Breaks copier_ratio_error
      - The cascode gate sits on vcas, which the amplifier's bias makes from a
-       1u/5u HV PMOS diode. The cell's output resistance is 2.3 Gohm or more.
+       1u/5u HV PMOS diode. The cell's output resistance is 2.3 Gohm or more
+       in the copier's development runs.
      - copier bench (``ratio_ppm``) at every corner. The held cell's output
        step check ran outside CI in the block's development runs.
    * - DR3
