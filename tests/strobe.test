@@ -43,4 +43,44 @@ test strobe-2.4 {a garbled value is not taken as a figure} -body {
     dict exists $figures ready_s1
 } -result 0
 
+test strobe-3.1 {largest magnitude: the negative one, listed last} -body {
+    strobe::largest_magnitude {1.0 -3.0}
+} -result 3.0
+
+test strobe-3.2 {largest magnitude: the negative one, listed first} -body {
+    strobe::largest_magnitude {-3.0 1.0}
+} -result 3.0
+
+test strobe-3.3 {largest magnitude: the positive one, listed first} -body {
+    strobe::largest_magnitude {3.0 -1.0}
+} -result 3.0
+
+test strobe-3.4 {largest magnitude: the positive one, listed last} -body {
+    strobe::largest_magnitude {-1.0 3.0}
+} -result 3.0
+
+test strobe-3.5 {largest magnitude of negative values is positive} -body {
+    strobe::largest_magnitude {-0.5 -2.5 -1.0}
+} -result 2.5
+
+test strobe-3.6 {largest magnitude of one value} -body {
+    strobe::largest_magnitude {-0.0021}
+} -result 0.0021
+
+test strobe-3.7 {largest magnitude of no values fails} -body {
+    strobe::largest_magnitude {}
+} -returnCodes error -result "strobe: no values to take the largest magnitude of"
+
+test strobe-3.8 {largest magnitude of a garbled value fails} -body {
+    strobe::largest_magnitude {1.0 2.0x 3.0}
+} -returnCodes error -result "strobe: value '2.0x' is not a finite number"
+
+test strobe-3.9 {largest magnitude of NaN fails} -body {
+    strobe::largest_magnitude {1.0 NaN}
+} -returnCodes error -result "strobe: value 'NaN' is not a finite number"
+
+test strobe-3.10 {largest magnitude of an infinite value fails} -body {
+    strobe::largest_magnitude {-Inf 1.0}
+} -returnCodes error -result "strobe: value '-Inf' is not a finite number"
+
 cleanupTests

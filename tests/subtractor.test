@@ -57,6 +57,10 @@ test subtractor-3.5 {no levels fail} -body {
     subtractor::worst {}
 } -returnCodes error -result "subtractor: no levels to judge"
 
+test subtractor-3.6 {a garbled error fails} -body {
+    subtractor::worst {{0p4 0.0012} {0p5 x}}
+} -returnCodes error -result "strobe: value 'x' is not a finite number"
+
 test subtractor-4.1 {a garbled value fails as missing} -body {
     subtractor::errors [case_figures subtractor_garbled.log]
 } -returnCodes error -result "strobe: the run printed no figure vout_s2"

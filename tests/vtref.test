@@ -33,6 +33,25 @@ proc bent_sweep {vt root_k id} {
     return [list $vgs $current]
 }
 
+# Build a square-law sweep, sqrt(I) = sqrt(k) (V - vt), on a grid even in VGS
+# from the current low to the current high, both ends set exactly
+proc square_sweep {vt root_k low high} {
+    set v_low [expr {$vt + sqrt($low) / $root_k}]
+    set v_high [expr {$vt + sqrt($high) / $root_k}]
+    set steps 200
+    set vgs {}
+    set current {}
+    for {set k 0} {$k <= $steps} {incr k} {
+        set v [expr {$v_low + ($v_high - $v_low) * $k / double($steps)}]
+        set root [expr {$root_k * ($v - $vt)}]
+        lappend vgs $v
+        lappend current [expr {$root * $root}]
+    }
+    lset current 0 $low
+    lset current end $high
+    return [list $vgs $current]
+}
+
 test vtref-1.1 {square law gives its threshold} -body {
     lassign [bent_sweep 0.42 0.01 2.2e-6] vgs current
     format %.6f [dict get [vtref::fit $vgs $current 2.2e-6] vt]
@@ -99,5 +118,37 @@ test vtref-2.7 {sweep file keeps rows from tmin on} -body {
 test vtref-2.8 {NaN in the sweep fails} -body {
     vtref::fit {0.1 0.2 0.3 0.4 0.5} {1 2 NaN 4 5} 2e-6
 } -returnCodes error -match glob -result "*not a finite number: 'NaN'"
+
+test vtref-3.1 {a sweep from 1.5 to 17 uA fits ID = 1.5 uA, at its low end} -body {
+    lassign [square_sweep 0.42 0.01 1.5e-6 17e-6] vgs current
+    expr {abs([dict get [vtref::fit $vgs $current 1.5e-6] vt] - 0.42) < 1e-6}
+} -result 1
+
+test vtref-3.2 {a sweep from 1.5 to 17 uA fits ID = 2.5 uA} -body {
+    lassign [square_sweep 0.42 0.01 1.5e-6 17e-6] vgs current
+    expr {abs([dict get [vtref::fit $vgs $current 2.5e-6] vt] - 0.42) < 1e-6}
+} -result 1
+
+test vtref-3.3 {a sweep from 1.5 to 17 uA fits ID = 4 uA} -body {
+    lassign [square_sweep 0.42 0.01 1.5e-6 17e-6] vgs current
+    expr {abs([dict get [vtref::fit $vgs $current 4e-6] vt] - 0.42) < 1e-6}
+} -result 1
+
+test vtref-3.4 {a sweep that stops at exactly 4 ID fits} -body {
+    lassign [square_sweep 0.42 0.01 1.5e-6 10e-6] vgs current
+    expr {abs([dict get [vtref::fit $vgs $current 2.5e-6] vt] - 0.42) < 1e-6}
+} -result 1
+
+test vtref-3.5 {a sweep that stops at 10 uA fails for ID = 2.6 uA} -body {
+    lassign [square_sweep 0.42 0.01 1.5e-6 10e-6] vgs current
+    vtref::fit $vgs $current 2.6e-6
+} -returnCodes error -result "vtref: the sweep reaches 10.000 uA, below 4 ID = 10.400 uA;\
+    4 ID lies outside the table"
+
+test vtref-3.6 {a sweep that starts at 2 uA fails for ID = 1.5 uA} -body {
+    lassign [square_sweep 0.42 0.01 2e-6 17e-6] vgs current
+    vtref::fit $vgs $current 1.5e-6
+} -returnCodes error -result "vtref: the sweep starts at 2.000 uA, above ID = 1.500 uA;\
+    ID lies outside the table"
 
 cleanupTests

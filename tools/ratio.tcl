@@ -32,16 +32,13 @@ proc ratio::check_currents {what values} {
 proc ratio::worst_ppm {i1_values i2_values} {
     check_currents I1 $i1_values
     check_currents I2 $i2_values
-    set worst 0.0
+    set errors {}
     foreach i2 $i2_values {
         foreach i1 $i1_values {
-            set error [expr {1e6 * abs(($i2 - 4.0 * $i1) / $i2)}]
-            if {$error > $worst} {
-                set worst $error
-            }
+            lappend errors [expr {1e6 * (($i2 - 4.0 * $i1) / $i2)}]
         }
     }
-    return $worst
+    return [strobe::largest_magnitude $errors]
 }
 
 # Collect the per-phase DUT currents that the copier bench printed

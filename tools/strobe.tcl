@@ -6,6 +6,27 @@ proc strobe::fail {message} {
     return -code error "strobe: $message"
 }
 
+# Largest |v| over a non-empty list of finite numbers, as a double
+proc strobe::largest_magnitude {values} {
+    if {[llength $values] == 0} {
+        fail "no values to take the largest magnitude of"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || $value != $value
+            || abs($value) == Inf} {
+            fail "value '$value' is not a finite number"
+        }
+    }
+    set largest [expr {abs(double([lindex $values 0]))}]
+    foreach value [lrange $values 1 end] {
+        set magnitude [expr {abs(double($value))}]
+        if {$magnitude > $largest} {
+            set largest $magnitude
+        }
+    }
+    return $largest
+}
+
 # Worst |value - final| over the values; both must be finite numbers
 proc strobe::worst_deviation {values final} {
     if {[llength $values] == 0} {
@@ -16,14 +37,11 @@ proc strobe::worst_deviation {values final} {
             fail "strobe value '$value' is not a number"
         }
     }
-    set worst 0.0
+    set deviations {}
     foreach value $values {
-        set deviation [expr {abs($value - $final)}]
-        if {$deviation > $worst} {
-            set worst $deviation
-        }
+        lappend deviations [expr {$value - $final}]
     }
-    return $worst
+    return [largest_magnitude $deviations]
 }
 
 # Read every 'name = number' line of an ngspice log into a dict. A name

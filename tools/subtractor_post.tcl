@@ -54,14 +54,11 @@ proc subtractor::worst {errors} {
     if {[llength $errors] == 0} {
         fail "no levels to judge"
     }
-    set worst 0.0
+    set values {}
     foreach pair $errors {
-        set error [lindex $pair 1]
-        if {abs($error) > $worst} {
-            set worst [expr {abs($error)}]
-        }
+        lappend values [lindex $pair 1]
     }
-    return $worst
+    return [strobe::largest_magnitude $values]
 }
 
 proc subtractor::main {} {

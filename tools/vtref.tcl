@@ -86,6 +86,18 @@ proc vtref::fit {vgs current id {count {}}} {
         lappend roots $root
     }
 
+    # The sweep must span ID to 4 ID; sqrt(I) rises, so its ends bound it
+    set low [expr {[lindex $roots 0] ** 2}]
+    set high [expr {[lindex $roots end] ** 2}]
+    if {sqrt($id) < [lindex $roots 0]} {
+        fail [format "the sweep starts at %.3f uA, above ID = %.3f uA;\
+            ID lies outside the table" [expr {1e6 * $low}] [expr {1e6 * $id}]]
+    }
+    if {sqrt(4.0 * $id) > [lindex $roots end]} {
+        fail [format "the sweep reaches %.3f uA, below 4 ID = %.3f uA;\
+            4 ID lies outside the table" [expr {1e6 * $high}] [expr {4e6 * $id}]]
+    }
+
     # Find VGS at ID and at 4 ID
     set vgs1 [interpolate $roots $xs [expr {sqrt($id)}]]
     set vgs2 [interpolate $roots $xs [expr {sqrt(4.0 * $id)}]]
