@@ -15,16 +15,9 @@
 .param t_stop={t_en + run_cycles * 0.5u}
 .param t_sweep={t_stop + 1u} t_end={t_sweep + 20u}
 
-* Supplies: vdda first, then vddl
-vvdda vdda 0 pwl(0 0 {t_vdda} 0 {t_vdda + t_ramp} {vdd})
-vvddl vddl 0 pwl(0 0 {t_vddl} 0 {t_vddl + t_ramp} {vddl})
-
-* Set a time point every 5 ns through both supply ramps
-* Without these edges the solver took long steps while the drivers' latches
-* and the keeper resolved, and two of the 25 extraction runs stopped with
-* "timestep too small" at iref. The source sits on its own node.
-vstep step 0 pulse(0 1 {t_vdda} 1n 1n 1.5n 5n {(t_vddl + t_ramp - t_vdda) / 5n + 20})
-rstep step 0 1meg
+.param clock_cycles={run_cycles + 8}
+.include sources.inc
+.csparam strobes={strobes} supply_frames={supply_frames}
 
 * ID sink: 2 uA with 10 Mohm and 0.5 pF across it, on once vdda is up.
 * vmeter reads the current that the bench delivers.
@@ -32,16 +25,6 @@ vmeter iref isink 0
 iref isink 0 pwl(0 0 {t_vdda + t_ramp} 0 {t_vdda + t_ramp + 0.2u} 2u)
 rsink isink 0 10meg
 csink isink 0 0.5p
-
-* Common mode behind 1 kohm
-vvcm vcm_src 0 0.6
-rvcm vcm_src vcm 1k
-
-* Clock 2 MHz and enable, 1 ns edges behind 100 ohm; the clock stops with the run
-vclk clk_src 0 pulse(0 {vddl} 0.25u 1n 1n 249n 500n {run_cycles + 8})
-rclk clk_src clk 100
-ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vddl} {t_stop} {vddl} {t_stop + 1n} 0)
-ren en_src en 100
 
 * Next stage: 2 pF sampling load
 xcload vout 0 cap_cmim w=36.5u l=36.5u
@@ -54,8 +37,9 @@ cready ready 0 10f
 xip vdda vddl 0 iref vcm clk en vout valid ready vtmon dut_w={dut_w} dut_l={dut_l}
 
 * Reference sweep on the same DUT with the IP disabled: a slow current ramp
-* from 1.6 uA to 10 uA into the DUT node, 0 A while the IP runs
-isweep 0 sweep pwl(0 0 {t_sweep} 0 {t_sweep + 1u} 1.6u {t_end} 10u)
+* from 1.2 uA to 17 uA into the DUT node, 0 A while the IP runs. It spans
+* ID to 4 ID for any delivered ID from 1.5 to 4 uA.
+isweep 0 sweep pwl(0 0 {t_sweep} 0 {t_sweep + 1u} 1.2u {t_end} 17u)
 vsweepmeter sweep xip.vg 0
 
 * Run, strobes and figures
@@ -66,11 +50,13 @@ save v(vout) v(valid) v(ready) v(vddl) v(en) v(xip.vg) v(iref) i(vvdda) i(vvddl)
 echo "extract: figures from the schematic, whole circuit from the supply ramp, then the reference sweep"
 run
 rusage time
+let time_points = length(time)
+echo "time_points = $&time_points"
 
-* Strobes at the falling edges of valid: one in the last calibration frame, then four more
+* Strobes at the falling edges of valid: one in the last calibration frame, then one a frame
 meas tran vddl_run find v(vddl) at=30u
 let half = vddl_run / 2
-let count = 5
+let count = strobes
 let k = 1
 while k <= count
   meas tran t_strobe when v(valid)=$&half fall=$&k
@@ -95,9 +81,9 @@ meas tran t_ready when v(ready)=$&half rise=1
 let ready_cycles = (t_ready - t_en_rise) / 500n
 echo "ready_cycles = $&ready_cycles"
 
-* Supply current over the four whole frames after ready
+* Supply current over the whole frames after ready
 let t_frames = t_ready + 0.5u
-let t_frames_end = t_frames + 24u
+let t_frames_end = t_frames + supply_frames * 6u
 meas tran idd_a avg i(vvdda) from=$&t_frames to=$&t_frames_end
 meas tran idd_l avg i(vvddl) from=$&t_frames to=$&t_frames_end
 let supply_ua = -1e6 * (idd_a + idd_l)

@@ -15,19 +15,8 @@ Subtractor error with VGS1 = VGS2 stepped from 0.4 to 1.0 V
 .param t_vdda=0.2u t_vddl=1.2u t_ramp=0.5u t_en=2.1u
 .param frame=6u t_step=33.6u t_edge=20n t_end=69.5u
 
-* Supplies: vdda first, then vddl
-vvdda vdda 0 pwl(0 0 {t_vdda} 0 {t_vdda + t_ramp} {vdd})
-vvddl vddl 0 pwl(0 0 {t_vddl} 0 {t_vddl + t_ramp} {vddl})
-
-* Common mode behind 1 kohm
-vvcm vcm_src 0 0.6
-rvcm vcm_src vcm 1k
-
-* Clock 2 MHz and enable, 1 ns edges behind 100 ohm
-vclk clk_src 0 pulse(0 {vddl} 0.25u 1n 1n 249n 500n)
-rclk clk_src clk 100
-ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 1n} {vddl})
-ren en_src en 100
+.param clock_cycles=200 t_stop={t_end + 1u}
+.include sources.inc
 
 * vg from 0.4 to 1.0 V in 0.1 V steps, behind the DUT's 1/gm at ff_hot
 vvg vg_src 0 pwl(0 0.4

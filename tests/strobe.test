@@ -83,4 +83,25 @@ test strobe-3.10 {largest magnitude of an infinite value fails} -body {
     strobe::largest_magnitude {-Inf 1.0}
 } -returnCodes error -result "strobe: value '-Inf' is not a finite number"
 
+# Analysis time
+proc write_log {name text} {
+    return [makeFile $text $name]
+}
+
+test strobe-4.1 {analysis time is read from the log} -body {
+    strobe::analysis_seconds [write_log time.log "No. of Data Rows : 254\nTotal analysis time (seconds) = 512.25\ntime_points = 254"]
+} -result 512.25
+
+test strobe-4.2 {a log without the analysis time fails} -body {
+    strobe::analysis_seconds [write_log notime.log "No. of Data Rows : 254\ntime_points = 254"]
+} -returnCodes error -result "strobe: the run printed no total analysis time"
+
+test strobe-4.3 {a garbled analysis time fails} -body {
+    strobe::analysis_seconds [write_log garbled.log "Total analysis time (seconds) = 5x2"]
+} -returnCodes error -result "strobe: total analysis time '5x2' is not a number"
+
+test strobe-4.4 {a missing log fails} -body {
+    strobe::analysis_seconds [file join [::tcltest::temporaryDirectory] none.log]
+} -returnCodes error -match glob -result "strobe: no log *"
+
 cleanupTests

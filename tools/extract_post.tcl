@@ -44,6 +44,9 @@ proc main {} {
     puts [format "error_mv = %.4f" [expr {1000.0 * abs($final - $vt_ref)}]]
     puts [format "ready_error_mv = %.4f" [expr {1000.0 * $ready_error}]]
     puts [format "floor_mv = %.4f" [expr {1000.0 * $floor}]]
+
+    # Print the run's analysis time; the deck prints its time points
+    puts [format "analysis_s = %.1f" [strobe::analysis_seconds [file join $folder run.log]]]
 }
 
 if {[catch main message]} {

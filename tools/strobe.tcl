@@ -70,3 +70,23 @@ proc strobe::figure {figures name} {
     }
     return [dict get $figures $name]
 }
+
+# Read ngspice's total analysis time, which 'rusage time' prints once a run
+proc strobe::analysis_seconds {path} {
+    if {![file isfile $path]} {
+        fail "no log $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set found [regexp -all -inline -line \
+            {^\s*Total analysis time \(seconds\) = (\S+)\s*$} $text]
+    if {[llength $found] == 0} {
+        fail "the run printed no total analysis time"
+    }
+    set seconds [lindex $found end]
+    if {![string is double -strict $seconds] || $seconds < 0} {
+        fail "total analysis time '$seconds' is not a number"
+    }
+    return $seconds
+}
