@@ -211,9 +211,42 @@ Run time against the budget
 
 Each whole run prints ngspice's total analysis time. In the whole sign-off
 run, the nine extraction runs took 645 to 800 s each (700.8 s for
-extract_product at tt), against the plan's 2.5 CPU-minutes. Where the time
-goes has not been measured yet. The budget stays pending.
+extract_product at tt, 29,717 time points), against 400 s for
+extract_product at tt (300 aimed).
 
 The first whole runs printed no time at all, because ``rusage totaltime``
 prints nothing in this ngspice. The benches now call ``rusage time``, which
-prints the total analysis time.
+prints the total analysis time. The extract benches print ``time_points``,
+and tools/extract_post.tcl prints that time as ``analysis_s`` and fails when
+the log has none.
+
+First cut: shorter runs. Each whole run ended four frames after ready (100
+cycles after en) and strobed five times. extract_product now ends two frames
+after ready (76 cycles, three strobes), and extract_long and extract_short one
+frame after ready (64 cycles, two strobes). The supply current is taken over
+the whole frames after ready that the run holds (two for the product DUT).
+In ``signoff sim signoff/vtmon.toml extract_product --corner tt`` the run took
+462.4 s and 23,855 time points, and the figures did not move beyond the
+strobe count (error 5.44 mV against 5.47 mV, vout at the three strobes
+within 0.01 mV, supply current 117.2 uA). That is still above the 400 s
+budget. Where the remaining time goes (ramps, load, frames, sweep, and per
+block) has not been measured yet, and the plain level shifters on the routing
+lines are not built yet, so the budget stays pending.
+
+Reference sweep range
+---------------------
+
+The reference sweep ran from 1.6 to 10 uA, so a host whose sink delivers
+2.5 uA or more left 4 ID outside the sweep and the reference stopped with a
+bare interpolation error. The sweep now runs from 1.2 to 17 uA, which spans
+ID to 4 ID for any delivered ID from 1.5 to 4 uA, and tools/vtref.tcl checks
+the span before it fits and says which end is short.
+
+Amplifier start-up operating point
+----------------------------------
+
+The amp_startup bench asked ngspice for an operating point with the supply at
+0 V, which converged only through ngspice's transient fallback. It now starts
+from 0 V with ``uic``, as the extract benches do, and its log says that the
+operating point was skipped. At tt the error was 0.57 mV in
+``signoff sim signoff/vtmon.toml amp_startup --corner tt``.

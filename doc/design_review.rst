@@ -107,11 +107,12 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
      - A whole run of 192 cycles with 400 PSP devices costs 5 to 9
        CPU-minutes, beyond CI's limit for 39 runs.
      - CI fails to land
-     - Each whole run ends four frames after ready, the slot taps toggle only
-       at phase boundaries, and planted circuit faults aim at block benches.
-     - extract_product prints ngspice's analysis time, 700.8 s at tt in the
-       sign-off run. The 2.5 CPU-minute budget is not met and stays pending
-       (see the design notes).
+     - extract_product ends two frames after ready and the check geometries
+       one, the slot taps toggle only at phase boundaries, and planted circuit
+       faults aim at block benches.
+     - extract_product prints ``time_points`` and ``analysis_s``, 462.4 s at
+       tt in ``signoff sim`` (700.8 s before the runs were shortened). The
+       400 s budget is not met and stays pending (see the design notes).
    * - DR11
      - A fully driven HV switch at vdda = 3.6 V sees 3.6 V from gate to
        source, 9% above the process specification.
@@ -148,3 +149,73 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
        and only one XOR input moves at a time.
      - The flow's skew limit and a run with routed line delays are not built
        yet.
+   * - DR12
+     - C3 and C4 are sampled while the reset holds inn, so the charge of their
+       vg-side switches is stored with the sample. The subtractor error runs
+       from -4.5 mV at vg = 0.4 V to -2.5 mV at 1.0 V at tt and reaches
+       7.22 mV at ff_hot.
+     - Breaks subtractor_error
+     - Bottom-plate sampling for C3 and C4. At the end of phases 1 and 4 the
+       reset opens after the vg-side switches of C1 and C2 and before those of
+       C3 and C4.
+     - subtractor bench (``error_mv``, and ``gap_drift_mv`` once the new order
+       is built) at every corner. The new order is not built yet, and the row
+       stays pending.
+   * - DR13
+     - The DUT node floats at 0 V until the first steering closure after the
+       load frame, and the steering line's dip couples onto it (-0.41 mV at
+       tt).
+     - Breaks the dut_low rows
+     - A park current of one to three microamperes into vg in the pre-load and
+       load frames, off while en is low and while the IP extracts.
+     - ``dut_min_v`` of every extract bench at every corner. The park is not
+       built yet, and the rows stay pending with two recorded attempts.
+   * - DR14
+     - A whole run costs 700 to 870 s of analysis, so CI would need about 190
+       minutes on two cores.
+     - CI fails to land on a 2-core machine
+     - The product run ends two frames after ready and the check geometries
+       one. The time table per stretch and block, and plain level shifters on
+       the routing lines, are not built yet.
+     - extract_product prints ``time_points`` and its analysis time. CI's
+       time is recorded in the design notes.
+   * - DR15
+     - Plain level shifters on 24 routing lines save at most 216 of about 795
+       devices, so the first revised budget of 300 s cannot be met by them
+       alone.
+     - Run-time budget
+     - As DR14, and the time is measured before the budget is judged.
+     - As DR14.
+   * - DR16
+     - The loop bench breaks the loop between the amplifier output and vout,
+       which inside one drawn cell are one net.
+     - Breaks amp_phase_margin after layout
+     - ``sc_core`` has separate pins ``ao`` and ``vout`` and brings out ``inn``
+       and ``sum``.
+     - amp_loop on the extracted core. The core is not drawn yet.
+   * - DR17
+     - A plain level shifter's output dips through the pull-up's gate overlap
+       before it rises, so no driver can keep a line on the DUT node from
+       dipping below ground.
+     - dut_low
+     - As DR13.
+     - As DR13.
+   * - DR18
+     - Opening the reset before the vg-side switches of C1 and C2 leaves p1
+       and p2 looking into 0.1 to 0.15 pF, which moves their charge split by
+       about 2 mV per fC at the output.
+     - subtractor_error
+     - Order at the end of phases 1 and 4: summing side, vg side of C1 and C2,
+       reset, vg side of C3 and C4.
+     - subtractor bench at every corner, and the ideal-switch trace for the
+       vg-side switches of C1 and C2 in the design notes. Neither is built
+       yet.
+   * - DR19
+     - vout at vcm meets p4 at VGS1, 0.38 V away for the long DUT at ff_hot,
+       which breaks the rule that vout lies within 0.3 V of every plate it
+       meets.
+     - The plan's own rule, no row
+     - The rule is restated: the step at each closure, coupled to vg through
+       the network, must leave vg inside 0 to 1.2 V.
+     - ``dut_min_v`` and ``dut_max_v`` of every extract bench, and the
+       subtractor bench's ``gap_drift_mv`` once it is built.
