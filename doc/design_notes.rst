@@ -233,6 +233,20 @@ budget. Where the remaining time goes (ramps, load, frames, sweep, and per
 block) has not been measured yet, and the plain level shifters on the routing
 lines are not built yet, so the budget stays pending.
 
+The sign-off run with the shorter benches (``.ci/run`` on a clean clone of
+commit 5811be6, 8 cores) took 2,725 s in all, 2,717 s of it in the spec
+check, against about 2,281 s for the spec check before. The 31 ngspice runs
+added up to 18,871 s of analysis time (315 CPU-minutes), still above the 180
+CPU-minutes that CI may spend. Under the full machine load the runs were
+slower than alone (extract_product at tt 573.0 s against 462.4 s). The
+extract runs took 443 to 590 s at the three corners, with 20,354 to 23,855
+time points, and the mismatch samples 593 to 676 s. The subtractor bench is
+now the most expensive single run, 963 to 1,030 s at the three corners, so
+it sets the end of the spec check and comes first in the time table that is
+still to be measured. The check geometries save only about 3,000 of 23,855
+points by ending one frame earlier, which points at the supply ramps and
+the reference sweep as the next stretches to measure.
+
 Reference sweep range
 ---------------------
 

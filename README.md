@@ -34,23 +34,24 @@ Every test, as CI runs them (the tool tests, then the sign-off):
 ## Results
 
 Every figure comes from the schematic (the layout is not drawn yet). Unless a
-row says otherwise, the figures were printed by the sign-off run of this
-version (`make test`), worst over the corners tt, ss_cold and ff_hot.
+row says otherwise, the figures were printed by the sign-off run (`make test`) on a
+clean clone of commit 5811be6, whose benches this version keeps, worst over
+the corners tt, ss_cold and ff_hot.
 `signoff/pending` lists every row that is not met yet, with its reason.
 
 | row | limit | figure | status |
 |---|---|---|---|
-| function_tt, product DUT at tt | 10 mV | 5.47 mV | met |
-| extraction error, product DUT 0.5/0.35 um | 10 mV | 8.92 mV (ff_hot) | met |
+| function_tt, product DUT at tt | 10 mV | 5.44 mV | met |
+| extraction error, product DUT 0.5/0.35 um | 10 mV | 8.86 mV (ff_hot) | met |
 | extraction error, long DUT 2/1 um | 10 mV | 5.73 mV (tt) | met |
-| extraction error, short DUT 0.3/0.13 um | 10 mV | 8.96 mV (ff_hot) | met |
-| extraction error, 16 mismatch samples at tt | 10 mV | 6.02 mV | met |
-| subtractor error, VGS1 = VGS2 from 0.4 to 1.0 V | 4 mV | 7.22 mV (ff_hot), 4.54 mV (tt) | pending |
+| extraction error, short DUT 0.3/0.13 um | 10 mV | 8.91 mV (ff_hot) | met |
+| extraction error, 16 mismatch samples at tt | 10 mV | 5.98 mV | met |
+| subtractor error, VGS1 = VGS2 from 0.4 to 1.0 V | 4 mV | 7.24 mV (ff_hot), 4.54 mV (tt) | pending |
 | copier ratio error | 2000 ppm | 17.95 ppm (ff_hot) | met |
 | amplifier phase margin, transfer configuration | 55 deg min | 87.8 deg (ff_hot) | met |
 | amplifier start-up error | 5 mV | 0.63 mV (ff_hot) | met |
 | cycles from en to ready | 128 | 50.3 | met |
-| output change after ready | 2 mV | 0.016 mV | met |
+| output change after ready | 2 mV | 0.002 mV | met |
 | supply current at tt | 500 uA | 117 uA | met |
 | DUT node, highest | 1.2 V | 0.76 V (short DUT, ss_cold) | met |
 | DUT node, lowest | 0 V | -0.41 mV (tt, at the first steering closure) | pending |
