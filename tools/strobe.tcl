@@ -44,15 +44,21 @@ proc strobe::worst_deviation {values final} {
     return [largest_magnitude $deviations]
 }
 
-# Read every 'name = number' line of an ngspice log into a dict. A name
-# printed twice keeps its last value, as ngspice's own meas does.
-proc strobe::read_figures {path} {
+# Read a whole log, failing clearly when it is missing
+proc strobe::read_log {path} {
     if {![file isfile $path]} {
         fail "no log $path"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Read every 'name = number' line of an ngspice log into a dict. A name
+# printed twice keeps its last value, as ngspice's own meas does.
+proc strobe::read_figures {path} {
+    set text [read_log $path]
     set figures [dict create]
     foreach {whole name value} [regexp -all -inline -line \
             {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $text] {
@@ -73,12 +79,7 @@ proc strobe::figure {figures name} {
 
 # Read ngspice's total analysis time, which 'rusage time' prints once a run
 proc strobe::analysis_seconds {path} {
-    if {![file isfile $path]} {
-        fail "no log $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [read_log $path]
     set found [regexp -all -inline -line \
             {^\s*Total analysis time \(seconds\) = (\S+)\s*$} $text]
     if {[llength $found] == 0} {
