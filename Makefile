@@ -9,7 +9,7 @@ VVP := build/rtl/vtmon_seq_pc2.vvp build/rtl/vtmon_seq_pc4.vvp
 CONFIG := signoff/vtmon.toml
 CORNER ?= tt
 
-.PHONY: all kit netlists rtl levels check-levels tools-test signoff test sim floor clean
+.PHONY: all kit netlists rtl levels check-levels tools-test signoff test sim floor crossings clean
 
 all: netlists rtl
 
@@ -52,6 +52,11 @@ sim: all
 
 floor: netlists
 	tclsh tools/floor.tcl build/floor
+
+# Block benches at the range crossings, outside CI; writes its table into the design notes
+JOBS ?= 4
+crossings: all
+	tclsh tools/crossings.tcl -jobs $(JOBS)
 
 clean:
 	rm -rf build
