@@ -66,7 +66,7 @@ xcw_vcm vcm 0 cparasitic c=40f
 .tran 5n {t_end} 0 50n uic
 .control
 set num_threads=1
-save v(vout) v(vg) v(vg_src) v(valid) v(ready) v(vddl)
+save v(vout) v(vg) v(vg_src) v(valid) v(ready) v(vddl) v(vdda) v(free) v(scm)
 echo "subtractor: figures from the schematic, B3, B4, B5 and the sequencer"
 run
 rusage time
@@ -74,6 +74,9 @@ rusage time
 * Find ready, then strobe at the next seven falls of valid
 meas tran vddl_run find v(vddl) at=30u
 let half = vddl_run / 2
+meas tran vdda_run find v(vdda) at=30u
+let half_a = vdda_run / 2
+let gap_count = 0
 let t_ready = -1
 meas tran t_ready when v(ready)=$&half rise=1
 if t_ready < 0
@@ -104,10 +107,46 @@ else
       echo "vg_s$&k = $&vg_s"
       echo "level_s$&k = $&level_s"
       echo "frames_s$&k = $&frames"
+
+      * Drift of vout through the strobed frame's two bottom-plate gaps, after
+      * phases 1 and 4, from the reset opening to the summing switch closing
+      let g = 1
+      while g <= 2
+        let t_search = t_strobe - 5u + 3u * (g - 1)
+        let t_open = -1
+        let t_close = -1
+        let vout_open = 1e9
+        let vout_high = 1e9
+        let vout_low = 1e9
+        meas tran t_open when v(free)=$&half_a rise=1 td=$&t_search
+        if t_open > 0
+          meas tran t_close when v(scm)=$&half_a rise=1 td=$&t_open
+        end
+        if t_close > 0
+          meas tran vout_open find v(vout) at=$&t_open
+          meas tran vout_high max v(vout) from=$&t_open to=$&t_close
+          meas tran vout_low min v(vout) from=$&t_open to=$&t_close
+        end
+        let gap_count = gap_count + 1
+        if t_close < 0 or vout_open > 1e8 or vout_high > 1e8 or vout_low > 1e8
+          echo "subtractor: gap $&gap_count is missing"
+        else
+          let drift_up = vout_high - vout_open
+          let drift_down = vout_low - vout_open
+          let gap_span = t_close - t_open
+          let gap_offset = t_open - t_search
+          echo "gap_up_g$&gap_count = $&drift_up"
+          echo "gap_down_g$&gap_count = $&drift_down"
+          echo "gap_span_g$&gap_count = $&gap_span"
+          echo "gap_offset_g$&gap_count = $&gap_offset"
+        end
+        let g = g + 1
+      end
     end
     let k = k + 1
   end
   echo "strobe_count = $&count"
+  echo "gap_count = $&gap_count"
 
   * Check the output range over the swept frames
   let vout_min_v = -1e9

@@ -79,6 +79,7 @@ module vtmon_seq #(
     logic [5:0]     gap_sa, gap_sb, gap_sc_cell, gap_sd;
     logic           gap_run, gap_keeper_off;
     logic [9:0]     phase_sc;
+    logic [9:0]     gap_late;
 
     logic           valid_rise_q;
     logic           valid_fall_q;
@@ -112,6 +113,16 @@ module vtmon_seq #(
             endcase
         end
         sc_config = lines;
+    endfunction
+
+    // Bottom-plate gaps: where C3 or C4 samples while the reset holds inn,
+    // the reset opens after the vg side of C1 and C2 and before that of C3
+    // and C4. These three lines then move late in the gap.
+    function automatic logic [9:0] late_lines(input logic [9:0] lines);
+        late_lines = '0;
+        if (!lines[FREE] && (lines[A3G] || lines[A4G])) begin
+            late_lines[FREE] = 1; late_lines[A3G] = 1; late_lines[A4G] = 1;
+        end
     endfunction
 
     function automatic logic [3:0] steer_config(input logic [2:0] p, input frame_t f);
@@ -184,6 +195,7 @@ module vtmon_seq #(
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             gap_sc         <= '0;
+            gap_late       <= '0;
             gap_steer      <= '0;
             gap_sa         <= '0;
             gap_sb         <= '0;
@@ -199,7 +211,8 @@ module vtmon_seq #(
             upcoming       = (phase_next == 3'd5) ? 3'd0 : phase_next + 3'd1;
             upcoming_frame = frame_next;
             if (phase_next == 3'd5) upcoming_frame = after(frame_next);
-            gap_sc         <= '0;
+            gap_sc         <= late_lines(sc_config(phase_next, frame_next));
+            gap_late       <= late_lines(sc_config(phase_next, frame_next));
             gap_steer      <= steer_config(upcoming, upcoming_frame);
             gap_sa         <= onehot(upcoming);
             gap_sb         <= onehot(upcoming);
@@ -253,9 +266,11 @@ module vtmon_seq #(
 
     assign gap = gap_rise_q & ~gap_fall_q;
 
-    // SC lines: closed on rising slots, opened on falling slots
+    // SC lines: opened on rising slots, closed on falling slots
     // Summing side opens first and the reset closes last; on the way in the
     // reset opens first, then the feedback and summing side, then the input.
+    // In a bottom-plate gap the reset opens in slot 2 and the vg side of C3
+    // and C4 in slot 3.
     function automatic int sc_set_slot(input int i);
         case (i)
             SCM:                sc_set_slot = 1;
@@ -275,13 +290,33 @@ module vtmon_seq #(
     endfunction
 
     for (genvar i = 0; i < 10; i++) begin : g_sc
-        seq_line #(
-            .SET_AT_PHASE(1'b1), .SET_SLOT(sc_set_slot(i)), .CLEAR_SLOT(sc_clear_slot(i))
-        ) u_line (
-            .gap_tap(gap_tap), .en_tap(en_tap),
-            .set_target(phase_sc[i]), .clear_target(gap_sc[i]),
-            .line(sc_line[i])
-        );
+        if (i == FREE) begin : g_reset
+            seq_late_line #(
+                .SET_SLOT(sc_set_slot(i)), .CLEAR_SLOT(sc_clear_slot(i)),
+                .LATE_SLOT(2), .LATE_LEVEL(1'b1)
+            ) u_line (
+                .gap_tap(gap_tap), .en_tap(en_tap),
+                .set_target(phase_sc[i]), .clear_target(gap_sc[i]),
+                .late_target(gap_late[i]), .line(sc_line[i])
+            );
+        end else if (i == A3G || i == A4G) begin : g_inn_side
+            seq_late_line #(
+                .SET_SLOT(sc_set_slot(i)), .CLEAR_SLOT(sc_clear_slot(i)),
+                .LATE_SLOT(3), .LATE_LEVEL(1'b0)
+            ) u_line (
+                .gap_tap(gap_tap), .en_tap(en_tap),
+                .set_target(phase_sc[i]), .clear_target(gap_sc[i]),
+                .late_target(gap_late[i]), .line(sc_line[i])
+            );
+        end else begin : g_plain
+            seq_line #(
+                .SET_AT_PHASE(1'b1), .SET_SLOT(sc_set_slot(i)), .CLEAR_SLOT(sc_clear_slot(i))
+            ) u_line (
+                .gap_tap(gap_tap), .en_tap(en_tap),
+                .set_target(phase_sc[i]), .clear_target(gap_sc[i]),
+                .line(sc_line[i])
+            );
+        end
     end
 
     // Steering: the new path closes before the old one opens

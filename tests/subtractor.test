@@ -88,17 +88,73 @@ test subtractor-4.6 {a level strobed twice fails} -body {
     subtractor::errors $figures
 } -returnCodes error -result "subtractor: level 0p4 V was strobed twice"
 
-test subtractor-5.1 {the script prints every level and the worst} -body {
+test subtractor-4.7 {each gap keeps its larger drift with its sign} -body {
+    lmap drift [subtractor::gap_drifts [case_figures subtractor_run.log]] {format %.4f $drift}
+} -result {0.0120 -0.0180 0.0090 0.0021 0.0030 -0.0070}
+
+test subtractor-4.8 {a garbled gap figure fails as missing} -body {
+    subtractor::gap_drifts [case_figures subtractor_garbled_gap.log]
+} -returnCodes error -result "strobe: the run printed no figure gap_down_g4"
+
+test subtractor-4.9 {a missing gap count fails} -body {
+    set figures [case_figures subtractor_run.log]
+    dict unset figures gap_count
+    subtractor::gap_drifts $figures
+} -returnCodes error -result "strobe: the run printed no figure gap_count"
+
+test subtractor-4.10 {a gap count that is not two a strobe fails} -body {
+    set figures [case_figures subtractor_run.log]
+    dict set figures gap_count 5
+    subtractor::gap_drifts $figures
+} -returnCodes error -result "subtractor: gap_count 5 is not two a strobe (3 strobes)"
+
+test subtractor-4.11 {a window that runs into the next phase fails} -body {
+    set figures [case_figures subtractor_run.log]
+    dict set figures gap_span_g2 1.245e-06
+    subtractor::gap_drifts $figures
+} -returnCodes error -result "subtractor: gap 2 lasts 1245.0 ns, outside 150 to 300 ns"
+
+test subtractor-4.12 {a window that opens outside the gap fails} -body {
+    set figures [case_figures subtractor_run.log]
+    dict set figures gap_offset_g5 1.01e-06
+    subtractor::gap_drifts $figures
+} -returnCodes error -result "subtractor: gap 5 opens after 1010.0 ns, outside 150 to 300 ns"
+
+test subtractor-4.13 {a rise below vout at the opening fails} -body {
+    set figures [case_figures subtractor_run.log]
+    dict set figures gap_up_g3 -0.0090
+    subtractor::gap_drifts $figures
+} -returnCodes error -result "subtractor: gap 3 has a rise of -0.0090 V and a fall of 0 V"
+
+test subtractor-4.14 {the worst drift is a fall, listed first} -body {
+    set figures [case_figures subtractor_run.log]
+    dict set figures gap_down_g1 -0.0250
+    strobe::largest_magnitude [subtractor::gap_drifts $figures]
+} -result 0.025
+
+test subtractor-4.15 {the worst drift is a rise, listed last} -body {
+    set figures [case_figures subtractor_run.log]
+    dict set figures gap_up_g6 0.0250
+    strobe::largest_magnitude [subtractor::gap_drifts $figures]
+} -result 0.025
+
+test subtractor-5.1 {the script prints every level, the worst and the gap drift} -body {
     run_post subtractor_run.log
 } -result {0 {subtractor_post: figures from the schematic, vout - vg at each level
 error_0p4_mv = 1.2000
 error_0p5_mv = -2.5000
 error_0p6_mv = 0.3000
-error_mv = 2.5000}}
+error_mv = 2.5000
+gap_drift_mv = 18.0000}}
 
 test subtractor-5.2 {the script fails on a garbled log} -body {
     run_post subtractor_garbled.log
 } -result {1 {strobe: the run printed no figure vout_s2
+child process exited abnormally}}
+
+test subtractor-5.4 {the script fails on a garbled gap figure} -body {
+    run_post subtractor_garbled_gap.log
+} -result {1 {strobe: the run printed no figure gap_down_g4
 child process exited abnormally}}
 
 test subtractor-5.3 {the script fails without its folder} -body {

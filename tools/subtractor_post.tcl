@@ -6,6 +6,11 @@ source [file join [file dirname [file normalize [info script]]] strobe.tcl]
 namespace eval subtractor {
     # Largest step between the source and vg at a strobe, in volts
     variable vg_tolerance 0.005
+
+    # A bottom-plate gap's window must open 150 to 300 ns after its search
+    # starts (the gap itself starts 250 ns after it) and last 150 to 300 ns
+    variable gap_least 150e-9
+    variable gap_most 300e-9
 }
 
 proc subtractor::fail {message} {
@@ -49,6 +54,37 @@ proc subtractor::errors {figures} {
     return $result
 }
 
+# Collect vout's drift through every bottom-plate gap, in volts. Each gap
+# gives its rise and fall from vout at the reset opening, and the one of
+# larger magnitude is kept with its sign. The deck measures two gaps a strobe.
+proc subtractor::gap_drifts {figures} {
+    variable gap_least
+    variable gap_most
+    set strobes [strobe::figure $figures strobe_count]
+    set count [strobe::figure $figures gap_count]
+    if {$count != 2 * $strobes} {
+        fail "gap_count $count is not two a strobe ($strobes strobes)"
+    }
+    set result {}
+    for {set g 1} {$g <= int($count)} {incr g} {
+        set up [strobe::figure $figures gap_up_g$g]
+        set down [strobe::figure $figures gap_down_g$g]
+        foreach name {offset span} what {"opens after" "lasts"} {
+            set value [strobe::figure $figures gap_${name}_g$g]
+            if {$value < $gap_least || $value > $gap_most} {
+                fail [format "gap %d %s %.1f ns, outside %.0f to %.0f ns" \
+                        $g $what [expr {1e9 * $value}] \
+                        [expr {1e9 * $gap_least}] [expr {1e9 * $gap_most}]]
+            }
+        }
+        if {$up < 0 || $down > 0} {
+            fail "gap $g has a rise of $up V and a fall of $down V"
+        }
+        lappend result [expr {abs($down) > abs($up) ? $down : $up}]
+    }
+    return $result
+}
+
 # Pick the error of largest magnitude from a list of {label error} pairs
 proc subtractor::worst {errors} {
     if {[llength $errors] == 0} {
@@ -67,6 +103,7 @@ proc subtractor::main {} {
     }
     set figures [strobe::read_figures [file join $::env(SIGNOFF_DIR) run.log]]
     set errors [errors $figures]
+    set drifts [gap_drifts $figures]
 
     # Print the figures, all from this run of the schematic
     puts "subtractor_post: figures from the schematic, vout - vg at each level"
@@ -75,6 +112,7 @@ proc subtractor::main {} {
         puts [format "error_%s_mv = %.4f" $name [expr {1000.0 * $error}]]
     }
     puts [format "error_mv = %.4f" [expr {1000.0 * [worst $errors]}]]
+    puts [format "gap_drift_mv = %.4f" [expr {1000.0 * [strobe::largest_magnitude $drifts]}]]
 }
 
 if {[file normalize $::argv0] eq [file normalize [info script]]} {
