@@ -26,8 +26,13 @@ iref isink 0 pwl(0 0 {t_vdda + t_ramp} 0 {t_vdda + t_ramp + 0.2u} 2u)
 rsink isink 0 10meg
 csink isink 0 0.5p
 
-* Next stage: 2 pF sampling load
-xcload vout 0 cap_cmim w=36.5u l=36.5u
+* Next stage: its sampler, a switch with its dummy driven from valid through a
+* phase driver, holds vout on 2 pF. The dummy sits on the held side.
+xsample_drv vdda vddl 0 valid sample sample_b drv
+xsample vout held sample sample_b 0 swn
+xcload held 0 cap_cmim w=36.5u l=36.5u
+xcw_sample sample 0 cparasitic c=20f
+xcw_sample_b sample_b 0 cparasitic c=20f
 
 * Output loads of valid and ready
 cvalid valid 0 10f
@@ -46,14 +51,18 @@ vsweepmeter sweep xip.vg 0
 .tran 5n {t_end} 0 50n uic
 .control
 set num_threads=1
-save v(vout) v(valid) v(ready) v(vddl) v(en) v(xip.vg) v(iref) i(vvdda) i(vvddl) i(vmeter) i(vsweepmeter)
+save v(vout) v(held) v(valid) v(ready) v(vddl) v(vdda) v(en) v(xip.vg) v(iref) i(vvdda) i(vvddl) i(vmeter) i(vsweepmeter)
+save v(xip.scm) v(xip.free) v(xip.a1g) v(xip.a3g) v(xip.a4o) v(xip.sa0) v(xip.sa1)
 echo "extract: figures from the schematic, whole circuit from the supply ramp, then the reference sweep"
 run
 rusage time
 let time_points = length(time)
 echo "time_points = $&time_points"
 
-* Strobes at the falling edges of valid: one in the last calibration frame, then one a frame
+* Strobes at the falling edges of valid: one in the last calibration frame,
+* then one a frame. The sampler's held value is judged 200 ns after valid
+* falls, once its switch has opened, and compared with its tracking value
+* 50 ns before the fall.
 meas tran vddl_run find v(vddl) at=30u
 let half = vddl_run / 2
 let count = strobes
@@ -62,8 +71,9 @@ while k <= count
   meas tran t_strobe when v(valid)=$&half fall=$&k
   let t_early = t_strobe - 50n
   let t_after = t_strobe + 2n
-  meas tran vout_strobe find v(vout) at=$&t_strobe
-  meas tran vout_early find v(vout) at=$&t_early
+  let t_held = t_strobe + 200n
+  meas tran vout_strobe find v(held) at=$&t_held
+  meas tran vout_early find v(held) at=$&t_early
   meas tran ready_level find v(ready) at=$&t_after
   let vout_s = vout_strobe
   let vout_e = vout_early
@@ -74,6 +84,62 @@ while k <= count
   let k = k + 1
 end
 echo "strobe_count = $&count"
+
+* Edges of the last strobed frame's gaps after phases 1 and 2, at mid-swing
+* of the phase lines, in the order in which they must come: summing side,
+* vg side, reset (opening after phase 1) or feedback plate, vg side of C3 and
+* C4 or reset (closing after phase 2), then the refreshing cell's Sa. They
+* are printed from the start of each search, to keep their resolution.
+meas tran vdda_run find v(vdda) at=30u
+let half_a = vdda_run / 2
+let g = 1
+while g <= 2
+  let t_search = t_strobe - 6u + g * 1u
+  let edge_1 = -1
+  let edge_2 = -1
+  let edge_3 = -1
+  let edge_4 = -1
+  let edge_5 = -1
+  meas tran edge_1 when v(xip.scm)=$&half_a fall=1 td=$&t_search
+  if g eq 1
+    meas tran edge_2 when v(xip.a1g)=$&half_a fall=1 td=$&t_search
+    meas tran edge_3 when v(xip.free)=$&half_a rise=1 td=$&t_search
+    meas tran edge_4 when v(xip.a3g)=$&half_a fall=1 td=$&t_search
+    meas tran edge_5 when v(xip.sa0)=$&half_a fall=1 td=$&t_search
+  else
+    meas tran edge_2 when v(xip.a3g)=$&half_a fall=1 td=$&t_search
+    meas tran edge_3 when v(xip.a4o)=$&half_a fall=1 td=$&t_search
+    meas tran edge_4 when v(xip.free)=$&half_a fall=1 td=$&t_search
+    meas tran edge_5 when v(xip.sa1)=$&half_a fall=1 td=$&t_search
+  end
+  let vg_open = 1e9
+  let vg_high = 1e9
+  let vg_low = 1e9
+  if edge_1 > 0 and edge_5 > edge_1
+    meas tran vg_open find v(xip.vg) at=$&edge_1
+    meas tran vg_high max v(xip.vg) from=$&edge_1 to=$&edge_5
+    meas tran vg_low min v(xip.vg) from=$&edge_1 to=$&edge_5
+  end
+  if edge_1 < 0 or edge_2 < 0 or edge_3 < 0 or edge_4 < 0 or edge_5 < 0 or vg_open > 1e8 or vg_high > 1e8 or vg_low > 1e8
+    echo "extract: an edge of gap $&g is missing"
+  else
+    let edge_1 = edge_1 - t_search
+    let edge_2 = edge_2 - t_search
+    let edge_3 = edge_3 - t_search
+    let edge_4 = edge_4 - t_search
+    let edge_5 = edge_5 - t_search
+    echo "edge1_g$&g = $&edge_1"
+    echo "edge2_g$&g = $&edge_2"
+    echo "edge3_g$&g = $&edge_3"
+    echo "edge4_g$&g = $&edge_4"
+    echo "edge5_g$&g = $&edge_5"
+    let vg_up = vg_high - vg_open
+    let vg_down = vg_low - vg_open
+    echo "vg_up_g$&g = $&vg_up"
+    echo "vg_down_g$&g = $&vg_down"
+  end
+  let g = g + 1
+end
 
 * Ready time from the enable edge
 meas tran t_en_rise when v(en)=$&half rise=1

@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here vtref.tcl]
 source [file join $here strobe.tcl]
+source [file join $here edges.tcl]
 
 proc main {} {
     if {![info exists ::env(SIGNOFF_DIR)]} {
@@ -44,6 +45,10 @@ proc main {} {
     puts [format "error_mv = %.4f" [expr {1000.0 * abs($final - $vt_ref)}]]
     puts [format "ready_error_mv = %.4f" [expr {1000.0 * $ready_error}]]
     puts [format "floor_mv = %.4f" [expr {1000.0 * $floor}]]
+
+    # Print the edge order of the last strobed frame
+    puts [format "edge_spacing_min_ns = %.2f" [expr {1e9 * [edges::spacing_min $figures]}]]
+    puts [format "vg_gap_step_mv = %.4f" [expr {1000.0 * abs([edges::vg_step $figures])}]]
 
     # Print the run's analysis time; the deck prints its time points
     puts [format "analysis_s = %.1f" [strobe::analysis_seconds [file join $folder run.log]]]
