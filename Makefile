@@ -5,7 +5,8 @@ export KIT
 CELLS := copier_cell keeper dut steer swn amp drv slot_delay
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/seq_line.sv rtl/seq_late_line.sv rtl/vtmon_seq.sv rtl/vtmon_seq_cosim.sv
-VVP := build/rtl/vtmon_seq_pc2.vvp build/rtl/vtmon_seq_pc4.vvp
+VVP := build/rtl/vtmon_seq_pc2.vvp build/rtl/vtmon_seq_pc4.vvp build/rtl/vtmon_seq_wake.vvp
+WAKE_SEED := 5
 CONFIG := signoff/vtmon.toml
 CORNER ?= tt
 
@@ -28,6 +29,11 @@ rtl: $(VVP)
 build/rtl/vtmon_seq_pc%.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -P vtmon_seq_cosim.PHASE_CYCLES=$* -o $@ -s vtmon_seq_cosim $(RTL)
+
+# Registers waking in a fixed random state, for the start-up bench
+build/rtl/vtmon_seq_wake.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -P vtmon_seq_cosim.WAKE_SEED=$(WAKE_SEED) -o $@ -s vtmon_seq_cosim $(RTL)
 
 # The sequencer and driver levels are generated; keep the committed copies current
 levels:

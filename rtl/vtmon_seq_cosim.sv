@@ -2,12 +2,16 @@
 
 `timescale 1ps / 1ps
 
+`define WAKE_LINE(line) line.set_q = $random(seed); line.clear_q = $random(seed);
+`define WAKE_LATE(line) `WAKE_LINE(line) line.late_q = $random(seed);
+
 // d_cosim takes its ports in declaration order. The ngspice 45 Icarus shim
 // hangs on a port wider than 32 bits, so the lines leave in two vectors.
 // They leave inverted, because each enters the analog side through a kit
 // inverter, which costs half the transistors of a buffer in simulation.
 module vtmon_seq_cosim #(
-    parameter int PHASE_CYCLES = 2
+    parameter int PHASE_CYCLES = 2,
+    parameter int WAKE_SEED    = 0
 ) (
     input  logic [20:0] taps,
     output logic [21:0] lines_high,
@@ -34,5 +38,70 @@ module vtmon_seq_cosim #(
         .valid(lines[40]),
         .ready(lines[41])
     );
+
+    // Wake every register in a random state from WAKE_SEED at time 0, as
+    // after power-up; zero leaves them unknown until en resets them
+    if (WAKE_SEED != 0) begin : g_wake
+        initial begin
+            int seed;
+            seed = WAKE_SEED;
+            u_seq.en_sync        = $random(seed);
+            u_seq.running        = $random(seed);
+            u_seq.cycle          = $random(seed);
+            u_seq.phase          = $random(seed);
+            u_seq.frame          = u_seq.frame.first();
+            repeat ($unsigned($random(seed)) % 6) u_seq.frame = u_seq.frame.next();
+            u_seq.gap_sc         = $random(seed);
+            u_seq.gap_late       = $random(seed);
+            u_seq.gap_steer      = $random(seed);
+            u_seq.gap_sa         = $random(seed);
+            u_seq.gap_sb         = $random(seed);
+            u_seq.gap_sc_cell    = $random(seed);
+            u_seq.gap_sd         = $random(seed);
+            u_seq.gap_run        = $random(seed);
+            u_seq.gap_keeper_off = $random(seed);
+            u_seq.phase_sc       = $random(seed);
+            u_seq.valid_rise_q   = $random(seed);
+            u_seq.valid_fall_q   = $random(seed);
+            u_seq.gap_rise_q     = $random(seed);
+            u_seq.gap_fall_q     = $random(seed);
+            u_seq.ready          = $random(seed);
+            `WAKE_LINE(u_seq.g_sc[0].g_plain.u_line)
+            `WAKE_LATE(u_seq.g_sc[1].g_reset.u_line)
+            `WAKE_LINE(u_seq.g_sc[2].g_plain.u_line)
+            `WAKE_LINE(u_seq.g_sc[3].g_plain.u_line)
+            `WAKE_LINE(u_seq.g_sc[4].g_plain.u_line)
+            `WAKE_LINE(u_seq.g_sc[5].g_plain.u_line)
+            `WAKE_LATE(u_seq.g_sc[6].g_inn_side.u_line)
+            `WAKE_LINE(u_seq.g_sc[7].g_plain.u_line)
+            `WAKE_LATE(u_seq.g_sc[8].g_inn_side.u_line)
+            `WAKE_LINE(u_seq.g_sc[9].g_plain.u_line)
+            `WAKE_LINE(u_seq.u_run)
+            `WAKE_LINE(u_seq.u_keeper)
+        end
+    end
+
+    for (genvar i = 0; i < 4; i++) begin : g_wake_steer
+        if (WAKE_SEED != 0) begin : g_on
+            initial begin
+                int seed;
+                seed = WAKE_SEED * 16 + i + 1;
+                `WAKE_LINE(u_seq.g_steer[i].u_line)
+            end
+        end
+    end
+
+    for (genvar i = 0; i < 6; i++) begin : g_wake_cell
+        if (WAKE_SEED != 0) begin : g_on
+            initial begin
+                int seed;
+                seed = WAKE_SEED * 16 + i + 5;
+                `WAKE_LINE(u_seq.g_cell[i].u_sa)
+                `WAKE_LINE(u_seq.g_cell[i].u_sb)
+                `WAKE_LINE(u_seq.g_cell[i].u_sc)
+                `WAKE_LINE(u_seq.g_cell[i].u_sd)
+            end
+        end
+    end
 
 endmodule
