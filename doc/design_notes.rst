@@ -264,3 +264,80 @@ The amp_startup bench asked ngspice for an operating point with the supply at
 from 0 V with ``uic``, as the extract benches do, and its log says that the
 operating point was skipped. At tt the error was 0.57 mV in
 ``signoff sim signoff/vtmon.toml amp_startup --corner tt``.
+
+Bottom-plate sampling of C3 and C4
+----------------------------------
+
+The first-cut subtractor error (above) came from the vg-side switches of C3
+and C4, which opened while the reset still held inn. At the end of phases 1
+and 4 the sequencer now opens, one gap slot apart: the summing switch (slot
+0), the vg side of C1 and C2 (slot 1), the reset (slot 2), and the vg side of
+C3 and C4 (slot 3). The copier and steering lines keep slots 4 to 9. Every
+other gap keeps its order: summing side (0), input side (1), feedback plate
+(2), then the reset closes (3).
+
+One set flop and one clear flop per line cannot give this, because the reset
+and the vg-side lines of C3 and C4 then move on different slots in different
+gaps, and the reset opens in the gap after phase 1 but at the phase start
+after phase 2. These three lines are built by ``seq_late_line``, which adds a
+third toggle flop on a later gap slot. Each of the three flops moves on its
+own tap edge, so the line still cannot glitch. The targets come from
+``late_lines()``, which marks every gap that ends a phase in which C3 or C4
+samples while the reset is closed.
+
+In ``signoff sim signoff/vtmon.toml subtractor`` at each corner the worst
+error over the sweep fell as follows. The runs took 1003 s (tt), 966 s
+(ss_cold) and 1035 s (ff_hot) of analysis, the last two side by side.
+
+=======  ============  =========  ======================  ==============
+corner   before        now        range over the sweep    gap_drift_mv
+=======  ============  =========  ======================  ==============
+tt       4.54 mV       0.304 mV   +0.25 to -0.30 mV       100.6
+ss_cold  2.56 mV       0.599 mV   +0.60 to -0.29 mV       21.0
+ff_hot   7.24 mV       0.904 mV   -0.15 to -0.90 mV       244.0
+=======  ============  =========  ======================  ==============
+
+The ideal-switch trace was repeated with the new order, in two copies of that
+run's deck outside the repository. In each copy two switches were replaced by
+ngspice switches with no charge (2 kohm on), and vg was held at 0.4 V up to
+the first strobe after ready and at 1.0 V up to the second. The table gives
+vout - vg at those strobes at tt. The transistor row comes from the full
+subtractor run, whose 1.0 V strobe follows a 0.9 V frame instead of a 0.4 V
+frame.
+
+=============================================  ==========  ==========
+vg-side switches                               vg = 0.4 V  vg = 1.0 V
+=============================================  ==========  ==========
+transistors (subtractor bench, tt)             +0.12 mV    -0.30 mV
+C3 and C4 ideal                                +0.57 mV    +0.04 mV
+C1 and C2 ideal                                -0.25 mV    -0.62 mV
+=============================================  ==========  ==========
+
+The charge of each pair now moves the output by 0.3 to 0.45 mV, and the two
+pairs partly cancel.
+
+Open-loop drift in the bottom-plate gaps
+----------------------------------------
+
+From the reset opening to the next phase start (about 245 ns) the amplifier
+runs open-loop, and the plan expected vout to drift by 10 to 25 mV. The
+subtractor bench prints that drift as ``gap_drift_mv``. In the runs above
+it was 21.0 mV at ss_cold, 100.6 mV at tt and 244.0 mV at ff_hot, every time
+in the gap after phase 1 with vg at 0.4 V. At tt it falls to 12.6 mV there
+at 1.0 V. After phase 4 it runs from +4.8 mV at 0.4 V to
+-27.6 mV at 1.0 V.
+
+The trace runs above point at the causes. With ideal vg-side switches on C3
+and C4 the drift after phase 1 was -85 mV at 0.4 V and -81 mV at 1.0 V,
+nearly independent of vg, as the reset switch's own charge on inn would
+be (this was not traced further). The transistor switches of C3 and C4 add
++186 mV at 0.4 V and +94 mV at 1.0 V. Their charge moves the floating p3
+and p4, and through C3 and C4 the floating inn, because the whole island
+floats once the reset has opened. With ideal vg-side switches on C1 and
+C2 instead, the drift after phase 1 was 165 mV at 0.4 V and 72 mV at 1.0 V,
+which was not traced further. The island's charge does not change, so the
+sample is not disturbed, which the subtractor error confirms.
+
+No row limits this drift. It matters where vout meets p4 at the start of
+phase 2 and p3 at the start of phase 5, because the step couples onto vg.
+The DUT range rows of the extract benches cover that case.
