@@ -53,7 +53,9 @@ xip vdda vddl 0 iref vcm clk en vout valid ready vtmon dut_w={dut_w} dut_l={dut_
 .tran 5n {t_end} 0 50n uic
 .control
 set num_threads=1
-save v(xip.vg) v(en) v(vddl) v(vout) v(iref)
+save v(xip.vg) v(en) v(vddl) v(vdda) v(vout) v(iref)
+save v(xip.scm) v(xip.free) v(xip.a1g) v(xip.a1o) v(xip.a2g) v(xip.a2o) v(xip.a3g) v(xip.a3o)
+save v(xip.a4g) v(xip.a4o) v(xip.t1) v(xip.d1) v(xip.t4) v(xip.d4) v(xip.run) v(xip.kp)
 echo "startup_stopped: figures from the schematic, whole circuit with clk held low"
 run
 rusage time
@@ -90,6 +92,26 @@ else
   echo "dut_max_en_high_v = $&dut_max_en_high_v"
   echo "dut_min_v = $&dut_min_v"
   echo "dut_max_v = $&dut_max_v"
+end
+
+* Count the SC, steering, run and keeper lines that stand high at the end
+meas tran vdda_run find v(vdda) at=2u
+let lines_high = 0
+foreach line scm free a1g a1o a2g a2o a3g a3o a4g a4o t1 d1 t4 d4 run kp
+  let level = 1e9
+  meas tran level find v(xip.$line) at=4u
+  if level > 1e8
+    echo "startup_stopped: line $line was not measured"
+    let lines_high = 1e9
+  else
+    if level > vdda_run / 2
+      let lines_high = lines_high + 1
+      echo "startup_stopped: line $line is high"
+    end
+  end
+end
+if lines_high < 1e8
+  echo "lines_high = $&lines_high"
 end
 .endc
 .end

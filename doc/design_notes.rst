@@ -341,3 +341,32 @@ sample is not disturbed, which the subtractor error confirms.
 No row limits this drift. It matters where vout meets p4 at the start of
 phase 2 and p3 at the start of phase 5, because the step couples onto vg.
 The DUT range rows of the extract benches cover that case.
+
+DUT node below ground in the supply ramp
+----------------------------------------
+
+The start-up bench (``startup_stopped``) ramps both supplies with clk held
+low, keeps en low to 2.1 us and then raises it, and ends at 4.1 us. The
+sequencer's registers wake in a random state drawn from a fixed seed
+(``WAKE_SEED`` of the co-simulation wrapper, 5 in the Makefile). In
+``signoff sim signoff/vtmon.toml startup_stopped --corner tt`` (67 s of
+analysis) no SC, steering, run or keeper line stood high at the end, and
+the DUT node stayed between -0.70 uV and +0.83 mV. With en high it stayed
+between +0.44 uV and +2.05 uV.
+
+The row ``startup_stopped_dut_low`` (at least 0 V) fails by 0.70 uV, at
+0.72 us, which is the end of the vdda ramp, while en is low and no line
+moves. The node floats there, because the DUT carries no current below its
+threshold and every switch on vg is open. The vdda ramp first lifts it to
+0.83 mV (at 0.35 us) and it then settles just below ground. Which device
+couples it has not been traced. The extract benches measure the DUT node
+from t = 0 as well, so they will show the same dip once the first steering
+closure no longer sets their minimum. The park current is off while en is
+low, so it will not lift the node here.
+
+In the co-simulation the async reset acts at time 0, just after the wake
+state is deposited. A probe in a copy of the wrapper (outside the
+repository) read every probed register at 0 one nanosecond in. The run
+therefore shows that the reset and the en-tap masks clear a random wake
+state before vddl is up and that nothing moves when en rises with clk
+stopped. It does not hold a random state past time 0.
