@@ -53,6 +53,7 @@ vsweepmeter sweep xip.vg 0
 set num_threads=1
 save v(vout) v(held) v(valid) v(ready) v(vddl) v(vdda) v(en) v(xip.vg) v(iref) i(vvdda) i(vvddl) i(vmeter) i(vsweepmeter)
 save v(xip.scm) v(xip.free) v(xip.a1g) v(xip.a3g) v(xip.a4o) v(xip.sa0) v(xip.sa1)
+save v(xip.sc4) v(xip.sc5) v(xip.t4) v(xip.d1)
 echo "extract: figures from the schematic, whole circuit from the supply ramp, then the reference sweep"
 run
 rusage time
@@ -88,7 +89,9 @@ echo "strobe_count = $&count"
 * Edges of the last strobed frame's gaps after phases 1 and 2, at mid-swing
 * of the phase lines, in the order in which they must come: summing side,
 * vg side, reset (opening after phase 1) or feedback plate, vg side of C3 and
-* C4 or reset (closing after phase 2), then the refreshing cell's Sa. They
+* C4 or reset (closing after phase 2), then the first routing edge of slot 4.
+* That is the earliest of the refreshing cell's Sa opening, the next out1
+* cell's Sc closing and, after phase 1, the steering to 4 ID closing. They
 * are printed from the start of each search, to keep their resolution.
 meas tran vdda_run find v(vdda) at=30u
 let half_a = vdda_run / 2
@@ -100,17 +103,41 @@ while g <= 2
   let edge_3 = -1
   let edge_4 = -1
   let edge_5 = -1
+  let route_sa = -1
+  let route_sc = -1
+  let route_t4 = 1
+  let route_d1 = 1
   meas tran edge_1 when v(xip.scm)=$&half_a fall=1 td=$&t_search
   if g eq 1
     meas tran edge_2 when v(xip.a1g)=$&half_a fall=1 td=$&t_search
     meas tran edge_3 when v(xip.free)=$&half_a rise=1 td=$&t_search
     meas tran edge_4 when v(xip.a3g)=$&half_a fall=1 td=$&t_search
-    meas tran edge_5 when v(xip.sa0)=$&half_a fall=1 td=$&t_search
+    meas tran route_sa when v(xip.sa0)=$&half_a fall=1 td=$&t_search
+    meas tran route_sc when v(xip.sc4)=$&half_a rise=1 td=$&t_search
+    let route_t4 = -1
+    let route_d1 = -1
+    meas tran route_t4 when v(xip.t4)=$&half_a rise=1 td=$&t_search
+    meas tran route_d1 when v(xip.d1)=$&half_a rise=1 td=$&t_search
   else
     meas tran edge_2 when v(xip.a3g)=$&half_a fall=1 td=$&t_search
     meas tran edge_3 when v(xip.a4o)=$&half_a fall=1 td=$&t_search
     meas tran edge_4 when v(xip.free)=$&half_a fall=1 td=$&t_search
-    meas tran edge_5 when v(xip.sa1)=$&half_a fall=1 td=$&t_search
+    meas tran route_sa when v(xip.sa1)=$&half_a fall=1 td=$&t_search
+    meas tran route_sc when v(xip.sc5)=$&half_a rise=1 td=$&t_search
+  end
+  if route_sa > 0 and route_sc > 0 and route_t4 > 0 and route_d1 > 0
+    let edge_5 = route_sa
+    if route_sc < edge_5
+      let edge_5 = route_sc
+    end
+    if g eq 1
+      if route_t4 < edge_5
+        let edge_5 = route_t4
+      end
+      if route_d1 < edge_5
+        let edge_5 = route_d1
+      end
+    end
   end
   let vg_open = 1e9
   let vg_high = 1e9

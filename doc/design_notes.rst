@@ -349,18 +349,21 @@ The start-up bench (``startup_stopped``) ramps both supplies with clk held
 low, keeps en low to 2.1 us and then raises it, and ends at 4.1 us. The
 sequencer's registers wake in a random state drawn from a fixed seed
 (``WAKE_SEED`` of the co-simulation wrapper, 5 in the Makefile). In
-``signoff sim signoff/vtmon.toml startup_stopped --corner tt`` (67 s of
+``signoff sim signoff/vtmon.toml startup_stopped --corner tt`` (77 s of
 analysis) no SC, steering, run or keeper line stood high at the end, and
 the DUT node stayed between -0.70 uV and +0.83 mV. With en high it stayed
-between +0.44 uV and +2.05 uV.
+between +0.44 uV and +2.05 uV. At ss_cold and ff_hot (the same command with
+``--corner ss_cold,ff_hot``) no line stood high either, and the node stayed
+between +2.1 nV and +0.76 mV (ss_cold) and between +0.17 uV and +0.85 mV
+(ff_hot).
 
-The row ``startup_stopped_dut_low`` (at least 0 V) fails by 0.70 uV, at
-0.72 us, which is the end of the vdda ramp, while en is low and no line
+The row ``startup_stopped_dut_low`` (at least 0 V) fails at tt by 0.70 uV,
+at 0.72 us, which is the end of the vdda ramp, while en is low and no line
 moves. The node floats there, because the DUT carries no current below its
 threshold and every switch on vg is open. The vdda ramp first lifts it to
 0.83 mV (at 0.35 us) and it then settles just below ground. Which device
 couples it has not been traced. The extract benches measure the DUT node
-from t = 0 as well, so they will show the same dip once the first steering
+from t = 0 as well, so they can show the same dip once the first steering
 closure no longer sets their minimum. The park current is off while en is
 low, so it will not lift the node here.
 
