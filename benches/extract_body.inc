@@ -62,8 +62,8 @@ echo "time_points = $&time_points"
 
 * Strobes at the falling edges of valid: one in the last calibration frame,
 * then one a frame. The sampler's held value is judged 200 ns after valid
-* falls, once its switch has opened, and compared with its tracking value
-* 50 ns before the fall.
+* falls, once its switch has opened. Its tracking value 50 ns before the fall
+* and vout at the fall are printed beside it.
 meas tran vddl_run find v(vddl) at=30u
 let half = vddl_run / 2
 let count = strobes
@@ -75,12 +75,15 @@ while k <= count
   let t_held = t_strobe + 200n
   meas tran vout_strobe find v(held) at=$&t_held
   meas tran vout_early find v(held) at=$&t_early
+  meas tran vout_fall find v(vout) at=$&t_strobe
   meas tran ready_level find v(ready) at=$&t_after
   let vout_s = vout_strobe
   let vout_e = vout_early
   let ready_s = ready_level / vddl_run
   echo "vout_s$&k = $&vout_s"
   echo "vout_e$&k = $&vout_e"
+  let vout_f = vout_fall
+  echo "vout_f$&k = $&vout_f"
   echo "ready_s$&k = $&ready_s"
   let k = k + 1
 end
