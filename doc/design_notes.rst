@@ -373,3 +373,38 @@ repository) read every probed register at 0 one nanosecond in. The run
 therefore shows that the reset and the en-tap masks clear a random wake
 state before vddl is up and that nothing moves when en rises with clk
 stopped. It does not hold a random state past time 0.
+
+Sampler and gap edges in the extract benches
+--------------------------------------------
+
+The extract benches now read vout through the next stage's own sampler: a
+``swn`` switch driven from valid by a ``drv`` phase driver, with its dummy on
+the held side, holding vout on the 2 pF. ``vout_sN`` is the held value
+200 ns after valid falls, ``vout_eN`` the sampler's tracking value 50 ns
+before the fall, and ``vout_fN`` vout itself at the fall. In
+``signoff sim signoff/vtmon.toml extract_product --corner tt`` (694.7 s of
+analysis and 23,917 time points, on a machine shared with other runs) the
+error was 0.84 mV (extracted 282.06 mV against 282.90 mV), from 5.44 mV
+before the bottom-plate order and the sampler. The held value lies 0.34 mV
+below the tracking value at the second and third strobes, which is the
+sampler's own pedestal, so the tracking and held values no longer agree
+within 0.2 mV as they did at vout itself. The first strobe was held 0.146 mV
+below the final one (``ready_error_mv``), against 0.002 mV before, because
+the sampler's 2 pF meets vout for the first time in that frame. That run
+printed no ``vout_fN`` yet.
+
+The same run prints ``edge_spacing_min_ns``, the least time between the
+ordered mid-swing edges of the gaps after phases 1 and 2 of the last
+strobed frame, and ``vg_gap_step_mv``, the largest change of vg from the
+summing switch opening to the first routing edge of slot 4. At tt they were
+2.57 ns (from the vg side of C3 and C4, or the reset closing, to the first
+routing edge) and 43.5 mV.
+
+The first version of the vg window ended at the refreshing cell's Sa and
+gave 181.7 mV, because the steering to 4 ID closes in the same slot a few
+hundred picoseconds earlier. The window now ends at the earliest routing
+edge of slot 4. The 43.5 mV left is a dip 0.09 ns before that edge's
+mid-swing crossing, after the phase-1 gap's switches had opened (the reset
+8 ns and the summing switch 15 ns earlier), so the steering switch
+conducts before its line reaches mid-swing. vg's change up to the last SC
+edge alone is not printed.
