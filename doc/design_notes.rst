@@ -408,3 +408,33 @@ mid-swing crossing, after the phase-1 gap's switches had opened (the reset
 8 ns and the summing switch 15 ns earlier), so the steering switch
 conducts before its line reaches mid-swing. vg's change up to the last SC
 edge alone is not printed.
+
+Edge spacing below 2 ns at ff_hot
+---------------------------------
+
+The same extract_product run at ss_cold and ff_hot (``--corner ss_cold`` and
+``--corner ff_hot``, 659.8 s and 631.1 s of analysis) gave these figures.
+
+=======  ========  =============  ==========  =========  =========  ===========
+corner   error mV  ready error    dut_min_v   dut_max_v  spacing    vg step mV
+=======  ========  =============  ==========  =========  =========  ===========
+tt       0.84      0.146 mV       -0.414 mV   0.596 V    2.57 ns    43.5
+ss_cold  0.33      0.229 mV       -0.302 mV   0.662 V    4.03 ns    35.1
+ff_hot   2.06      0.057 mV       -0.159 mV   0.524 V    1.81 ns    57.5
+=======  ========  =============  ==========  =========  =========  ===========
+
+At ff_hot two steps come less than 2 ns apart. In the gap after phase 1 the
+vg side of C1 and C2 is followed by the reset opening 1.92 ns later, and the
+vg side of C3 and C4 by the first routing edge 1.81 ns later. In the gap
+after phase 2 the reset closes 1.92 ns before the first routing edge. The
+order holds everywhere. The slot taps are one ``slot_delay`` apart, but the
+SC lines turn off on the drivers' controlled edges, which reach mid-swing
+later than the quick edges of the next slot, so the spacing shrinks at
+ff_hot. The last step (slot 3 to slot 4) was there before the bottom-plate
+order and was not printed then.
+
+The reset switch's gate is on ``free_b``, while the run measures the edge
+of ``free``. Its spacing should be taken from ``free_b``, which was not
+done. A fix is still to be made: one more tap between the SC slots and the
+routing slots, or a longer ``slot_delay``, both of which change the
+generated sequencer level.
