@@ -264,3 +264,177 @@ The amp_startup bench asked ngspice for an operating point with the supply at
 from 0 V with ``uic``, as the extract benches do, and its log says that the
 operating point was skipped. At tt the error was 0.57 mV in
 ``signoff sim signoff/vtmon.toml amp_startup --corner tt``.
+
+Bottom-plate sampling of C3 and C4
+----------------------------------
+
+The first-cut subtractor error (above) came from the vg-side switches of C3
+and C4, which opened while the reset still held inn. At the end of phases 1
+and 4 the sequencer now opens, one gap slot apart: the summing switch (slot
+0), the vg side of C1 and C2 (slot 1), the reset (slot 2), and the vg side of
+C3 and C4 (slot 3). The copier and steering lines keep slots 4 to 9. Every
+other gap keeps its order: summing side (0), input side (1), feedback plate
+(2), then the reset closes (3).
+
+One set flop and one clear flop per line cannot give this, because the reset
+and the vg-side lines of C3 and C4 then move on different slots in different
+gaps, and the reset opens in the gap after phase 1 but at the phase start
+after phase 2. These three lines are built by ``seq_late_line``, which adds a
+third toggle flop on a later gap slot. Each of the three flops moves on its
+own tap edge, so the line still cannot glitch. The targets come from
+``late_lines()``, which marks every gap that ends a phase in which C3 or C4
+samples while the reset is closed.
+
+In ``signoff sim signoff/vtmon.toml subtractor`` at each corner the worst
+error over the sweep fell as follows. The runs took 1003 s (tt), 966 s
+(ss_cold) and 1035 s (ff_hot) of analysis, the last two side by side.
+
+=======  ============  =========  ======================  ==============
+corner   before        now        range over the sweep    gap_drift_mv
+=======  ============  =========  ======================  ==============
+tt       4.54 mV       0.304 mV   +0.25 to -0.30 mV       100.6
+ss_cold  2.56 mV       0.599 mV   +0.60 to -0.29 mV       21.0
+ff_hot   7.24 mV       0.904 mV   -0.15 to -0.90 mV       244.0
+=======  ============  =========  ======================  ==============
+
+The ideal-switch trace was repeated with the new order, in two copies of that
+run's deck outside the repository. In each copy two switches were replaced by
+ngspice switches with no charge (2 kohm on), and vg was held at 0.4 V up to
+the first strobe after ready and at 1.0 V up to the second. The table gives
+vout - vg at those strobes at tt. The transistor row comes from the full
+subtractor run, whose 1.0 V strobe follows a 0.9 V frame instead of a 0.4 V
+frame.
+
+=============================================  ==========  ==========
+vg-side switches                               vg = 0.4 V  vg = 1.0 V
+=============================================  ==========  ==========
+transistors (subtractor bench, tt)             +0.12 mV    -0.30 mV
+C3 and C4 ideal                                +0.57 mV    +0.04 mV
+C1 and C2 ideal                                -0.25 mV    -0.62 mV
+=============================================  ==========  ==========
+
+The charge of each pair now moves the output by 0.3 to 0.45 mV, and the two
+pairs partly cancel.
+
+Open-loop drift in the bottom-plate gaps
+----------------------------------------
+
+From the reset opening to the next phase start (about 245 ns) the amplifier
+runs open-loop, and the plan expected vout to drift by 10 to 25 mV. The
+subtractor bench prints that drift as ``gap_drift_mv``. In the runs above
+it was 21.0 mV at ss_cold, 100.6 mV at tt and 244.0 mV at ff_hot, every time
+in the gap after phase 1 with vg at 0.4 V. At tt it falls to 12.6 mV there
+at 1.0 V. After phase 4 it runs from +4.8 mV at 0.4 V to
+-27.6 mV at 1.0 V.
+
+The trace runs above point at the causes. With ideal vg-side switches on C3
+and C4 the drift after phase 1 was -85 mV at 0.4 V and -81 mV at 1.0 V,
+nearly independent of vg, as the reset switch's own charge on inn would
+be (this was not traced further). The transistor switches of C3 and C4 add
++186 mV at 0.4 V and +94 mV at 1.0 V. Their charge moves the floating p3
+and p4, and through C3 and C4 the floating inn, because the whole island
+floats once the reset has opened. With ideal vg-side switches on C1 and
+C2 instead, the drift after phase 1 was 165 mV at 0.4 V and 72 mV at 1.0 V,
+which was not traced further. The island's charge does not change, so the
+sample is not disturbed, which the subtractor error confirms.
+
+No row limits this drift. It matters where vout meets p4 at the start of
+phase 2 and p3 at the start of phase 5, because the step couples onto vg.
+The DUT range rows of the extract benches cover that case.
+
+DUT node below ground in the supply ramp
+----------------------------------------
+
+The start-up bench (``startup_stopped``) ramps both supplies with clk held
+low, keeps en low to 2.1 us and then raises it, and ends at 4.1 us. The
+sequencer's registers wake in a random state drawn from a fixed seed
+(``WAKE_SEED`` of the co-simulation wrapper, 5 in the Makefile). In
+``signoff sim signoff/vtmon.toml startup_stopped --corner tt`` (77 s of
+analysis) no SC, steering, run or keeper line stood high at the end, and
+the DUT node stayed between -0.70 uV and +0.83 mV. With en high it stayed
+between +0.44 uV and +2.05 uV. At ss_cold and ff_hot (the same command with
+``--corner ss_cold,ff_hot``) no line stood high either, and the node stayed
+between +2.1 nV and +0.76 mV (ss_cold) and between +0.17 uV and +0.85 mV
+(ff_hot).
+
+The row ``startup_stopped_dut_low`` (at least 0 V) fails at tt by 0.70 uV,
+at 0.72 us, which is the end of the vdda ramp, while en is low and no line
+moves. The node floats there, because the DUT carries no current below its
+threshold and every switch on vg is open. The vdda ramp first lifts it to
+0.83 mV (at 0.35 us) and it then settles just below ground. Which device
+couples it has not been traced. The extract benches measure the DUT node
+from t = 0 as well, so they can show the same dip once the first steering
+closure no longer sets their minimum. The park current is off while en is
+low, so it will not lift the node here.
+
+In the co-simulation the async reset acts at time 0, just after the wake
+state is deposited. A probe in a copy of the wrapper (outside the
+repository) read every probed register at 0 one nanosecond in. The run
+therefore shows that the reset and the en-tap masks clear a random wake
+state before vddl is up and that nothing moves when en rises with clk
+stopped. It does not hold a random state past time 0.
+
+Sampler and gap edges in the extract benches
+--------------------------------------------
+
+The extract benches now read vout through the next stage's own sampler: a
+``swn`` switch driven from valid by a ``drv`` phase driver, with its dummy on
+the held side, holding vout on the 2 pF. ``vout_sN`` is the held value
+200 ns after valid falls, ``vout_eN`` the sampler's tracking value 50 ns
+before the fall, and ``vout_fN`` vout itself at the fall. In
+``signoff sim signoff/vtmon.toml extract_product --corner tt`` (694.7 s of
+analysis and 23,917 time points, on a machine shared with other runs) the
+error was 0.84 mV (extracted 282.06 mV against 282.90 mV), from 5.44 mV
+before the bottom-plate order and the sampler. The held value lies 0.34 mV
+below the tracking value at the second and third strobes, which is the
+sampler's own pedestal, so the tracking and held values no longer agree
+within 0.2 mV as they did at vout itself. The first strobe was held 0.146 mV
+below the final one (``ready_error_mv``), against 0.002 mV before, because
+the sampler's 2 pF meets vout for the first time in that frame. That run
+printed no ``vout_fN`` yet.
+
+The same run prints ``edge_spacing_min_ns``, the least time between the
+ordered mid-swing edges of the gaps after phases 1 and 2 of the last
+strobed frame, and ``vg_gap_step_mv``, the largest change of vg from the
+summing switch opening to the first routing edge of slot 4. At tt they were
+2.57 ns (from the vg side of C3 and C4, or the reset closing, to the first
+routing edge) and 43.5 mV.
+
+The first version of the vg window ended at the refreshing cell's Sa and
+gave 181.7 mV, because the steering to 4 ID closes in the same slot a few
+hundred picoseconds earlier. The window now ends at the earliest routing
+edge of slot 4. The 43.5 mV left is a dip 0.09 ns before that edge's
+mid-swing crossing, after the phase-1 gap's switches had opened (the reset
+8 ns and the summing switch 15 ns earlier), so the steering switch
+conducts before its line reaches mid-swing. vg's change up to the last SC
+edge alone is not printed.
+
+Edge spacing below 2 ns at ff_hot
+---------------------------------
+
+The same extract_product run at ss_cold and ff_hot (``--corner ss_cold`` and
+``--corner ff_hot``, 659.8 s and 631.1 s of analysis) gave these figures.
+
+=======  ========  =============  ==========  =========  =========  ===========
+corner   error mV  ready error    dut_min_v   dut_max_v  spacing    vg step mV
+=======  ========  =============  ==========  =========  =========  ===========
+tt       0.84      0.146 mV       -0.414 mV   0.596 V    2.57 ns    43.5
+ss_cold  0.33      0.229 mV       -0.302 mV   0.662 V    4.03 ns    35.1
+ff_hot   2.06      0.057 mV       -0.159 mV   0.524 V    1.81 ns    57.5
+=======  ========  =============  ==========  =========  =========  ===========
+
+At ff_hot two steps come less than 2 ns apart. In the gap after phase 1 the
+vg side of C1 and C2 is followed by the reset opening 1.92 ns later, and the
+vg side of C3 and C4 by the first routing edge 1.81 ns later. In the gap
+after phase 2 the reset closes 1.92 ns before the first routing edge. The
+order holds everywhere. The slot taps are one ``slot_delay`` apart, but the
+SC lines turn off on the drivers' controlled edges, which reach mid-swing
+later than the quick edges of the next slot, so the spacing shrinks at
+ff_hot. The last step (slot 3 to slot 4) was there before the bottom-plate
+order and was not printed then.
+
+The reset switch's gate is on ``free_b``, while the run measures the edge
+of ``free``. Its spacing should be taken from ``free_b``, which was not
+done. A fix is still to be made: one more tap between the SC slots and the
+routing slots, or a longer ``slot_delay``, both of which change the
+generated sequencer level.
