@@ -17,6 +17,7 @@ module vtmon_seq #(
     output logic [5:0] sd,
     output logic       run,
     output logic       keeper_off,
+    output logic       park,
     output logic       valid,
     output logic       ready
 );
@@ -77,7 +78,7 @@ module vtmon_seq #(
     logic [9:0]     gap_sc;
     logic [3:0]     gap_steer;
     logic [5:0]     gap_sa, gap_sb, gap_sc_cell, gap_sd;
-    logic           gap_run, gap_keeper_off;
+    logic           gap_run, gap_keeper_off, gap_park;
     logic [9:0]     phase_sc;
 
     logic           valid_rise_q;
@@ -191,6 +192,7 @@ module vtmon_seq #(
             gap_sd         <= '0;
             gap_run        <= 1'b0;
             gap_keeper_off <= 1'b0;
+            gap_park       <= 1'b0;
         end else if (running_next && cycle_next == '0) begin
             gap_sc <= sc_config(phase_next, frame_next);
         end else if (running_next && cycle_next == CW'(PHASE_CYCLES - 1)) begin
@@ -207,6 +209,7 @@ module vtmon_seq #(
             gap_sd         <= ~(onehot(upcoming) | onehot(back3(upcoming)));
             gap_run        <= 1'b1;
             gap_keeper_off <= 1'b1;
+            gap_park       <= upcoming_frame == LOAD;
         end
 
     // Phase targets, taken at the gap's falling edge
@@ -321,6 +324,14 @@ module vtmon_seq #(
     seq_line #(.SET_SLOT(7), .CLEAR_SLOT(4)) u_keeper (
         .gap_tap(gap_tap), .en_tap(en_tap),
         .set_target(gap_keeper_off), .clear_target(gap_keeper_off), .line(keeper_off)
+    );
+
+    // DUT node park: feeds vg through the pre-load and load frames, so the
+    // node sits above ground when the first steering switch closes. It opens
+    // one slot before that closure.
+    seq_line #(.SET_SLOT(4), .CLEAR_SLOT(3)) u_park (
+        .gap_tap(gap_tap), .en_tap(en_tap),
+        .set_target(gap_park), .clear_target(gap_park), .line(park)
     );
 
 endmodule

@@ -11,10 +11,10 @@ module vtmon_seq_cosim #(
 ) (
     input  logic [20:0] taps,
     output logic [21:0] lines_high,
-    output logic [20:0] lines_low
+    output logic [21:0] lines_low
 );
 
-    logic [42:0] lines;
+    logic [43:0] lines;
 
     assign {lines_high, lines_low} = ~lines;
 
@@ -22,7 +22,7 @@ module vtmon_seq_cosim #(
         .clk(taps[20]),
         .gap_tap(taps[9:0]),
         .en_tap(taps[19:10]),
-        .gap(lines[42]),
+        .gap(lines[43]),
         .sc_line(lines[9:0]),
         .steer_line(lines[13:10]),
         .sa(lines[19:14]),
@@ -31,8 +31,9 @@ module vtmon_seq_cosim #(
         .sd(lines[37:32]),
         .run(lines[38]),
         .keeper_off(lines[39]),
-        .valid(lines[40]),
-        .ready(lines[41])
+        .park(lines[40]),
+        .valid(lines[41]),
+        .ready(lines[42])
     );
 
 endmodule

@@ -15,7 +15,7 @@ foreach kind {sa sb sc sd} {
         lappend cell_lines $kind$cell
     }
 }
-set switch_lines [concat $sc_lines $steer_lines $cell_lines run kp]
+set switch_lines [concat $sc_lines $steer_lines $cell_lines run kp park]
 set status_lines {valid ready}
 set all_lines [concat $switch_lines $status_lines]
 
