@@ -5,43 +5,22 @@ V {}
 S {}
 E {}
 T {DUT node park} -200 -420 0 0 0.5 0.5 {}
-T {Conducts while pk_b is low, so it is off
-while vddl is down and while en is low} 460 -260 0 0 0.2 0.2 {}
-T {Half-size dummy on mid, the side towards vg} 660 -260 0 0 0.2 0.2 {}
 T {Sets the current with its gate at vss, 1.3 to 2.8 uA
 into vg at 0.45 V from vdda = 3.0 to 3.6 V and
--20 to 85 C (1.96 uA at tt). Only its static gate
-overlaps vg, so the switch's edge stops at mid} 460 -60 0 0 0.2 0.2 {}
+-20 to 85 C (1.96 uA at tt)} 460 -260 0 0 0.2 0.2 {}
+T {On the vg side: with the switch on the vdda side,
+the long device's channel drew its charge partly from
+vg as it formed and took vg 0.1 to 0.26 V below ground.
+Here mid waits at vdda and its charge lifts vg as the
+switch closes. Conducts while pk_b is low, so it is off
+while vddl is down and while en is low} 460 -60 0 0 0.2 0.2 {}
+T {Half-size dummy on vg} 660 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -340 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -200 -300 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 -260 0 0 {name=p3 lab=vg}
 C {iopin.sym} -200 -220 0 0 {name=p4 lab=pk}
 C {iopin.sym} -200 -180 0 0 {name=p5 lab=pk_b}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=Mswitch
-l=0.5u
-w=0.6u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 420 -230 0 0 {name=l1 lab=vdda}
-C {lab_pin.sym} 420 -170 0 0 {name=l2 lab=mid}
-C {lab_pin.sym} 380 -200 0 0 {name=l3 lab=pk_b}
-C {lab_pin.sym} 420 -200 0 0 {name=l4 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=Mswitch_dummy
-l=0.5u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 -230 0 0 {name=l5 lab=mid}
-C {lab_pin.sym} 620 -170 0 0 {name=l6 lab=mid}
-C {lab_pin.sym} 580 -200 0 0 {name=l7 lab=pk}
-C {lab_pin.sym} 620 -200 0 0 {name=l8 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=Mlimit
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=Mlimit
 l=15u
 w=0.3u
 ng=1
@@ -49,7 +28,31 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=mid}
-C {lab_pin.sym} 420 30 0 0 {name=l10 lab=vg}
-C {lab_pin.sym} 380 0 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vdda}
+C {lab_pin.sym} 420 -230 0 0 {name=l1 lab=vdda}
+C {lab_pin.sym} 420 -170 0 0 {name=l2 lab=mid}
+C {lab_pin.sym} 380 -200 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 420 -200 0 0 {name=l4 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=Mswitch
+l=0.5u
+w=0.6u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=mid}
+C {lab_pin.sym} 420 30 0 0 {name=l6 lab=vg}
+C {lab_pin.sym} 380 0 0 0 {name=l7 lab=pk_b}
+C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=Mswitch_dummy
+l=0.5u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=vg}
+C {lab_pin.sym} 620 30 0 0 {name=l10 lab=vg}
+C {lab_pin.sym} 580 0 0 0 {name=l11 lab=pk}
+C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vdda}
