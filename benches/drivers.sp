@@ -26,10 +26,18 @@ xsw_0 node_0 out_0 vdda 0 0 swn
 xsw_0p6 node_0p6 out_0p6 vdda 0 0 swn
 xsw_1p2 node_1p2 out_1p2 vdda 0 0 swn
 
+* Plain level shifter of the routing lines, on its own supplies
+vdda_plain vdda_plain 0 {vdd}
+vddl_plain vddl_plain 0 {vddl}
+xlsh vdda_plain vddl_plain 0 in plain plain_b lsh
+xcw_plain plain 0 cparasitic c=30f
+xcw_plain_b plain_b 0 cparasitic c=30f
+
 .control
 set num_threads=1
-echo "drivers: figures from the schematic, one drv with 30 fF loads, in high from 21 ns to 1 us"
+echo "drivers: figures from the schematic, one drv and one lsh with 30 fF loads, in high from 21 ns to 1 us"
 save v(a) v(ph) v(phb) v(vdda) v(vddl) i(vdda) i(vddl) v(node_0) v(out_0) v(node_0p6) v(out_0p6) v(node_1p2) v(out_1p2)
+save v(plain) v(plain_b) i(vdda_plain) i(vddl_plain)
 tran 50p 2u
 
 * Set the thresholds from the supplies
@@ -56,6 +64,12 @@ let i_low = 1
 let v_0 = 1e9
 let v_0p6 = 1e9
 let v_1p2 = 1e9
+let t_plain_rise = 1
+let t_plain_fall = 1
+let t_plain_b_fall = 1
+let t_plain_b_rise = 1
+let i_plain_high = 1
+let i_plain_low = 1
 
 * Measure the edges and the delays from the buffer input
 meas tran ph_rise trig v(ph) val=$&low rise=1 targ v(ph) val=$&high rise=1
@@ -68,11 +82,18 @@ meas tran t_ph_fall when v(ph)=$&mid fall=1
 meas tran t_phb_rise when v(phb)=$&mid rise=1
 meas tran t_in_rise when v(a)=$&mid_in rise=1
 meas tran t_in_fall when v(a)=$&mid_in fall=1
+meas tran t_plain_rise when v(plain)=$&mid rise=1
+meas tran t_plain_fall when v(plain)=$&mid fall=1
+meas tran t_plain_b_fall when v(plain_b)=$&mid fall=1
+meas tran t_plain_b_rise when v(plain_b)=$&mid rise=1
 
 * Measure the supply current late in each state
 let supply = -(i(vdda)+i(vddl))
 meas tran i_high avg supply from=0.7u to=0.99u
 meas tran i_low avg supply from=1.7u to=1.99u
+let supply_plain = -(i(vdda_plain)+i(vddl_plain))
+meas tran i_plain_high avg supply_plain from=0.7u to=0.99u
+meas tran i_plain_low avg supply_plain from=1.7u to=1.99u
 
 * Measure the switch drops
 let drop_0 = v(out_0)-v(node_0)
@@ -129,6 +150,24 @@ end
 if v_1p2 > 1e8
   let missing = missing + 1
 end
+if t_plain_rise > 0.5
+  let missing = missing + 1
+end
+if t_plain_fall > 0.5
+  let missing = missing + 1
+end
+if t_plain_b_fall > 0.5
+  let missing = missing + 1
+end
+if t_plain_b_rise > 0.5
+  let missing = missing + 1
+end
+if i_plain_high > 0.5
+  let missing = missing + 1
+end
+if i_plain_low > 0.5
+  let missing = missing + 1
+end
 
 * Print the figures
 if missing > 0
@@ -158,6 +197,18 @@ else
   echo "ron_0v_kohm = $&ron_0v_kohm"
   echo "ron_0p6v_kohm = $&ron_0p6v_kohm"
   echo "ron_1p2v_kohm = $&ron_1p2v_kohm"
+
+  * Plain level shifter: delays from the buffer input, mid-swing
+  let lsh_on_ns = 1e9*(t_plain_rise-t_in_rise)
+  let lsh_on_b_ns = 1e9*(t_plain_b_fall-t_in_rise)
+  let lsh_off_ns = 1e9*(t_plain_fall-t_in_fall)
+  let lsh_off_b_ns = 1e9*(t_plain_b_rise-t_in_fall)
+  let lsh_static_na = 1e9*max(abs(i_plain_high), abs(i_plain_low))
+  echo "lsh_on_ns = $&lsh_on_ns"
+  echo "lsh_on_b_ns = $&lsh_on_b_ns"
+  echo "lsh_off_ns = $&lsh_off_ns"
+  echo "lsh_off_b_ns = $&lsh_off_b_ns"
+  echo "lsh_static_na = $&lsh_static_na"
 end
 .endc
 .end

@@ -16,6 +16,9 @@ foreach kind {sa sb sc sd} {
     }
 }
 set switch_lines [concat $sc_lines $steer_lines $cell_lines run kp park]
+
+# Lines that set a sample keep the controlled-edge drv; routing lines take lsh
+set sample_lines [concat $sc_lines sa0 sa1 sa2 sa3 sa4 sa5]
 set status_lines {valid ready}
 set all_lines [concat $switch_lines $status_lines]
 
@@ -101,7 +104,8 @@ foreach name $switch_lines {
 }
 puts $out [wrap [concat .subckt drivers vdda vddl vss [lmap name $switch_lines {string cat l_$name}] $phases] ""]
 foreach name $switch_lines {
-    puts $out "xdrv_$name vdda vddl vss l_$name $name ${name}_b drv"
+    set cell [expr {$name in $sample_lines ? "drv" : "lsh"}]
+    puts $out "xdrv_$name vdda vddl vss l_$name $name ${name}_b $cell"
 }
 puts $out ""
 puts $out "* Wire loads of the phase lines"
