@@ -29,15 +29,18 @@ build/rtl/vtmon_seq_pc%.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -P vtmon_seq_cosim.PHASE_CYCLES=$* -o $@ -s vtmon_seq_cosim $(RTL)
 
-# The sequencer and driver levels are generated; keep the committed copies current
+# Generated levels and ramp step source; keep the committed copies current
 levels:
 	tclsh spice/gen_levels.tcl
+	tclsh benches/gen_step.tcl
 
 check-levels:
 	@mkdir -p build/levels
 	tclsh spice/gen_levels.tcl build/levels
 	diff -q build/levels/sequencer.spice spice/sequencer.spice
 	diff -q build/levels/drivers.spice spice/drivers.spice
+	tclsh benches/gen_step.tcl build/levels
+	diff -q build/levels/step.inc benches/step.inc
 
 tools-test:
 	tclsh tests/all.tcl

@@ -5,10 +5,11 @@ vvdda vdda 0 pwl(0 0 {t_vdda} 0 {t_vdda + t_ramp} {vdd})
 vvddl vddl 0 pwl(0 0 {t_vddl} 0 {t_vddl + t_ramp} {vddl})
 
 * Set a time point every 5 ns through both supply ramps
-* Without these edges the solver took long steps while the drivers' latches
+* Without these vertices the solver took long steps while the drivers' latches
 * and the keeper resolved, and two of the 25 extraction runs stopped with
-* "timestep too small" at iref. The source sits on its own node.
-vstep step 0 pulse(0 1 {t_vdda} 1n 1n 1.5n 5n {(t_vddl + t_ramp - t_vdda) / 5n + 20})
+* "timestep too small" at iref. The source sits on its own node. A PWL sets
+* one breakpoint each 5 ns, where a pulse train set four.
+.include step.inc
 rstep step 0 1meg
 
 * Common mode behind 1 kohm
