@@ -4,7 +4,6 @@ Subtractor error with VGS1 = VGS2 stepped from 0.4 to 1.0 V
 
 * Levels above the leaf cells
 .include ../spice/sequencer.spice
-.include ../spice/drivers.spice
 .include ../spice/scnet.spice
 
 .option xtrtol=7
@@ -28,20 +27,44 @@ vvg vg_src 0 pwl(0 0.4
 + {t_step + 5 * frame} 0.9 {t_step + 5 * frame + t_edge} 1.0)
 rvg vg_src vg 35k
 
-* Sequencer and phase drivers, whole. The copier and steering lines are
-* driven but go nowhere, because B1 and B2 are not in this bench.
+* Sequencer, whole. Only the SC lines have drivers here, because the copier,
+* steering and park lines would go nowhere without B1 and B2.
 xseq vddl 0 clk en l_scm l_free l_a1g l_a1o l_a2g l_a2o l_a3g l_a3o l_a4g l_a4o l_t1
 + l_d1 l_t4 l_d4 l_sa0 l_sa1 l_sa2 l_sa3 l_sa4 l_sa5 l_sb0 l_sb1 l_sb2 l_sb3 l_sb4 l_sb5
 + l_sc0 l_sc1 l_sc2 l_sc3 l_sc4 l_sc5 l_sd0 l_sd1 l_sd2 l_sd3 l_sd4 l_sd5 l_run l_kp
 + l_park valid ready sequencer
-xdrv vdda vddl 0 l_scm l_free l_a1g l_a1o l_a2g l_a2o l_a3g l_a3o l_a4g l_a4o l_t1 l_d1
-+ l_t4 l_d4 l_sa0 l_sa1 l_sa2 l_sa3 l_sa4 l_sa5 l_sb0 l_sb1 l_sb2 l_sb3 l_sb4 l_sb5 l_sc0
-+ l_sc1 l_sc2 l_sc3 l_sc4 l_sc5 l_sd0 l_sd1 l_sd2 l_sd3 l_sd4 l_sd5 l_run l_kp l_park scm
-+ scm_b free free_b a1g a1g_b a1o a1o_b a2g a2g_b a2o a2o_b a3g a3g_b a3o a3o_b a4g a4g_b
-+ a4o a4o_b t1 t1_b d1 d1_b t4 t4_b d4 d4_b sa0 sa0_b sa1 sa1_b sa2 sa2_b sa3 sa3_b sa4
-+ sa4_b sa5 sa5_b sb0 sb0_b sb1 sb1_b sb2 sb2_b sb3 sb3_b sb4 sb4_b sb5 sb5_b sc0 sc0_b
-+ sc1 sc1_b sc2 sc2_b sc3 sc3_b sc4 sc4_b sc5 sc5_b sd0 sd0_b sd1 sd1_b sd2 sd2_b sd3
-+ sd3_b sd4 sd4_b sd5 sd5_b run run_b kp kp_b park park_b drivers
+
+* Phase drivers of the SC lines, with the line loads of the driver level
+xdrv_scm vdda vddl 0 l_scm scm scm_b drv
+xdrv_free vdda vddl 0 l_free free free_b drv
+xdrv_a1g vdda vddl 0 l_a1g a1g a1g_b drv
+xdrv_a1o vdda vddl 0 l_a1o a1o a1o_b drv
+xdrv_a2g vdda vddl 0 l_a2g a2g a2g_b drv
+xdrv_a2o vdda vddl 0 l_a2o a2o a2o_b drv
+xdrv_a3g vdda vddl 0 l_a3g a3g a3g_b drv
+xdrv_a3o vdda vddl 0 l_a3o a3o a3o_b drv
+xdrv_a4g vdda vddl 0 l_a4g a4g a4g_b drv
+xdrv_a4o vdda vddl 0 l_a4o a4o a4o_b drv
+xcw_scm scm 0 cparasitic c=20f
+xcw_scm_b scm_b 0 cparasitic c=20f
+xcw_free free 0 cparasitic c=20f
+xcw_free_b free_b 0 cparasitic c=20f
+xcw_a1g a1g 0 cparasitic c=20f
+xcw_a1g_b a1g_b 0 cparasitic c=20f
+xcw_a1o a1o 0 cparasitic c=20f
+xcw_a1o_b a1o_b 0 cparasitic c=20f
+xcw_a2g a2g 0 cparasitic c=20f
+xcw_a2g_b a2g_b 0 cparasitic c=20f
+xcw_a2o a2o 0 cparasitic c=20f
+xcw_a2o_b a2o_b 0 cparasitic c=20f
+xcw_a3g a3g 0 cparasitic c=20f
+xcw_a3g_b a3g_b 0 cparasitic c=20f
+xcw_a3o a3o 0 cparasitic c=20f
+xcw_a3o_b a3o_b 0 cparasitic c=20f
+xcw_a4g a4g 0 cparasitic c=20f
+xcw_a4g_b a4g_b 0 cparasitic c=20f
+xcw_a4o a4o 0 cparasitic c=20f
+xcw_a4o_b a4o_b 0 cparasitic c=20f
 
 * B3 SC network and B4 amplifier
 xnet vg vcm inn vout 0 scm scm_b free free_b a1g a1g_b a1o a1o_b a2g a2g_b a2o a2o_b
@@ -70,6 +93,8 @@ save v(vout) v(vg) v(vg_src) v(valid) v(ready) v(vddl)
 echo "subtractor: figures from the schematic, B3, B4, B5 and the sequencer"
 run
 rusage time
+let time_points = length(time)
+echo "time_points = $&time_points"
 
 * Find ready, then strobe at the next seven falls of valid
 meas tran vddl_run find v(vddl) at=30u
