@@ -47,8 +47,8 @@ d_cosim stopped on a wide output port
 The first whole-circuit runs hung at the first sequencer output event. With a
 trivial Verilog module the same hang appears as soon as an output port is wider
 than 32 bits (33 bits hangs, 32 bits runs), in the Icarus shim of ngspice 45.
-The sequencer's d_cosim wrapper therefore sends its 43 lines out in two
-vectors of 22 and 21 bits. Icarus keeps their declaration order.
+The sequencer's d_cosim wrapper therefore sends its 44 lines out in two
+vectors of 22 bits each. Icarus keeps their declaration order.
 
 Slot taps on the clock cost most of the run
 -------------------------------------------
@@ -264,3 +264,202 @@ The amp_startup bench asked ngspice for an operating point with the supply at
 from 0 V with ``uic``, as the extract benches do, and its log says that the
 operating point was skipped. At tt the error was 0.57 mV in
 ``signoff sim signoff/vtmon.toml amp_startup --corner tt``.
+
+DUT node park
+-------------
+
+The third attempt at the dut_low rows keeps the DUT node off 0 V when the
+first steering switch closes. The ``park`` cell feeds vg about 2 uA from
+vdda through the load frame. It is a PMOS switch in series with a 0.3/15 um
+HV PMOS whose gate is at vss, which sets the current (1.3 to 2.8 uA into
+0.45 V over 3.0 to 3.6 V and -20 to 85 C, 1.96 uA at tt, in the cell's
+sizing runs). The sequencer's ``park`` line closes the switch in slot 4 of
+the gap that starts the load frame and opens it in slot 3 of the gap before
+the first calibration frame, one slot before the first steering closure.
+While en is low the line is masked low, and while vddl is down its driver
+holds the switch open.
+
+Attempt 3a placed the switch on the vdda side and the long device on the vg
+side, as the architecture draws it. In ``signoff sim signoff/vtmon.toml
+extract_product --corner tt`` (with drv on every line) vg then fell to
+-96.3 mV at 3.52 us, as the park turned on, and the first seven mismatch
+samples of the same run gave -90.0 to -102.7 mV. The error stayed at
+5.44 mV. As the switch closes, mid rises from about 1.3 V to vdda, and the
+long device's channel forms under the larger gate drive. The kit's charge
+model draws part of that charge from its drain terminal, which is vg, while
+vg floats at 0 V and only the park current itself can restore it. In
+standalone runs of the cell with its driver and the product DUT, vg fell by
+0.13 to 0.26 V at tt, ss_cold and ff_hot.
+
+The fix swaps the two devices. The long device now runs from vdda to mid
+and the switch from mid to vg, with its half-size dummy on vg. While the
+park is off, mid waits at vdda. As the switch closes, the charge on mid
+flows into vg and lifts it before the gate edge can pull it down. The
+switch's off current also holds vg a few millivolts up through the DUT.
+In ``signoff sim signoff/vtmon.toml extract_product --corner tt`` (commit
+3428997 with the ramp step of dd01e8a, routing lines on lsh) vg sat at
+18.90 mV before the park turned on and fell by 0.06 mV at the turn-on. It
+was 0.393 V when the park opened and 0.332 V at its lowest at the first
+steering closure (9.52 us), against -0.41 mV before. The runs of the three
+geometries (``signoff sim signoff/vtmon.toml BENCH --corner tt``, same
+commit, vg read from each run's saved node voltage):
+
+==============  ===========  ===========  ===========
+at tt           product      long         short
+==============  ===========  ===========  ===========
+vg before park  18.90 mV     12.09 mV     19.97 mV
+vg at turn-on   18.84 mV     11.97 mV     19.93 mV
+vg, park open   0.393 V      0.304 V      0.532 V
+first closure   0.332 V      0.250 V      0.470 V
+after 5 ns      >= 0.11 uV   >= 0.11 uV   >= 0.12 uV
+dut_min_v       -0.225 uV    -0.214 uV    -0.226 uV
+dut_max_v       0.619 V      0.559 V      0.698 V
+error_mv        5.42         5.72         5.20
+==============  ===========  ===========  ===========
+
+Against the product DUT's figures before the park:
+
+==================  ==========  ==========
+figure              before      this run
+==================  ==========  ==========
+error_mv            5.44        5.42
+dut_max_v           0.596 V     0.619 V
+dut_min_v           -0.414 mV   -0.225 uV
+supply_ua           117.2       115.9
+ready_cycles        50.3        50.3
+==================  ==========  ==========
+
+The "before" column is the ``signoff sim`` run recorded above under
+"Run time against the budget", and its dut_min_v and dut_max_v are from the
+time-table run below. The long DUT's error was 5.73 mV at tt before. Every
+dut_low row still fails, by 0.21 to 0.23 uV, at 1.38 ns into the run, while vdda and vddl are both at 0 V. At that moment the d_cosim bridges
+drive every sequencer line to 1.2 V (the lines leave the RTL inverted and
+reset holds them low), and the edge couples through the kit output inverters,
+which have no supply yet, and through the line drivers onto vg. From 5 ns to
+the end of the run vg stays above +0.11 uV (from the run's saved node
+voltage). The same edge took iref to -1.7 nV in the time-table run before
+these changes. Starting the bridges at their reset level, or sending the
+lines uninverted through kit buffers, should remove it. Neither was tried
+yet.
+
+Where a whole run's time goes
+-----------------------------
+
+A development copy of extract_product (the deck of commit 3ee730c, before the
+park) stopped at the ends of the run's stretches and printed ngspice's time
+points and analysis time at each stop. It ran at tt through ``signoff sim``
+while three to five other ngspice runs shared the machine, so its seconds
+are about 1.5 times those of a run alone (714.0 s in all against 462.4 s),
+and the time points are the figure to compare.
+
+============================ ============== ============ ==========
+stretch                      span, us       time points  analysis s
+============================ ============== ============ ==========
+supply ramps                 0 to 1.7       5,363        76.5
+idle until en                1.7 to 2.1     389          5.8
+synchroniser and pre-load    2.1 to 3.75    398          19.4
+load frame                   3.75 to 9.75   2,173        87.4
+calibration frames (3)       9.75 to 27.75  8,742        305.8
+steady frames (2) and tail   27.75 to 40.1  6,000        202.8
+disable                      40.1 to 41.1   273          8.5
+reference sweep              41.1 to 61.1   478          7.8
+whole run                                   23,816       714.0
+============================ ============== ============ ==========
+
+A frame costs about 2,900 points and a point about 35 ms there, against
+14 ms in the ramps, where fewer devices switch. The supply ramps cost 22% of
+the points, because the step source set four breakpoints every 5 ns and
+ngspice restarts from a tenth of the interval after each. The reference
+sweep costs 2% and was left as it is.
+
+Plain level shifters on the routing lines
+-----------------------------------------
+
+The routing lines (Sb, Sc, Sd, run, keeper, park and the DUT steering, 25 of
+the 44 lines) now take ``lsh``, a level shifter with both outputs. The lines
+that set a sample (the SC lines and Sa) keep ``drv`` with its controlled
+turn-off edges. lsh has 11 devices against drv's 15 (two of them MIM
+capacitors), and its edges are about 1 ns instead of 5 ns.
+
+The first cut drove the lines from the latch nodes themselves, 7 devices.
+In a development run of extract_product at tt the keeper line came up at
+vdda while vddl was still down, so the keeper stayed open through the vddl
+ramp and the bench sink took iref to -2.37 V at 1.54 us. The keeper's own
+switch, whose channel rises with vdda, coupled its gate line up and flipped
+the latch, which the capacitors to ground in the cell's standalone power-up
+runs had not shown. lsh now keeps drv's latch on internal nodes and drives
+each output through an inverter. In a development run of the ramps at tt
+the keeper line then stayed below 97 mV and iref above -26 nV.
+
+The drivers bench (``signoff sim signoff/vtmon.toml drivers --corner tt``)
+prints lsh's delays from the buffer input to mid-swing, with 30 fF on each
+output, and judges its static current in a row of its own. drv's figures in
+the same run did not move (turn-off edges 5.55 and 5.87 ns, skew 0.088 ns,
+0.15 nA):
+
+================ ====== ========================================
+figure           tt     meaning
+================ ====== ========================================
+lsh_on_ns        0.92   ph rising
+lsh_on_b_ns      1.48   phb falling
+lsh_off_ns       0.88   ph falling
+lsh_off_b_ns     0.73   phb rising
+lsh_static_na    0.046  supply current in either steady state
+================ ====== ========================================
+
+Every routing edge still comes at least one slot after the SC lines' own
+edges in the same gap. In standalone runs of the two drivers with 30 fF
+loads, lsh moved its outputs 0.6 to 2.5 ns after its input at tt, ss_cold
+and ff_hot, and drv 1.4 to 4.0 ns, against slots 3.4 ns (ff_hot) to 5.7 ns
+(ss_cold) apart. The steering and cell routing stay make-before-break,
+because a closing edge of lsh comes at most 2.5 ns after its slot and the
+opening edge a whole slot later.
+
+The same standalone runs show that neither drv nor lsh flips at the ss
+process with vddl at 1.08 V and vdda at 3.6 V (-20 C and 27 C), and that
+lsh only reaches 0.67 V with vdda at 3.3 V at -20 C, where drv does not
+move. Both work at the ss_cold corner, whose vdda is 3.0 V. The pull-downs
+lose to the latch's stronger PMOS at the higher vdda. These crossings are
+not sign-off corners and belong to the corner crossings still to be run.
+
+Run time after the changes
+--------------------------
+
+Two changes shorten a whole run. The step source of the supply ramps is now a
+PWL with one vertex every 5 ns (benches/step.inc, generated by
+benches/gen_step.tcl), where the pulse train had four breakpoints every 5 ns.
+The ramps still get a time point at least every 5 ns. In development runs
+that stopped at the enable edge, extract_long at ss_cold and the first two
+mismatch samples of extract_product at tt, the decks that had stopped with
+"timestep too small" in the first sign-off run, went through both ramps
+with 1,424 and 1,471 to 1,476 points. The routing lines' plain level
+shifters make each point cheaper but do not save points, because their
+faster edges add a few in every gap.
+
+Two runs of extract_product at tt that ran side by side on the same machine
+give the comparison. The earlier one is a development copy of the deck at
+commit 3ee730c, the later one ``signoff sim signoff/vtmon.toml
+extract_product --corner tt`` at this version (park, lsh and the new step).
+Points are counted per stretch from each run's saved node voltage.
+
+==========================  ==========  ==========
+stretch                     3ee730c     this run
+==========================  ==========  ==========
+supply ramps                5,361       1,403
+idle until en               389         45
+pre-load and load frame     2,579       2,643
+calibration frames (3)      8,753       8,889
+steady frames and tail      6,019       6,105
+disable and sweep           753         768
+time points                 23,854      19,853
+analysis s, side by side    607.9       506.9
+error_mv                    5.44        5.42
+==========================  ==========  ==========
+
+The extracted VT, the reference and the supply current are unchanged within
+0.03 mV and 1.3 uA. Alone on the machine the old deck took 462.4 s. Scaled
+by the time points, the new one would take about 385 s, within the 400 s
+budget but not the 300 s aimed at. That figure is an estimate, because no
+run of this version had the machine to itself. The frames now hold 90% of
+the points. The long and short DUTs took 16,832 and 16,823 points (539.6 s
+and 513.6 s with other runs on the machine).
