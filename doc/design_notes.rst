@@ -463,3 +463,42 @@ budget but not the 300 s aimed at. That figure is an estimate, because no
 run of this version had the machine to itself. The frames now hold 90% of
 the points. The long and short DUTs took 16,832 and 16,823 points (539.6 s
 and 513.6 s with other runs on the machine).
+
+Per block, two development copies of extract_product at tt stopped after the
+first calibration frame, each with one group of lines held from the end of
+the load frame on (drv on every line, the new ramp step). The frame from 9.75
+to 15.75 us took these points:
+
+=================================  ===========  ==========
+first calibration frame            time points  analysis s
+=================================  ===========  ==========
+every line moving (3ee730c run)    2,922
+SC lines held                      2,175        79.3
+copier, steering and park held     2,092        75.9
+=================================  ===========  ==========
+
+The SC network's switching thus adds about 750 points a frame and the copier
+routing and steering about 830, and about 1,350 come with every frame
+whatever the switches do (the clock and its buffers, the slot taps of the
+gap strobe, the sequencer's own edges and the 50 ns step ceiling). The two
+held runs shared the machine with one other run of this block, and the
+first row is counted from the 3ee730c run above, which has no stops.
+
+The subtractor bench drove all 44 lines, although 34 of them go nowhere
+without the copier and the DUT stage. It now drives only the SC lines, each
+through its drv with the driver level's wire loads, and prints its time
+points. The error does not depend on the dropped drivers, which share only
+the ideal supplies with the network.
+
+============================  ==========  ==========
+subtractor at tt              3ee730c     this run
+============================  ==========  ==========
+time points                   37,158      26,914
+analysis s                    897.4       310.7
+error_mv                      4.537       4.533
+============================  ==========  ==========
+
+Both ran through ``signoff sim`` at tt with one or two other runs of this
+block and those of other work on the machine (the 3ee730c run as a
+development copy of that commit's deck). The row stays pending for its own
+cause (see "Subtractor error, first cut").
