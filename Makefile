@@ -2,7 +2,7 @@
 
 KIT ?= ihp-sg13g2
 export KIT
-CELLS := copier_cell keeper dut steer swn amp drv slot_delay
+CELLS := copier_cell keeper dut steer park swn amp drv lsh slot_delay
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/seq_line.sv rtl/seq_late_line.sv rtl/vtmon_seq.sv rtl/vtmon_seq_cosim.sv
 VVP := build/rtl/vtmon_seq_pc2.vvp build/rtl/vtmon_seq_pc4.vvp build/rtl/vtmon_seq_wake.vvp
@@ -35,15 +35,18 @@ build/rtl/vtmon_seq_wake.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -P vtmon_seq_cosim.WAKE_SEED=$(WAKE_SEED) -o $@ -s vtmon_seq_cosim $(RTL)
 
-# The sequencer and driver levels are generated; keep the committed copies current
+# Generated levels and ramp step source; keep the committed copies current
 levels:
 	tclsh spice/gen_levels.tcl
+	tclsh benches/gen_step.tcl
 
 check-levels:
 	@mkdir -p build/levels
 	tclsh spice/gen_levels.tcl build/levels
 	diff -q build/levels/sequencer.spice spice/sequencer.spice
 	diff -q build/levels/drivers.spice spice/drivers.spice
+	tclsh benches/gen_step.tcl build/levels
+	diff -q build/levels/step.inc benches/step.inc
 
 tools-test:
 	tclsh tests/all.tcl

@@ -15,10 +15,10 @@ module vtmon_seq_cosim #(
 ) (
     input  logic [20:0] taps,
     output logic [21:0] lines_high,
-    output logic [20:0] lines_low
+    output logic [21:0] lines_low
 );
 
-    logic [42:0] lines;
+    logic [43:0] lines;
 
     assign {lines_high, lines_low} = ~lines;
 
@@ -26,7 +26,7 @@ module vtmon_seq_cosim #(
         .clk(taps[20]),
         .gap_tap(taps[9:0]),
         .en_tap(taps[19:10]),
-        .gap(lines[42]),
+        .gap(lines[43]),
         .sc_line(lines[9:0]),
         .steer_line(lines[13:10]),
         .sa(lines[19:14]),
@@ -35,8 +35,9 @@ module vtmon_seq_cosim #(
         .sd(lines[37:32]),
         .run(lines[38]),
         .keeper_off(lines[39]),
-        .valid(lines[40]),
-        .ready(lines[41])
+        .park(lines[40]),
+        .valid(lines[41]),
+        .ready(lines[42])
     );
 
     // Wake every register in a random state from WAKE_SEED at time 0, as
@@ -60,6 +61,7 @@ module vtmon_seq_cosim #(
             u_seq.gap_sd         = $random(seed);
             u_seq.gap_run        = $random(seed);
             u_seq.gap_keeper_off = $random(seed);
+            u_seq.gap_park       = $random(seed);
             u_seq.phase_sc       = $random(seed);
             u_seq.valid_rise_q   = $random(seed);
             u_seq.valid_fall_q   = $random(seed);
@@ -78,6 +80,7 @@ module vtmon_seq_cosim #(
             `WAKE_LINE(u_seq.g_sc[9].g_plain.u_line)
             `WAKE_LINE(u_seq.u_run)
             `WAKE_LINE(u_seq.u_keeper)
+            `WAKE_LINE(u_seq.u_park)
         end
     end
 
