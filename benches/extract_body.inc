@@ -19,6 +19,10 @@
 .include sources.inc
 .csparam strobes={strobes} supply_frames={supply_frames}
 
+* Phase and frame length for the sequencer built with PHASE_CYCLES = 2
+.param phase_cycles=2
+.csparam phase_s={phase_cycles * 0.5u} frame_s={6 * phase_cycles * 0.5u}
+
 * ID sink: 2 uA with 10 Mohm and 0.5 pF across it, on once vdda is up.
 * vmeter reads the current that the bench delivers.
 vmeter iref isink 0
@@ -100,7 +104,7 @@ meas tran vdda_run find v(vdda) at=30u
 let half_a = vdda_run / 2
 let g = 1
 while g <= 2
-  let t_search = t_strobe - 6u + g * 1u
+  let t_search = t_strobe - frame_s + g * phase_s
   let edge_1 = -1
   let edge_2 = -1
   let edge_3 = -1
@@ -179,14 +183,14 @@ echo "ready_cycles = $&ready_cycles"
 
 * Supply current over the whole frames after ready
 let t_frames = t_ready + 0.5u
-let t_frames_end = t_frames + supply_frames * 6u
+let t_frames_end = t_frames + supply_frames * frame_s
 meas tran idd_a avg i(vvdda) from=$&t_frames to=$&t_frames_end
 meas tran idd_l avg i(vvddl) from=$&t_frames to=$&t_frames_end
 let supply_ua = -1e6 * (idd_a + idd_l)
 echo "supply_ua = $&supply_ua"
 
 * Delivered ID over the last whole frame that ran
-let t_last = t_frames_end - 6u
+let t_last = t_frames_end - frame_s
 meas tran id_avg avg i(vmeter) from=$&t_last to=$&t_frames_end
 let id_ua = 1e6 * id_avg
 echo "id_ua = $&id_ua"
