@@ -2,7 +2,7 @@
 
 KIT ?= ihp-sg13g2
 export KIT
-CELLS := copier_cell keeper dut steer swn amp drv slot_delay
+CELLS := copier_cell keeper dut steer swn drv slot_delay sc_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/seq_line.sv rtl/vtmon_seq.sv rtl/vtmon_seq_cosim.sv
 VVP := build/rtl/vtmon_seq_pc2.vvp build/rtl/vtmon_seq_pc4.vvp

@@ -1,10 +1,9 @@
 Amplifier loop gain in the phase-3 and phase-6 transfer configurations
 .param vdd=3.3 vddl=1.2
-.include ../spice/scnet.spice
 
 * B3 and B4 with their own sources and loads, one copy per configuration.
 * The amplifier output is brought out on ao and the network side on vout, so
-* that the bench can break the loop between them. Each scnet line is held by
+* that the bench can break the loop between them. Each core line is held by
 * its own drv, whose input comes from a kit tie cell.
 .subckt held vdda vddl vss ao vout
 + in_scm in_free in_a1g in_a1o in_a2g in_a2o in_a3g in_a3o in_a4g in_a4o
@@ -27,10 +26,9 @@ xdrv_a3o vdda vddl vss in_a3o a3o a3o_b drv
 xdrv_a4g vdda vddl vss in_a4g a4g a4g_b drv
 xdrv_a4o vdda vddl vss in_a4o a4o a4o_b drv
 
-* B3 and B4
-xnet vg vcm inn vout vss scm scm_b free free_b a1g a1g_b a1o a1o_b a2g a2g_b a2o a2o_b
-+ a3g a3g_b a3o a3o_b a4g a4g_b a4o a4o_b scnet
-xamp vdda vss vcm inn ao vcas amp
+* B3 and B4, with the amplifier output ao apart from the network's vout
+xcore vdda vss vg vcm vcm vcas ao vout inn sum scm scm_b free free_b a1g a1g_b a1o a1o_b
++ a2g a2g_b a2o a2o_b a3g a3g_b a3o a3o_b a4g a4g_b a4o a4o_b sc_core
 
 * Next stage: 2 pF sampling load
 xcload vout vss cap_cmim w=36.5u l=36.5u
@@ -50,7 +48,7 @@ xcw_vcm vcm vss cparasitic c=40f
 * network's feedback is capacitive only, so without these the operating point
 * would hang on switch leakage. Both are open above 1 Hz.
 lbias_inn vout inn 1e15
-lbias_sum vcm xnet.sum 1e15
+lbias_sum vcm sum 1e15
 .ends held
 
 * Supplies

@@ -6,8 +6,10 @@ vsupply vdda 0 pwl(0 0 1u 0 6u {vdd})
 vcm vcm 0 0.6
 rcm vcm inp 1k
 
-* Close the amplifier in unity feedback
-xamp vdda 0 inp out out vcas amp
+* Close the amplifier in unity feedback through the core's reset switch, with
+* every other switch open and vg held at the common mode
+xcore vdda 0 inp inp inp vcas out out inn sum 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda
++ 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda sc_core
 
 * Load out with the next stage's 2 pF
 xcload out 0 cap_cmim w=36.5u l=36.5u m=1

@@ -27,8 +27,10 @@ csink isink 0 0.5p
 vvcm vcm_src 0 0.6
 rvcm vcm_src vcm 1k
 
-* Cascode bias: the amplifier in unity feedback at vcm with 2 pF on its output
-xamp vdda 0 vcm amp_out amp_out vcas amp
+* Cascode bias: the core's amplifier in unity feedback through its reset
+* switch, at vcm with 2 pF on its output
+xcore vdda 0 vcm vcm vcm vcas amp_out amp_out amp_inn amp_sum 0 vdda 0 vdda 0 vdda 0 vdda
++ 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda sc_core
 xcload amp_out 0 cap_cmim w=36.5u l=36.5u
 
 * Clock 2 MHz and enable, 1 ns edges behind 100 ohm

@@ -5,7 +5,6 @@
 .include ../spice/drivers.spice
 .include ../spice/copier.spice
 .include ../spice/dut_stage.spice
-.include ../spice/scnet.spice
 .include ../spice/vtmon.spice
 
 .option xtrtol=7

@@ -5,7 +5,6 @@ Subtractor error with VGS1 = VGS2 stepped from 0.4 to 1.0 V
 * Levels above the leaf cells
 .include ../spice/sequencer.spice
 .include ../spice/drivers.spice
-.include ../spice/scnet.spice
 
 .option xtrtol=7
 
@@ -43,10 +42,9 @@ xdrv vdda vddl 0 l_scm l_free l_a1g l_a1o l_a2g l_a2o l_a3g l_a3o l_a4g l_a4o l_
 + sc0 sc0_b sc1 sc1_b sc2 sc2_b sc3 sc3_b sc4 sc4_b sc5 sc5_b sd0 sd0_b sd1 sd1_b sd2
 + sd2_b sd3 sd3_b sd4 sd4_b sd5 sd5_b run run_b kp kp_b drivers
 
-* B3 SC network and B4 amplifier
-xnet vg vcm inn vout 0 scm scm_b free free_b a1g a1g_b a1o a1o_b a2g a2g_b a2o a2o_b
-+ a3g a3g_b a3o a3o_b a4g a4g_b a4o a4o_b scnet
-xamp vdda 0 vcm inn vout vcas amp
+* B3 SC network and B4 amplifier, drawn as one cell; ao and vout join here
+xcore vdda 0 vg vcm vcm vcas vout vout inn sum scm scm_b free free_b a1g a1g_b a1o a1o_b
++ a2g a2g_b a2o a2o_b a3g a3g_b a3o a3o_b a4g a4g_b a4o a4o_b sc_core
 
 * Next stage: 2 pF sampling load
 xcload vout 0 cap_cmim w=36.5u l=36.5u

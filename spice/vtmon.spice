@@ -25,10 +25,9 @@ xcopier vdda vss vcas iref out1 out4 sa0 sa0_b sb0 sb0_b sc0 sc0_b sd0 sd0_b sa1
 * B2 DUT stage
 xstage out1 out4 vg vss t1 t1_b d1 d1_b t4 t4_b d4 d4_b dut_stage w={dut_w} l={dut_l}
 
-* B3 SC network and B4 amplifier
-xnet vg vcm inn vout vss scm scm_b free free_b a1g a1g_b a1o a1o_b a2g a2g_b a2o a2o_b
-+ a3g a3g_b a3o a3o_b a4g a4g_b a4o a4o_b scnet
-xamp vdda vss vcm inn vout vcas amp
+* B3 SC network and B4 amplifier, drawn as one cell; ao and vout join here
+xcore vdda vss vg vcm vcm vcas vout vout inn sum scm scm_b free free_b a1g a1g_b a1o a1o_b
++ a2g a2g_b a2o a2o_b a3g a3g_b a3o a3o_b a4g a4g_b a4o a4o_b sc_core
 
 * wire loads between blocks
 xcw_vg vg vss cparasitic c=20f
