@@ -7,11 +7,12 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/seq_line.sv rtl/vtmon_seq.sv rtl/vtmon_seq_cosim.sv
 VVP := build/rtl/vtmon_seq_pc2.vvp build/rtl/vtmon_seq_pc4.vvp
 CONFIG := signoff/vtmon.toml
+CORE_CONFIG := signoff/vtmon_core.toml
 CORNER ?= tt
 
-.PHONY: all kit netlists rtl levels check-levels tools-test signoff test sim floor clean
+.PHONY: all kit netlists rtl layout layout-png levels check-levels tools-test signoff test sim floor clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # Stop early, and clearly, without the kit
 kit:
@@ -24,6 +25,19 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc tools/netlist_ce
 	tclsh tools/netlist_cell.tcl $* build/xschem
 
 rtl: $(VVP)
+
+# Drawn core, from the kit's KLayout PCells
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout
+
+layout: kit build/gds/sc_core.gds
+
+build/gds/sc_core.gds: layout/sc_core.py | kit
+	@command -v klayout >/dev/null || { echo "make: klayout is not on the PATH" >&2; exit 1; }
+	@mkdir -p build/gds
+	$(KLAYOUT_ENV) klayout -zz -rd output=$@ -r layout/sc_core.py
+
+layout-png: build/gds/sc_core.gds
+	$(KLAYOUT_ENV) klayout -zz -rd gds=$< -rd output=doc/sc_core_layout.png -r layout/png.py
 
 build/rtl/vtmon_seq_pc%.vvp: $(RTL)
 	@mkdir -p build/rtl
@@ -42,8 +56,12 @@ check-levels:
 tools-test:
 	tclsh tests/all.tcl
 
+# Run both configurations whole, and fail if either fails
 signoff: all
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run $(CORE_CONFIG) || status=1; \
+	exit $$status
 
 test: all check-levels tools-test signoff
 

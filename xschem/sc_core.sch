@@ -266,6 +266,32 @@ C {lab_pin.sym} 2820 30 0 1 {name=l66 lab=gate_n}
 C {lab_pin.sym} 2780 0 0 0 {name=l67 lab=inp}
 C {lab_pin.sym} 2820 0 0 1 {name=l68 lab=vdda}
 T {M2 20u/1u: matches M1} 2740 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 600 0 0 {name=Mpd1
+l=1u
+w=10u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 570 0 1 {name=l400 lab=load}
+C {lab_pin.sym} 2420 630 0 1 {name=l401 lab=load}
+C {lab_pin.sym} 2380 600 0 0 {name=l402 lab=vdda}
+C {lab_pin.sym} 2420 600 0 1 {name=l403 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 600 0 0 {name=Mpd2
+l=1u
+w=10u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 570 0 1 {name=l404 lab=load}
+C {lab_pin.sym} 2820 630 0 1 {name=l405 lab=load}
+C {lab_pin.sym} 2780 600 0 0 {name=l406 lab=vdda}
+C {lab_pin.sym} 2820 600 0 1 {name=l407 lab=vdda}
+T {Mpd1, Mpd2 10u/1u: off end fingers of the interdigitated pair,
+so M1 and M2 see the same neighbours; both ends sit on load} 2340 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 300 0 0 {name=M3
 l=4u
 w=10u
