@@ -77,7 +77,7 @@ ii6 0 ao6 dc 0 ac 0
 
 .control
 set num_threads=1
-echo "amp_loop: figures from the schematic, B3 and B4 held by drv cells"
+echo "amp_loop: figures from sc_core as configured (extracted layout in the sign-off, schematic with --schematic) and the schematic of drv, B3 and B4 held by drv cells"
 op
 
 * Check the held state: drivers at their rails, amplifier biased and in range

@@ -20,7 +20,7 @@ xcw_vcas vcas 0 cparasitic c=30f
 
 .control
 set num_threads=1
-echo "amp_startup: figures from the schematic, from 0 V (uic), supply ramp 1 us to 6 us, strobe at 16 us"
+echo "amp_startup: figures from sc_core as configured (extracted layout in the sign-off, schematic with --schematic), from 0 V (uic), supply ramp 1 us to 6 us, strobe at 16 us"
 tran 5n 16.5u uic
 
 * Preset every value so that a failed meas stays visible

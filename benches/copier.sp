@@ -84,7 +84,7 @@ xcw_vcm vcm 0 cparasitic c=40f
 set num_threads=1
 set numdgt=10
 save i(vmeter1) i(vmeter4) i(vmeter) v(iref) v(vdda) v(t1) v(t4)
-echo "copier: figures from the schematic, B1 from the supply ramp to the end of the second calibration frame"
+echo "copier: figures from the schematic of B1 and B5, with sc_core as configured for the cascode bias, B1 from the supply ramp to the end of the second calibration frame"
 run
 rusage time
 

@@ -46,7 +46,7 @@ vsweepmeter sweep xip.vg 0
 .control
 set num_threads=1
 save v(vout) v(valid) v(ready) v(vddl) v(en) v(xip.vg) v(iref) i(vvdda) i(vvddl) i(vmeter) i(vsweepmeter)
-echo "extract: figures from the schematic, whole circuit from the supply ramp, then the reference sweep"
+echo "extract: figures from sc_core as configured (extracted layout in the sign-off, schematic with --schematic) and the schematic of every other block, whole circuit from the supply ramp, then the reference sweep"
 run
 rusage time
 let time_points = length(time)

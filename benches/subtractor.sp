@@ -65,7 +65,7 @@ xcw_vcm vcm 0 cparasitic c=40f
 .control
 set num_threads=1
 save v(vout) v(vg) v(vg_src) v(valid) v(ready) v(vddl)
-echo "subtractor: figures from the schematic, B3, B4, B5 and the sequencer"
+echo "subtractor: figures from sc_core as configured (extracted layout in the sign-off, schematic with --schematic) and the schematic of B5 and the sequencer"
 run
 rusage time
 

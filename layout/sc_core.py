@@ -238,7 +238,8 @@ def mim(name, side, top_net, bottom_net):
 UNIT = 12.91
 CHANNEL = 10.0
 ROW_GAP = 4.0
-ARRAY_NETS = ["sum", "inn", "p1", "p2", "p3", "p4"]
+# inn at the edge of the trunk, beside sum only
+ARRAY_NETS = ["inn", "sum", "p1", "p2", "p3", "p4"]
 PLATES = {"C1": ("sum", "p1"), "C2": ("sum", "p2"), "C3": ("inn", "p3"),
           "C4": ("inn", "p4"), "Cc": ("inn", "sum")}
 
@@ -418,11 +419,12 @@ passives = [
 GAP = 2.0
 TRACK_PITCH = 0.8
 
-# Tracks from the NMOS side up; nets of the top row sit high
+# Tracks from the NMOS side up; nets of the top row sit high,
+# and inn and sum lie between quiet nets, away from ao and the plates
 TRACKS = ["scm", "scm_b", "free", "free_b", "a1g", "a1g_b", "a1o", "a1o_b", "a2g", "a2g_b",
           "a2o", "a2o_b", "a3g", "a3g_b", "a3o", "a3o_b", "a4g", "a4g_b", "a4o", "a4o_b",
-          "vg", "vcm", "vout", "vss", "p1", "p2", "p3", "p4", "sum", "inn", "ao", "vbn",
-          "ctrl_n", "ctrl_p", "gate_n", "gate_p", "load", "stack_n", "degen", "vcas", "inp",
+          "vg", "vout", "p1", "p2", "p3", "p4", "vcm", "inn", "vss", "sum", "vcas", "ao", "vbn",
+          "ctrl_n", "ctrl_p", "gate_n", "gate_p", "load", "stack_n", "degen", "inp",
           "comp", "vbp", "start", "tail", "stack_p", "vdda"]
 PORTS = ["vdda", "vss", "vg", "vcm", "inp", "vcas", "ao", "vout", "inn", "sum"] + TRACKS[:20]
 

@@ -37,8 +37,8 @@ proc main {} {
     set vt_ref [dict get $fit vt]
     set floor [expr {2.0 * [dict get $fit vgs1] - [dict get $fit vgs2] - $vt_ref}]
 
-    # Print the figures, all from this run of the schematic
-    puts "extract_post: figures from the schematic"
+    # Print the figures, naming the view of the core
+    puts "extract_post: figures from [strobe::core_view $folder]"
     puts [format "vt_ext_mv = %.4f" [expr {1000.0 * $final}]]
     puts [format "vt_ref_mv = %.4f" [expr {1000.0 * $vt_ref}]]
     puts [format "error_mv = %.4f" [expr {1000.0 * abs($final - $vt_ref)}]]

@@ -91,3 +91,16 @@ proc strobe::analysis_seconds {path} {
     }
     return $seconds
 }
+
+# Name the view of sc_core that a run simulated, from the cells that
+# signoff wrote beside its log
+proc strobe::core_view {folder} {
+    set path [file join $folder cells.spice]
+    if {![file isfile $path]} {
+        return "the schematic"
+    }
+    if {[regexp -line {^\* sc_core, extracted by Magic} [read_log $path]]} {
+        return "the extracted sc_core layout and the schematic of every other block"
+    }
+    return "the schematic"
+}

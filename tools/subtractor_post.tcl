@@ -68,8 +68,8 @@ proc subtractor::main {} {
     set figures [strobe::read_figures [file join $::env(SIGNOFF_DIR) run.log]]
     set errors [errors $figures]
 
-    # Print the figures, all from this run of the schematic
-    puts "subtractor_post: figures from the schematic, vout - vg at each level"
+    # Print the figures, naming the view of the core
+    puts "subtractor_post: figures from [strobe::core_view $::env(SIGNOFF_DIR)], vout - vg at each level"
     foreach pair $errors {
         lassign $pair name error
         puts [format "error_%s_mv = %.4f" $name [expr {1000.0 * $error}]]
