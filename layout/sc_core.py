@@ -236,7 +236,7 @@ def mim(name, side, top_net, bottom_net):
 # Capacitor array
 
 UNIT = 12.91
-CHANNEL = 10.0
+CHANNEL = 11.0
 ROW_GAP = 4.0
 # inn at the edge of the trunk, beside sum only
 ARRAY_NETS = ["inn", "sum", "p1", "p2", "p3", "p4"]
@@ -262,9 +262,9 @@ def capacitor_array():
 
     def vertical_x(channel, net):
         # Channel j lies right of column j - 1
-        return (channel - 1) * pitch_x + UNIT + 2.2 + 0.9 * ARRAY_NETS.index(net)
+        return (channel - 1) * pitch_x + UNIT + 2.2 + 1.1 * ARRAY_NETS.index(net)
 
-    trunk_y = {net: (rows - 1) * pitch_y + UNIT + 5.0 + 1.0 * k for k, net in enumerate(ARRAY_NETS)}
+    trunk_y = {net: (rows - 1) * pitch_y + UNIT + 5.0 + 2.0 * k for k, net in enumerate(ARRAY_NETS)}
     used = {net: [] for net in ARRAY_NETS}
 
     for row in range(rows):
@@ -299,7 +299,7 @@ def capacitor_array():
     # Trunks on Metal5, each dropped to Metal3 left of the array
     terminals = []
     for k, net in enumerate(ARRAY_NETS):
-        x_drop = -3.0 - 1.0 * k
+        x_drop = -3.0 - 2.0 * k
         x_end = max(vertical_x(c, net) for c, _ in used[net])
         box(cell, "Metal5", x_drop - 0.2, trunk_y[net] - 0.2, x_end + 0.2, trunk_y[net] + 0.2)
         stack(cell, x_drop, trunk_y[net], "Metal3", "Metal5")
@@ -419,18 +419,21 @@ passives = [
 GAP = 2.0
 TRACK_PITCH = 0.8
 
-# Tracks from the NMOS side up; nets of the top row sit high,
-# and inn and sum lie between quiet nets, away from ao and the plates
+# Tracks from the NMOS side up; nets of the top row sit high. A "shield"
+# entry is a vss track that keeps the phase lines and the plates apart, and
+# inn and sum lie between quiet nets, away from ao.
 TRACKS = ["scm", "scm_b", "free", "free_b", "a1g", "a1g_b", "a1o", "a1o_b", "a2g", "a2g_b",
           "a2o", "a2o_b", "a3g", "a3g_b", "a3o", "a3o_b", "a4g", "a4g_b", "a4o", "a4o_b",
-          "vg", "vout", "p1", "p2", "p3", "p4", "vcm", "inn", "vss", "sum", "vcas", "ao", "vbn",
+          "shield", "vg", "shield", "vout", "shield", "p1", "shield", "p2", "shield", "p3",
+          "shield", "p4", "shield", "vcm", "inn", "vss", "sum", "vcas", "ao", "vbn",
           "ctrl_n", "ctrl_p", "gate_n", "gate_p", "load", "stack_n", "degen", "inp",
           "comp", "vbp", "start", "tail", "stack_p", "vdda"]
 PORTS = ["vdda", "vss", "vg", "vcm", "inp", "vcas", "ao", "vout", "inn", "sum"] + TRACKS[:20]
 
 n_height = max(d.y2 for d in n_row)
 channel_y = n_height + 3.0
-track_y = {net: channel_y + TRACK_PITCH * k for k, net in enumerate(TRACKS)}
+track_y = {net: channel_y + TRACK_PITCH * k for k, net in enumerate(TRACKS) if net != "shield"}
+shield_y = [channel_y + TRACK_PITCH * k for k, net in enumerate(TRACKS) if net == "shield"]
 p_base = channel_y + TRACK_PITCH * len(TRACKS) + 3.5
 
 verticals = []  # (net, x, y_from, y_to)
@@ -459,11 +462,11 @@ def clashes(points):
     return False
 
 
-# NMOS row
+# NMOS row, hung from the channel so that the switches' taps stay short
 x = 0.0
 for device in n_row:
     x -= device.x1
-    for net, tx, ty in place(device, x, 0.0, False):
+    for net, tx, ty in place(device, x, n_height - device.y2, False):
         route(net, tx, ty)
     x += device.x2 + GAP
 n_end = x
@@ -509,7 +512,7 @@ for net, x, y_from, y_to in verticals:
     box(top, "Metal3", x - 0.15, min(y_from, y_to), x + 0.15, max(y_from, y_to))
     stack(top, x, y_to, "Metal3", "Metal4")
 label_x = -12.0
-for net in TRACKS:
+for net in track_y:
     xs = [x for n, x, _, _ in verticals if n == net]
     if not xs:
         fail("track %s has no taps" % net)
@@ -517,6 +520,15 @@ for net in TRACKS:
     if net in PORTS:
         left = label_x
     box(top, "Metal4", left, track_y[net] - 0.15, max(xs) + 0.2, track_y[net] + 0.15)
+
+# Shields along the whole channel, joined to the vss track at the left end
+right = max(x for _, x, _, _ in verticals) + 1.0
+for y in shield_y:
+    box(top, "Metal4", -10.0, y - 0.15, right, y + 0.15)
+    stack(top, -9.5, y, "Metal3", "Metal4")
+stack(top, -9.5, track_y["vss"], "Metal3", "Metal4")
+ends = shield_y + [track_y["vss"]]
+box(top, "Metal3", -9.65, min(ends), -9.35, max(ends))
 
 # Label every port on its track, in the top cell
 pin_layer = layout.layer(50, 2)
