@@ -262,7 +262,7 @@ def capacitor_array():
 
     def vertical_x(channel, net):
         # Channel j lies right of column j - 1
-        return (channel - 1) * pitch_x + UNIT + 2.2 + 1.1 * ARRAY_NETS.index(net)
+        return (channel - 1) * pitch_x + UNIT + 2.2 + 1.2 * ARRAY_NETS.index(net)
 
     trunk_y = {net: (rows - 1) * pitch_y + UNIT + 5.0 + 2.0 * k for k, net in enumerate(ARRAY_NETS)}
     used = {net: [] for net in ARRAY_NETS}
@@ -295,6 +295,20 @@ def capacitor_array():
             y_low = min(y for c, y in points if c == channel) - 0.3
             box(cell, "Metal4", xv - 0.15, y_low, xv + 0.15, trunk_y[net])
             stack(cell, xv, trunk_y[net], "Metal4", "Metal5")
+
+    # Shields on the dummy ring: Metal4 between the verticals, Metal5 between the trunks
+    shield_top = trunk_y[ARRAY_NETS[-1]] + 1.0
+    shield_x = []
+    for channel in range(1, columns):
+        for k in range(-1, len(ARRAY_NETS)):
+            xs = (channel - 1) * pitch_x + UNIT + 2.8 + 1.2 * k
+            box(cell, "Metal4", xs - 0.1, UNIT / 2, xs + 0.1, shield_top)
+            stack(cell, xs, UNIT / 2, "Metal4", "Metal5")
+            shield_x.append(xs)
+    for ys in [y - 1.0 for y in trunk_y.values()] + [shield_top]:
+        box(cell, "Metal5", min(shield_x) - 0.2, ys - 0.2, max(shield_x) + 0.2, ys + 0.2)
+        for xs in shield_x:
+            stack(cell, xs, ys, "Metal4", "Metal5")
 
     # Trunks on Metal5, each dropped to Metal3 left of the array
     terminals = []
