@@ -283,9 +283,11 @@ dummy) whose end fingers are off and sit on load. The schematic holds them
 as Mpd1 and Mpd2. ``make layout`` writes build/gds/sc_core.gds and
 ``make layout-png`` draws doc/sc_core_layout.png from it.
 
-The layout is 311 by 163 um (``sc_core.area_um2`` = 50842) and gave zero DRC
-errors in the kit's KLayout deck and a netgen match in
-``signoff run signoff/vtmon_core.toml --only drc,lvs``.
+The layout is 321 by 175 um (``sc_core.area_um2`` = 56098, with 1532 fF of
+wiring capacitance, ``sc_core.wiring_fF``). In
+``signoff run signoff/vtmon_core.toml`` with every check but spec, it gave
+zero DRC errors in the kit's KLayout deck and a netgen match, and the planted
+layout fault (one C3 unit drawn as a C4 unit) was caught by LVS.
 
 The benches reach the amplifier only through ``sc_core``. The amp_loop bench
 breaks its loop between the pins ``ao`` and ``vout`` and sets its operating
@@ -305,15 +307,17 @@ column. The extracted core is Magic's extraction with wiring capacitance
 ================  =============  =================  =================
 figure at tt      old schematic  sc_core schematic  sc_core extracted
 ================  =============  =================  =================
-amp_loop pm_deg   90.07          90.62              89.04
+amp_loop pm_deg   90.07          90.62              88.38
 amp_startup mV    0.57           0.57               0.57
-subtractor mV     4.54           5.32               see below
+subtractor mV     4.54           5.32               24.00
 ================  =============  =================  =================
 
-The subtractor row of the sc_core schematic was run before Mpd1 and Mpd2
+The subtractor run of the sc_core schematic was made before Mpd1 and Mpd2
 were added (commit 89583cb). It moved from 4.54 to 5.32 mV because the
-charge that DR12 describes now lands on less capacitance on inn (see the
-next note).
+charge that DR12 describes now lands on less capacitance. The same deck with
+the old network's loads put back on sum, inn, vg and vout (15, 15, 30 and
+30 fF) gave 4.536 mV again. The extracted column is the layout of this
+version, and the subtractor error there is explained in the last note.
 
 Dummy fingers in LVS
 ~~~~~~~~~~~~~~~~~~~~
@@ -351,7 +355,43 @@ bench's break, so below crossover the bench reads the ratio of the network's
 feedback to this path. The tracks now place inn between vcm and vss and ao
 between vcas and vbn, and inn lies at the edge of the array's trunk, beside
 sum only. ao to inn then fell below 3 fF, and amp_loop read 42.5 dB at 100 Hz,
-pm_deg 89.04 and 6.69 MHz (the extracted column above). What is left comes
+pm_deg 89.04 and 6.69 MHz on that layout. What is left comes
 mostly from the 4 fF between ao and sum. In the circuit ao and vout are one
 net, so this path is part of the feedback. The bench's reading below
 crossover is affected and the phase margin moved by 1.6 degrees.
+
+Subtractor error on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first extracted subtractor run at tt
+(``signoff sim signoff/vtmon_core.toml subtractor --corner tt``) gave an
+error of 43.8 mV against 5.3 mV on the schematic. The error is a gain error
+about vcm: vout was 17.2 mV high at vg = 0.4 V and 24 mV low at 0.8 V. The
+extraction showed phase lines and signal nets on neighbouring tracks (18.8 fF
+from a4o_b to vg and 18.8 fF from vg to vout), switch taps that ran 24 um
+side by side up to the channel, and plate nets side by side in the array's
+verticals and trunks (8.6 fF from p2 to p3).
+
+Fix 1: the NMOS row now hangs from the channel, so the switches' taps are a
+few micrometres long, and vss tracks shield vg, vout and each plate net from
+the phase lines and from one another. The error fell to 25.8 mV, still a gain
+error about vcm (+13.3 mV at vg = 0.4 V).
+
+To find what was left, two runs of the same deck at tt, cut off after the
+first strobe (vg = 0.4 V), simulated the extracted netlist with some
+capacitors taken out. Without the 33 capacitors between the nets p1 to p4,
+inn, sum, vg, vout and ao, the first strobe was off by +0.16 mV. Without the
+21 capacitors from those nets to vss, vdda, vcm and vcas, it was off by
++12.9 mV. The couplings between signal nets therefore cause the error, and
+among them those between plates of different capacitors (8.6 fF from p2 to
+p3, 3.5 fF from p1 to p2, 3.4 fF from p3 to p4) break the ratio-independent
+transfer, while those in parallel with a capacitor (p1 to sum, inn to sum) do
+not.
+
+Fix 2: in the array, vss lines on the dummy ring now run between the plate
+verticals (Metal4) and between the trunks (Metal5). p2 to p3 fell to 1.9 fF,
+p1 to p2 to 1.8 fF and p3 to p4 to 1.6 fF. The shields add wiring capacitance
+(158 fF on inn and 171 fF on sum in all), so the loop's crossover in amp_loop
+fell to 4.74 MHz with pm_deg 88.38 at tt. The subtractor error only fell to
+24.0 mV at tt (+11.95 mV at vg = 0.4 V, -24.0 mV at 1.0 V), so the plate to
+plate couplings were not the main part. The row stays open.
