@@ -433,16 +433,17 @@ passives = [
 GAP = 2.0
 TRACK_PITCH = 0.8
 
-# Tracks from the NMOS side up; nets of the top row sit high. A "shield"
-# entry is a vss track that keeps the phase lines and the plates apart, and
-# inn and sum lie between quiet nets, away from ao.
-TRACKS = ["scm", "scm_b", "free", "free_b", "a1g", "a1g_b", "a1o", "a1o_b", "a2g", "a2g_b",
+# Tracks from the NMOS side up. The plates, vg and vout lie nearest the
+# switches so that a switch's two taps run side by side only briefly; vss
+# "shield" tracks part them, and the phase lines keep ao away from sum.
+TRACKS = ["vg", "shield", "vout", "shield", "p1", "shield", "p2", "shield", "p3", "shield",
+          "p4", "shield", "vcm", "inn", "vss", "sum", "shield",
+          "scm", "scm_b", "free", "free_b", "a1g", "a1g_b", "a1o", "a1o_b", "a2g", "a2g_b",
           "a2o", "a2o_b", "a3g", "a3g_b", "a3o", "a3o_b", "a4g", "a4g_b", "a4o", "a4o_b",
-          "shield", "vg", "shield", "vout", "shield", "p1", "shield", "p2", "shield", "p3",
-          "shield", "p4", "shield", "vcm", "inn", "vss", "sum", "vcas", "ao", "vbn",
-          "ctrl_n", "ctrl_p", "gate_n", "gate_p", "load", "stack_n", "degen", "inp",
-          "comp", "vbp", "start", "tail", "stack_p", "vdda"]
-PORTS = ["vdda", "vss", "vg", "vcm", "inp", "vcas", "ao", "vout", "inn", "sum"] + TRACKS[:20]
+          "vcas", "ao", "vbn", "ctrl_n", "ctrl_p", "gate_n", "gate_p", "load", "stack_n",
+          "degen", "inp", "comp", "vbp", "start", "tail", "stack_p", "vdda"]
+PHASE_LINES = TRACKS[17:37]
+PORTS = ["vdda", "vss", "vg", "vcm", "inp", "vcas", "ao", "vout", "inn", "sum"] + PHASE_LINES
 
 n_height = max(d.y2 for d in n_row)
 channel_y = n_height + 3.0
