@@ -283,7 +283,7 @@ dummy) whose end fingers are off and sit on load. The schematic holds them
 as Mpd1 and Mpd2. ``make layout`` writes build/gds/sc_core.gds and
 ``make layout-png`` draws doc/sc_core_layout.png from it.
 
-The layout is 321 by 175 um (``sc_core.area_um2`` = 56098, with 1532 fF of
+The layout is 349 by 175 um (``sc_core.area_um2`` = 61100, with 1523 fF of
 wiring capacitance, ``sc_core.wiring_fF``). In
 ``signoff run signoff/vtmon_core.toml`` with every check but spec, it gave
 zero DRC errors in the kit's KLayout deck and a netgen match, and the planted
@@ -307,7 +307,7 @@ column. The extracted core is Magic's extraction with wiring capacitance
 ================  =============  =================  =================
 figure at tt      old schematic  sc_core schematic  sc_core extracted
 ================  =============  =================  =================
-amp_loop pm_deg   90.07          90.62              88.38
+amp_loop pm_deg   90.07          90.62              88.02
 amp_startup mV    0.57           0.57               0.57
 subtractor mV     4.54           5.32               24.00
 ================  =============  =================  =================
@@ -355,8 +355,10 @@ bench's break, so below crossover the bench reads the ratio of the network's
 feedback to this path. The tracks now place inn between vcm and vss and ao
 between vcas and vbn, and inn lies at the edge of the array's trunk, beside
 sum only. ao to inn then fell below 3 fF, and amp_loop read 42.5 dB at 100 Hz,
-pm_deg 89.04 and 6.69 MHz on that layout. What is left comes
-mostly from the 4 fF between ao and sum. In the circuit ao and vout are one
+pm_deg 89.04 and 6.69 MHz on that layout. The rest came mostly from 4 fF
+between ao and sum, whose tracks had only vcas between them. With the phase
+lines between them (fix 3 of the next note) it read 65.7 dB, pm_deg 88.02
+and 4.63 MHz. In the circuit ao and vout are one
 net, so this path is part of the feedback. The bench's reading below
 crossover is affected and the phase margin moved by 1.6 degrees.
 
@@ -394,4 +396,15 @@ p1 to p2 to 1.8 fF and p3 to p4 to 1.6 fF. The shields add wiring capacitance
 (158 fF on inn and 171 fF on sum in all), so the loop's crossover in amp_loop
 fell to 4.74 MHz with pm_deg 88.38 at tt. The subtractor error only fell to
 24.0 mV at tt (+11.95 mV at vg = 0.4 V, -24.0 mV at 1.0 V), so the plate to
-plate couplings were not the main part. The row stays open.
+plate couplings were not the main part.
+
+Two more cut-off runs on that layout took out other groups. Without the
+5.8 fF between ao or vout and inn or sum, the first strobe was off by
++5.03 mV. Without the 12.4 fF between the plates and vg or vout, it was off
+by +6.62 mV. The first group acts as a feedback capacitor that stays on the
+summing node in every phase. The second came from each switch's two taps,
+which rose side by side for about 20 um to their tracks (1.5 fF a switch).
+
+Fix 3: the tracks of vg, vout, the plates, inn and sum now lie nearest the
+NMOS row, and the phase lines lie between sum and ao. Plate to vg or vout
+fell to 0.5 fF a switch and ao to sum below 0.5 fF.
