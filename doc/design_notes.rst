@@ -309,7 +309,7 @@ figure at tt      old schematic  sc_core schematic  sc_core extracted
 ================  =============  =================  =================
 amp_loop pm_deg   90.07          90.62              88.02
 amp_startup mV    0.57           0.57               0.57
-subtractor mV     4.54           5.32               24.00
+subtractor mV     4.54           5.32               10.58
 ================  =============  =================  =================
 
 The subtractor run of the sc_core schematic was made before Mpd1 and Mpd2
@@ -407,4 +407,9 @@ which rose side by side for about 20 um to their tracks (1.5 fF a switch).
 
 Fix 3: the tracks of vg, vout, the plates, inn and sum now lie nearest the
 NMOS row, and the phase lines lie between sum and ao. Plate to vg or vout
-fell to 0.5 fF a switch and ao to sum below 0.5 fF.
+fell to 0.5 fF a switch and ao to sum below 0.5 fF. The subtractor error at
+tt fell to 10.58 mV (-4.75 mV at vg = 0.4 V to -10.58 mV at 1.0 V, 872.6 s of
+analysis). It is now negative at every level, as on the schematic (5.32 mV),
+and grows with vg by about 1% of the step. The row stays open. Its
+remaining couplings between signal nets and its other corners have not been
+traced or run yet.
