@@ -410,6 +410,6 @@ NMOS row, and the phase lines lie between sum and ao. Plate to vg or vout
 fell to 0.5 fF a switch and ao to sum below 0.5 fF. The subtractor error at
 tt fell to 10.58 mV (-4.75 mV at vg = 0.4 V to -10.58 mV at 1.0 V, 872.6 s of
 analysis). It is now negative at every level, as on the schematic (5.32 mV),
-and grows with vg by about 1% of the step. The row stays open. Its
+and its size grows by about 1% of the change in vg. The row stays open. Its
 remaining couplings between signal nets and its other corners have not been
 traced or run yet.
