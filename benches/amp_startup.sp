@@ -6,8 +6,10 @@ vsupply vdda 0 pwl(0 0 1u 0 6u {vdd})
 vcm vcm 0 0.6
 rcm vcm inp 1k
 
-* Close the amplifier in unity feedback
-xamp vdda 0 inp out out vcas amp
+* Close the amplifier in unity feedback through the core's reset switch, with
+* every other switch open and vg held at the common mode
+xcore vdda 0 inp inp inp vcas out out inn sum 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda
++ 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda sc_core
 
 * Load out with the next stage's 2 pF
 xcload out 0 cap_cmim w=36.5u l=36.5u m=1
@@ -18,7 +20,7 @@ xcw_vcas vcas 0 cparasitic c=30f
 
 .control
 set num_threads=1
-echo "amp_startup: figures from the schematic, from 0 V (uic), supply ramp 1 us to 6 us, strobe at 16 us"
+echo "amp_startup: figures from sc_core as configured (extracted layout in the sign-off, schematic with --schematic), from 0 V (uic), supply ramp 1 us to 6 us, strobe at 16 us"
 tran 5n 16.5u uic
 
 * Preset every value so that a failed meas stays visible

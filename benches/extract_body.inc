@@ -5,7 +5,6 @@
 .include ../spice/drivers.spice
 .include ../spice/copier.spice
 .include ../spice/dut_stage.spice
-.include ../spice/scnet.spice
 .include ../spice/vtmon.spice
 
 .option xtrtol=7
@@ -58,7 +57,7 @@ set num_threads=1
 save v(vout) v(held) v(valid) v(ready) v(vddl) v(vdda) v(en) v(xip.vg) v(iref) i(vvdda) i(vvddl) i(vmeter) i(vsweepmeter)
 save v(xip.scm) v(xip.free) v(xip.a1g) v(xip.a3g) v(xip.a4o) v(xip.sa0) v(xip.sa1)
 save v(xip.sc4) v(xip.sc5) v(xip.t4) v(xip.d1)
-echo "extract: figures from the schematic, whole circuit from the supply ramp, then the reference sweep"
+echo "extract: figures from sc_core as configured (extracted layout in the sign-off, schematic with --schematic) and the schematic of every other block, whole circuit from the supply ramp, then the reference sweep"
 run
 rusage time
 let time_points = length(time)

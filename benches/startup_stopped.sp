@@ -8,7 +8,6 @@ Start-up with the clock stopped, registers waking in a random state
 .include ../spice/drivers.spice
 .include ../spice/copier.spice
 .include ../spice/dut_stage.spice
-.include ../spice/scnet.spice
 .include ../spice/vtmon.spice
 
 .option xtrtol=7

@@ -4,7 +4,6 @@ Subtractor error with VGS1 = VGS2 stepped from 0.4 to 1.0 V
 
 * Levels above the leaf cells
 .include ../spice/sequencer.spice
-.include ../spice/scnet.spice
 
 .option xtrtol=7
 
@@ -66,10 +65,9 @@ xcw_a4g_b a4g_b 0 cparasitic c=20f
 xcw_a4o a4o 0 cparasitic c=20f
 xcw_a4o_b a4o_b 0 cparasitic c=20f
 
-* B3 SC network and B4 amplifier
-xnet vg vcm inn vout 0 scm scm_b free free_b a1g a1g_b a1o a1o_b a2g a2g_b a2o a2o_b
-+ a3g a3g_b a3o a3o_b a4g a4g_b a4o a4o_b scnet
-xamp vdda 0 vcm inn vout vcas amp
+* B3 SC network and B4 amplifier, drawn as one cell; ao and vout join here
+xcore vdda 0 vg vcm vcm vcas vout vout inn sum scm scm_b free free_b a1g a1g_b a1o a1o_b
++ a2g a2g_b a2o a2o_b a3g a3g_b a3o a3o_b a4g a4g_b a4o a4o_b sc_core
 
 * Next stage: 2 pF sampling load
 xcload vout 0 cap_cmim w=36.5u l=36.5u
@@ -90,7 +88,7 @@ xcw_vcm vcm 0 cparasitic c=40f
 .control
 set num_threads=1
 save v(vout) v(vg) v(vg_src) v(valid) v(ready) v(vddl) v(vdda) v(free) v(scm)
-echo "subtractor: figures from the schematic, B3, B4, B5 and the sequencer"
+echo "subtractor: figures from sc_core as configured (extracted layout in the sign-off, schematic with --schematic) and the schematic of B5 and the sequencer"
 run
 rusage time
 let time_points = length(time)

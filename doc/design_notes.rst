@@ -675,3 +675,151 @@ Both ran through ``signoff sim`` at tt with one or two other runs of this
 block and those of other work on the machine (the 3ee730c run as a
 development copy of that commit's deck). The row stays pending for its own
 cause (see "Subtractor error, first cut").
+Drawn core
+----------
+
+The SC core ``sc_core`` is one leaf schematic (the amplifier, every SC switch
+with its dummy, C1 to C4 and Cc) and one layout script, layout/sc_core.py,
+which draws it from the kit's PCells. The NMOS devices stand in one row along
+the bottom, the amplifier's first and each switch beside its dummy, and the
+PMOS devices in one n-well row above them, with the resistors, Cs, Cm and the
+capacitor array beside the well. Every device terminal rises on Metal3 to its
+own Metal4 track in the channel between the two rows, and every port is
+labelled on its track. C1 to C4 and Cc are built from 0.25 pF units (12.91 um
+square), two for each of C1 to C4 and four for Cc, in a 3 by 4
+common-centroid array inside a ring of 18 dummy units whose plates are shorted
+and tied to vss. The input pair is one six-finger PMOS (dummy, M1, M2, M2, M1,
+dummy) whose end fingers are off and sit on load. The schematic holds them
+as Mpd1 and Mpd2. ``make layout`` writes build/gds/sc_core.gds and
+``make layout-png`` draws doc/sc_core_layout.png from it.
+
+The layout is 349 by 175 um (``sc_core.area_um2`` = 61100, with 1523 fF of
+wiring capacitance, ``sc_core.wiring_fF``). In
+``signoff run signoff/vtmon_core.toml`` with every check but spec, it gave
+zero DRC errors in the kit's KLayout deck and a netgen match, and the planted
+layout fault (one C3 unit drawn as a C4 unit) was caught by LVS.
+
+The benches reach the amplifier only through ``sc_core``. The amp_loop bench
+breaks its loop between the pins ``ao`` and ``vout`` and sets its operating
+point through ``inn`` and ``sum``. amp_startup and the copier bench close the
+amplifier through the core's own reset switch, with every other switch open.
+The wire loads that the old network level placed inside the core (15 fF on
+sum and inn, 30 fF on vg and vout) are gone, so on the schematic at tt
+amp_loop went from pm_deg 90.07 and 8.21 MHz to 90.62 and 8.69 MHz
+(``signoff sim signoff/vtmon.toml amp_loop --corner tt``, before and after).
+
+The table compares the figures at tt. The old schematic is commit 3ee730c
+(``amp`` with the ``scnet`` level), and every other run is
+``signoff sim`` on this version, with ``--schematic`` for the schematic
+column. The extracted core is Magic's extraction with wiring capacitance
+(``parasitics = "c"``).
+
+================  =============  =================  =================
+figure at tt      old schematic  sc_core schematic  sc_core extracted
+================  =============  =================  =================
+amp_loop pm_deg   90.07          90.62              88.02
+amp_startup mV    0.57           0.57               0.57
+subtractor mV     4.54           5.32               10.58
+================  =============  =================  =================
+
+The subtractor run of the sc_core schematic was made before Mpd1 and Mpd2
+were added (commit 89583cb). It moved from 4.54 to 5.32 mV because the
+charge that DR12 describes now lands on less capacitance. The same deck with
+the old network's loads put back on sum, inn, vg and vout (15, 15, 30 and
+30 fF) gave 4.536 mV again. The extracted column is the layout of this
+version, and the subtractor error there is explained in the last note.
+
+Dummy fingers in LVS
+~~~~~~~~~~~~~~~~~~~~
+
+The first layout drew the pair's end fingers with source and drain on load
+and the gate on vdda, and left them out of the schematic. netgen keeps such a
+device, so LVS found 15 HV PMOS in the layout against 14 in the schematic and
+could not match load and ctrl_n. The schematic now holds the two fingers, and
+the match passes.
+
+Vias of one net that nearly meet
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two taps of the same net, one from each row, landed about 0.1 um apart on one
+track, so their Via3 cuts merged into shapes that broke V3.a (two errors).
+The placement now slides a PMOS-side device along as long as any of its taps
+lies within 0.75 um of an NMOS-side tap, whatever the net.
+
+Silent exit in KLayout
+~~~~~~~~~~~~~~~~~~~~~~
+
+With KLAYOUT_PATH unset, ``klayout -zz -r layout/sc_core.py`` stopped without
+a word and exited 0, because KLayout catches the SystemExit of
+``sys.exit``. The script now writes its message to stderr and leaves through
+``os._exit(1)``.
+
+Broken-loop gain with ao beside inn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first extracted amp_loop run at tt read a loop gain of 25.3 dB at 100 Hz
+against 83.0 dB on the schematic, with pm_deg 90.49 and 6.99 MHz. The ao and
+inn tracks were neighbours across the whole channel, and the extraction gave
+14.9 fF between them. That capacitance feeds ao back to inn around the
+bench's break, so below crossover the bench reads the ratio of the network's
+feedback to this path. The tracks now place inn between vcm and vss and ao
+between vcas and vbn, and inn lies at the edge of the array's trunk, beside
+sum only. ao to inn then fell below 3 fF, and amp_loop read 42.5 dB at 100 Hz,
+pm_deg 89.04 and 6.69 MHz on that layout. The rest came mostly from 4 fF
+between ao and sum, whose tracks had only vcas between them. With the phase
+lines between them (fix 3 of the next note) it read 65.7 dB, pm_deg 88.02
+and 4.63 MHz. In the circuit ao and vout are one
+net, so this path is part of the feedback. The bench's reading below
+crossover is affected and the phase margin moved by 1.6 degrees.
+
+Subtractor error on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first extracted subtractor run at tt
+(``signoff sim signoff/vtmon_core.toml subtractor --corner tt``) gave an
+error of 43.8 mV against 5.3 mV on the schematic. The error is a gain error
+about vcm: vout was 17.2 mV high at vg = 0.4 V and 24 mV low at 0.8 V. The
+extraction showed phase lines and signal nets on neighbouring tracks (18.8 fF
+from a4o_b to vg and 18.8 fF from vg to vout), switch taps that ran 24 um
+side by side up to the channel, and plate nets side by side in the array's
+verticals and trunks (8.6 fF from p2 to p3).
+
+Fix 1: the NMOS row now hangs from the channel, so the switches' taps are a
+few micrometres long, and vss tracks shield vg, vout and each plate net from
+the phase lines and from one another. The error fell to 25.8 mV, still a gain
+error about vcm (+13.3 mV at vg = 0.4 V).
+
+To find what was left, two runs of the same deck at tt, cut off after the
+first strobe (vg = 0.4 V), simulated the extracted netlist with some
+capacitors taken out. Without the 33 capacitors between the nets p1 to p4,
+inn, sum, vg, vout and ao, the first strobe was off by +0.16 mV. Without the
+21 capacitors from those nets to vss, vdda, vcm and vcas, it was off by
++12.9 mV. The couplings between signal nets therefore cause the error, and
+among them those between plates of different capacitors (8.6 fF from p2 to
+p3, 3.5 fF from p1 to p2, 3.4 fF from p3 to p4) break the ratio-independent
+transfer, while those in parallel with a capacitor (p1 to sum, inn to sum) do
+not.
+
+Fix 2: in the array, vss lines on the dummy ring now run between the plate
+verticals (Metal4) and between the trunks (Metal5). p2 to p3 fell to 1.9 fF,
+p1 to p2 to 1.8 fF and p3 to p4 to 1.6 fF. The shields add wiring capacitance
+(158 fF on inn and 171 fF on sum in all), so the loop's crossover in amp_loop
+fell to 4.74 MHz with pm_deg 88.38 at tt. The subtractor error only fell to
+24.0 mV at tt (+11.95 mV at vg = 0.4 V, -24.0 mV at 1.0 V), so the plate to
+plate couplings were not the main part.
+
+Two more cut-off runs on that layout took out other groups. Without the
+5.8 fF between ao or vout and inn or sum, the first strobe was off by
++5.03 mV. Without the 12.4 fF between the plates and vg or vout, it was off
+by +6.62 mV. The first group acts as a feedback capacitor that stays on the
+summing node in every phase. The second came from each switch's two taps,
+which rose side by side for about 20 um to their tracks (1.5 fF a switch).
+
+Fix 3: the tracks of vg, vout, the plates, inn and sum now lie nearest the
+NMOS row, and the phase lines lie between sum and ao. Plate to vg or vout
+fell to 0.5 fF a switch and ao to sum below 0.5 fF. The subtractor error at
+tt fell to 10.58 mV (-4.75 mV at vg = 0.4 V to -10.58 mV at 1.0 V, 872.6 s of
+analysis). It is now negative at every level, as on the schematic (5.32 mV),
+and its size grows by about 1% of the change in vg. The row stays open. Its
+remaining couplings between signal nets and its other corners have not been
+traced or run yet.
