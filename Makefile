@@ -10,8 +10,9 @@ WAKE_SEED := 5
 CONFIG := signoff/vtmon.toml
 CORE_CONFIG := signoff/vtmon_core.toml
 CORNER ?= tt
+VARIANTS := phase_cycles_2 phase_cycles_4 phase_cycles_4_copier slowed_startup slowed_startup_base
 
-.PHONY: all kit netlists rtl layout layout-png levels check-levels tools-test signoff test sim floor crossings clean
+.PHONY: all kit netlists rtl layout layout-png levels check-levels tools-test signoff test sim floor crossings $(VARIANTS:%=variant-%) clean
 
 all: netlists rtl layout
 
@@ -84,6 +85,10 @@ floor: netlists
 JOBS ?= 4
 crossings: all
 	tclsh tools/crossings.tcl -jobs $(JOBS)
+
+# Recorded runs of patched copies, outside CI (tools/variant.tcl)
+$(VARIANTS:%=variant-%): variant-%:
+	tclsh tools/variant.tcl $*
 
 clean:
 	rm -rf build
