@@ -52,7 +52,7 @@ vsweepmeter sweep xip.vg 0
 .control
 set num_threads=1
 save v(vout) v(held) v(valid) v(ready) v(vddl) v(vdda) v(en) v(xip.vg) v(iref) i(vvdda) i(vvddl) i(vmeter) i(vsweepmeter)
-save v(xip.scm) v(xip.free) v(xip.a1g) v(xip.a3g) v(xip.a4o) v(xip.sa0) v(xip.sa1)
+save v(xip.scm) v(xip.free_b) v(xip.a1g) v(xip.a3g) v(xip.a4o) v(xip.sa0) v(xip.sa1)
 save v(xip.sc4) v(xip.sc5) v(xip.t4) v(xip.d1)
 echo "extract: figures from the schematic, whole circuit from the supply ramp, then the reference sweep"
 run
@@ -93,6 +93,7 @@ echo "strobe_count = $&count"
 * of the phase lines, in the order in which they must come: summing side,
 * vg side, reset (opening after phase 1) or feedback plate, vg side of C3 and
 * C4 or reset (closing after phase 2), then the first routing edge of slot 4.
+* The reset is taken on free_b, the gate of its NMOS.
 * That is the earliest of the refreshing cell's Sa opening, the next out1
 * cell's Sc closing and, after phase 1, the steering to 4 ID closing. They
 * are printed from the start of each search, to keep their resolution.
@@ -113,7 +114,7 @@ while g <= 2
   meas tran edge_1 when v(xip.scm)=$&half_a fall=1 td=$&t_search
   if g eq 1
     meas tran edge_2 when v(xip.a1g)=$&half_a fall=1 td=$&t_search
-    meas tran edge_3 when v(xip.free)=$&half_a rise=1 td=$&t_search
+    meas tran edge_3 when v(xip.free_b)=$&half_a fall=1 td=$&t_search
     meas tran edge_4 when v(xip.a3g)=$&half_a fall=1 td=$&t_search
     meas tran route_sa when v(xip.sa0)=$&half_a fall=1 td=$&t_search
     meas tran route_sc when v(xip.sc4)=$&half_a rise=1 td=$&t_search
@@ -124,7 +125,7 @@ while g <= 2
   else
     meas tran edge_2 when v(xip.a3g)=$&half_a fall=1 td=$&t_search
     meas tran edge_3 when v(xip.a4o)=$&half_a fall=1 td=$&t_search
-    meas tran edge_4 when v(xip.free)=$&half_a fall=1 td=$&t_search
+    meas tran edge_4 when v(xip.free_b)=$&half_a rise=1 td=$&t_search
     meas tran route_sa when v(xip.sa1)=$&half_a fall=1 td=$&t_search
     meas tran route_sc when v(xip.sc5)=$&half_a rise=1 td=$&t_search
   end

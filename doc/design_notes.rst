@@ -675,3 +675,87 @@ Both ran through ``signoff sim`` at tt with one or two other runs of this
 block and those of other work on the machine (the 3ee730c run as a
 development copy of that commit's deck). The row stays pending for its own
 cause (see "Subtractor error, first cut").
+
+Slot spacing at ff_hot
+----------------------
+
+The fix for "Edge spacing below 2 ns at ff_hot" lengthens ``slot_delay``.
+Its resistor went from 130 to 200 squares of rppd (34 to 52 kohm), with the
+same 150 fF. In development runs of ten taps alone with the kit's buffers
+(outside the repository, from a clean input edge), one slot and the last tap
+came as follows, from the first tap's mid-swing, rising and falling:
+
+=======  ================  ================  ================  ================
+corner   slot, 34 kohm     tap 9, 34 kohm    slot, 52 kohm     tap 9, 52 kohm
+=======  ================  ================  ================  ================
+tt       4.33 / 4.11 ns    38.9 / 36.9 ns    6.45 / 6.15 ns    57.8 / 55.2 ns
+ss_cold  5.92 / 5.65 ns    52.9 / 50.5 ns    8.57 / 8.25 ns    76.7 / 73.9 ns
+ff_hot   3.40 / 3.30 ns    30.5 / 29.6 ns    5.12 / 4.98 ns    45.9 / 44.7 ns
+=======  ================  ================  ================  ================
+
+The last slot therefore lands about 77 ns into the 250 ns gap at ss_cold.
+
+The reset's edge is now taken from ``free_b``, the gate of its NMOS, and no
+longer from ``free``. In ``signoff sim signoff/vtmon.toml extract_product
+--corner ff_hot --samples 0`` the ordered edges came these times apart:
+
+===================================  ===============  ===============
+step                                 after phase 1    after phase 2
+===================================  ===============  ===============
+summing side to input side           5.29 ns          5.29 ns
+input side to reset or plate         3.31 ns          4.93 ns
+reset or plate to next               6.85 ns          4.77 ns
+last SC edge to first routing edge   2.43 ns          2.76 ns
+===================================  ===============  ===============
+
+The same run at tt (``--corner tt``) gave 3.64 ns, from 2.57 ns, again
+between the vg side of C3 and C4 and the first routing edge after phase 1.
+``edge_spacing_min_ns`` went from 1.81 ns to 2.43 ns at ff_hot. That meets
+the 2 ns rule but not the 3 ns aimed at. The short step is still the one
+from the vg side of C3 and C4 (a drv line, which turns off on its slow edge)
+to the first routing edge (an lsh line). It gained only 0.6 ns of the 1.7 ns
+added to each slot at ff_hot, and why has not been traced. A resistor of
+about 250 squares should give the 3 ns, with the last slot near 96 ns at
+ss_cold, scaled from the table above. That was not run.
+
+Sequencer lines before vddl is up
+---------------------------------
+
+The fix for the dip at 1.38 ns (see "DUT node park") sends every line out
+of the co-simulation wrapper uninverted, through a kit buffer
+(``sg13g2_buf_1``) instead of a kit inverter. Every line is low in reset, so
+each bridge now stays at 0 V from time 0 and the buffer's output follows
+vddl as it comes up. The bridges also give 0 V for an unknown value, which
+they gave as 0.5 V before. The buffers add 94 devices to the sequencer
+level.
+
+The extract_product runs above, on a machine shared with two to three other
+runs, gave these figures:
+
+====================  ==============  ==============
+figure                tt              ff_hot
+====================  ==============  ==============
+error_mv              0.95            2.44
+ready_error_mv        0.130           0.054
+dut_min_v             +0.114 uV       +0.164 uV
+  at                  0.47 ns         0.45 ns
+dut_max_v             0.620 V         0.567 V
+supply_ua             116.1           150.0
+time_points           20,675          21,269
+analysis_s            671.1           735.5
+====================  ==============  ==============
+
+Before, dut_min_v was -0.22 uV at 1.38 ns at tt (see "DUT node park"). The
+lowest point is now the node's first lift off 0 V, and dut_low_product is
+met at both corners. extract_long and extract_short were not run.
+
+In ``signoff sim signoff/vtmon.toml startup_stopped --corner tt --samples 0``
+the DUT node stayed between +0.114 uV (at 0.47 ns) and 19.8 mV (at 0.70 us,
+the end of the vdda ramp), where it was between -0.70 uV and +0.83 mV in the
+run recorded under "DUT node below ground in the supply ramp". That run came
+before the park, whose off current now holds vg near 19 mV from the vdda ramp
+on, so this run alone does not show which change removed the dip at 0.72 us.
+The same command at ss_cold and ff_hot gave +0.081 uV and +0.164 uV at the
+lowest (both within 0.5 ns of the start) and 18.0 mV and 17.2 mV at the
+highest (at 0.70 us), and no line stood high at the end of any of the
+three runs.

@@ -7,8 +7,8 @@
 
 // d_cosim takes its ports in declaration order. The ngspice 45 Icarus shim
 // hangs on a port wider than 32 bits, so the lines leave in two vectors.
-// They leave inverted, because each enters the analog side through a kit
-// inverter, which costs half the transistors of a buffer in simulation.
+// They leave uninverted, so that every bridge sits at 0 V in reset and none
+// drives a kit cell whose supply is not up yet.
 module vtmon_seq_cosim #(
     parameter int PHASE_CYCLES = 2,
     parameter int WAKE_SEED    = 0
@@ -20,7 +20,7 @@ module vtmon_seq_cosim #(
 
     logic [43:0] lines;
 
-    assign {lines_high, lines_low} = ~lines;
+    assign {lines_high, lines_low} = lines;
 
     vtmon_seq #(.PHASE_CYCLES(PHASE_CYCLES)) u_seq (
         .clk(taps[20]),

@@ -58,7 +58,7 @@ puts $out "xclk_in clk_buf clk vddl vss sg13g2_buf_1"
 puts $out "xen_in en_tap0 en vddl vss sg13g2_buf_1"
 puts $out ""
 puts $out "* Slot taps of the gap strobe and of en, one slot_delay apart"
-puts $out "xgap_out gap_tap0 b_gap vddl vss sg13g2_inv_1"
+puts $out "xgap_out gap_tap0 b_gap vddl vss sg13g2_buf_1"
 for {set i 1} {$i < 10} {incr i} {
     puts $out "xgap_tap$i vddl vss gap_tap[expr {$i - 1}] gap_tap$i slot_delay"
 }
@@ -81,14 +81,16 @@ puts $out ""
 puts $out "* Bridges out of the RTL"
 set bridged [lmap name $outputs {string cat b_$name}]
 puts $out [wrap [concat aline_bridge \[ $digital_out \] \[ $bridged \] line_bridge] ""]
-puts $out ".model line_bridge dac_bridge out_low=0 out_high={vddl} t_rise=200p t_fall=200p"
+puts $out ".model line_bridge dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise=200p t_fall=200p"
 puts $out ""
-puts $out "* Output cells; the RTL's d_cosim wrapper sends every line inverted"
+puts $out "* Output cells"
+puts $out "* Every line leaves the RTL low in reset and enters a kit buffer, so no bridge"
+puts $out "* moves before vddl is up and each line follows the real logic supply."
 foreach name $switch_lines {
-    puts $out "xout_$name l_$name b_$name vddl vss sg13g2_inv_1"
+    puts $out "xout_$name l_$name b_$name vddl vss sg13g2_buf_1"
 }
 foreach name $status_lines {
-    puts $out "xout_$name $name b_$name vddl vss sg13g2_inv_1"
+    puts $out "xout_$name $name b_$name vddl vss sg13g2_buf_1"
 }
 puts $out ".ends sequencer"
 close $out
