@@ -754,7 +754,10 @@ the DUT node stayed between +0.114 uV (at 0.47 ns) and 19.8 mV (at 0.70 us,
 the end of the vdda ramp), where it was between -0.70 uV and +0.83 mV in the
 run recorded under "DUT node below ground in the supply ramp". That run came
 before the park, whose off current now holds vg near 19 mV from the vdda ramp
-on, so this run alone does not show which change removed the dip at 0.72 us.
+on. The same command on a copy of the version before this change (park,
+inverters) gave -0.225 uV at 1.38 ns and 19.8 mV at 0.70 us at tt. The
+park had thus already removed the dip at 0.72 us, and the dip left was the
+bridges' edge, the same as in the extract benches.
 The same command at ss_cold and ff_hot gave +0.081 uV and +0.164 uV at the
 lowest (both within 0.5 ns of the start) and 18.0 mV and 17.2 mV at the
 highest (at 0.70 us), and no line stood high at the end of any of the
