@@ -738,7 +738,7 @@ figure                tt              ff_hot
 error_mv              0.95            2.44
 ready_error_mv        0.130           0.054
 dut_min_v             +0.114 uV       +0.164 uV
-  at                  0.47 ns         0.45 ns
+time of dut_min_v    0.47 ns         0.45 ns
 dut_max_v             0.620 V         0.567 V
 supply_ua             116.1           150.0
 time_points           20,675          21,269
