@@ -154,8 +154,16 @@ else
         if t_close < 0 or vout_open > 1e8 or vout_high > 1e8 or vout_low > 1e8
           echo "subtractor: gap $&gap_count is missing"
         else
+          * meas max and min take only time points inside the window, so
+          * vout at the opening itself bounds both drifts
           let drift_up = vout_high - vout_open
           let drift_down = vout_low - vout_open
+          if drift_up < 0
+            let drift_up = 0
+          end
+          if drift_down > 0
+            let drift_down = 0
+          end
           let gap_span = t_close - t_open
           let gap_offset = t_open - t_search
           echo "gap_up_g$&gap_count = $&drift_up"
