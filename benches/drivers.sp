@@ -70,6 +70,14 @@ let t_plain_b_fall = 1
 let t_plain_b_rise = 1
 let i_plain_high = 1
 let i_plain_low = 1
+let ph_high = -1
+let ph_low = 1e9
+let phb_high = -1
+let phb_low = 1e9
+let plain_high = -1
+let plain_low = 1e9
+let plain_b_high = -1
+let plain_b_low = 1e9
 
 * Measure the edges and the delays from the buffer input
 meas tran ph_rise trig v(ph) val=$&low rise=1 targ v(ph) val=$&high rise=1
@@ -94,6 +102,44 @@ meas tran i_low avg supply from=1.7u to=1.99u
 let supply_plain = -(i(vdda_plain)+i(vddl_plain))
 meas tran i_plain_high avg supply_plain from=0.7u to=0.99u
 meas tran i_plain_low avg supply_plain from=1.7u to=1.99u
+
+* Measure the settled output levels late in each state
+meas tran ph_high avg v(ph) from=0.7u to=0.99u
+meas tran phb_low avg v(phb) from=0.7u to=0.99u
+meas tran plain_high avg v(plain) from=0.7u to=0.99u
+meas tran plain_b_low avg v(plain_b) from=0.7u to=0.99u
+meas tran ph_low avg v(ph) from=1.7u to=1.99u
+meas tran phb_high avg v(phb) from=1.7u to=1.99u
+meas tran plain_low avg v(plain) from=1.7u to=1.99u
+meas tran plain_b_high avg v(plain_b) from=1.7u to=1.99u
+
+* Print the worst distance from either rail first, so a latch that never flips still gives a figure
+let levels_missing = 0
+if ph_high < -0.5 | phb_high < -0.5 | plain_high < -0.5 | plain_b_high < -0.5
+  let levels_missing = 1
+end
+if ph_low > 1e8 | phb_low > 1e8 | plain_low > 1e8 | plain_b_low > 1e8
+  let levels_missing = 1
+end
+if levels_missing > 0
+  echo "drivers: an output level was not measured, no swing figure printed"
+else
+  let swing_short = 0
+  foreach level ph_high phb_high plain_high plain_b_high
+    let short = vd - $level
+    if short > swing_short
+      let swing_short = short
+    end
+  end
+  foreach level ph_low phb_low plain_low plain_b_low
+    let short = $level
+    if short > swing_short
+      let swing_short = short
+    end
+  end
+  let swing_short_mv = 1e3*swing_short
+  echo "swing_short_mv = $&swing_short_mv"
+end
 
 * Measure the switch drops
 let drop_0 = v(out_0)-v(node_0)

@@ -675,3 +675,54 @@ Both ran through ``signoff sim`` at tt with one or two other runs of this
 block and those of other work on the machine (the 3ee730c run as a
 development copy of that commit's deck). The row stays pending for its own
 cause (see "Subtractor error, first cut").
+
+Level shifters at high vdda and low vddl
+----------------------------------------
+
+The latches of ``drv`` and ``lsh`` did not flip at the ss process, -20 C,
+vdda 3.6 V and vddl 1.08 V. Their pull-downs (HV NMOS with vddl on the gate)
+could not overcome the cross-coupled HV PMOS, whose gate sees the full
+vdda there. The locked ss_cold corner has vdda at 3.0 V and hid the failure.
+The crossing is now the corner ss_cold_split of ``benches/crossings.toml``,
+and the drivers bench prints ``swing_short_mv``, the worst distance of ph,
+phb and both lsh outputs from their rail late in either state, ahead of the
+edge measurements so that it is printed even when no edge is found. The row
+``driver_swing`` limits it to 10 mV.
+
+Both latch PMOS were lengthened with the number of devices kept. Mlatch_b
+went from 0.6/0.5 um to 0.3/2 um and Mlatch from 0.3/1 um to 0.3/4 um, in
+both cells, so Mlatch_b stays the stronger one for the power-up state.
+
+=======================================  =============  =============
+figure                                   before         after
+=======================================  =============  =============
+swing_short_mv, ss_cold_split            3600           0.0001
+edges found, ss_cold_split               none           all
+ph_fall_ns, worst of 9 corners           8.97 (ss_hot)  8.97 (ss_hot)
+phb_rise_ns, worst of 9 corners          9.69 (ss_hot)  9.70 (ss_hot)
+delay_rise_ns, tt                        1.68           4.02
+lsh_on_b_ns, tt                          1.48           3.56
+lsh_off_ns, tt                           0.88           2.67
+=======================================  =============  =============
+
+The figures come from ``signoff sim signoff/vtmon.toml drivers --corner
+tt,ss_cold,ff_hot --samples 0`` and ``signoff sim benches/crossings.toml
+drivers --corner ss_cold_high,ss_hot,ff_hot_low,ss_bcs,ff_wcs,ss_cold_split
+--samples 0``, the before column from a copy of the previous commit. After
+the change every drivers row is met at all nine corners (worst:
+driver_edge_skew 0.214 ns at ss_cold, driver_static 9.76 nA and lsh_static
+4.37 nA at ff_hot and ff_wcs, switch_resistance 10.37 kohm at ss_hot). With
+the same sizes both cells still flip at ss, -20 C and vdda 3.6 V with vddl
+at 1.0 V and at 0.9 V (a temporary corner file outside the repository). The
+turn-off edges at ss_hot lie 0.3 ns inside the 10 ns limit with or without
+the change.
+
+The weaker PMOS slow the rising latch node by about 2 ns, which delays the
+turn-on edge of ph and the lsh edges that follow it. In ``signoff sim
+signoff/vtmon.toml extract_product --corner tt --samples 0`` after the change
+the error was 2.43 mV (5.42 mV in the run of the previous section), with
+19,299 time points and 541.1 s of analysis on a shared machine. The DUT node
+stayed between -0.20 uV (at 1.4 ns, in the supply ramp) and 0.643 V. The
+edge spacing of the gaps and the other extract benches have not been rerun
+with the slower edges. ``startup_stopped`` at tt gave -0.20 uV for its
+lowest DUT node, against -0.23 uV from the previous commit.

@@ -37,8 +37,8 @@ C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=Mlatch_b
-l=0.5u
-w=0.6u
+l=2u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -49,9 +49,11 @@ C {lab_pin.sym} -20 100 0 0 {name=l10 lab=lvl}
 C {lab_pin.sym} 20 130 0 0 {name=l11 lab=lvl_b}
 C {lab_pin.sym} 20 100 0 0 {name=l12 lab=vdda}
 T {Stronger than Mlatch, so lvl_b rises first
-while vddl is down and ph starts low} 80 70 0 0 0.2 0.2 {}
+while vddl is down and ph starts low. Long, so
+Mpull_in still wins at ss, -20 C, vdda 3.6 V
+and vddl 1.08 V (0.5u did not flip there)} 80 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 100 0 0 {name=Mlatch
-l=1u
+l=4u
 w=0.3u
 ng=1
 m=1
@@ -62,8 +64,8 @@ C {lab_pin.sym} 520 70 0 0 {name=l13 lab=vdda}
 C {lab_pin.sym} 480 100 0 0 {name=l14 lab=lvl_b}
 C {lab_pin.sym} 520 130 0 0 {name=l15 lab=lvl}
 C {lab_pin.sym} 520 100 0 0 {name=l16 lab=vdda}
-T {Weak, so Mpull_inb wins at vddl = 1.08 V.
-Sets most of the turn-on delay} 580 70 0 0 0.2 0.2 {}
+T {Weak, so Mpull_inb wins at vddl = 1.08 V
+and vdda = 3.6 V. Sets most of the turn-on delay} 580 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=Mpull_in
 l=0.45u
 w=3u
