@@ -961,3 +961,107 @@ stayed between -0.20 uV (at 1.4 ns, in the supply ramp) and 0.643 V. The
 edge spacing of the gaps and the other extract benches have not been rerun
 with the slower edges. ``startup_stopped`` at tt gave -0.20 uV for its
 lowest DUT node, against -0.23 uV from the previous commit.
+
+Extracted core after the bottom-plate order
+-------------------------------------------
+
+With every change of this round merged (commit 730317b), the subtractor bench
+on the extracted core (``signoff sim signoff/vtmon_core.toml subtractor
+--corner tt,ff_hot``) gave 11.31 mV at tt and 15.96 mV at ff_hot, against
+0.30 and 0.90 mV on the schematic. At tt the error runs from -3.95 mV at
+vg = 0.4 V to -11.31 mV at 1.0 V, a gain error of about 1.2% of vg, so the
+bottom-plate order removed only the part that the schematic showed. In the
+extracted netlist sum and inn carry 161 fF and 122 fF to vss, most of it
+from the vss shield tracks of the second and third layout fixes, and 12.5 fF
+from inn to vcm. The old network level put 15 fF on each of them, and taking
+those loads out moved the schematic's error by 0.8 mV, so the loads on the
+two floating islands are the first suspects. They have not been taken out one
+by one yet. The rows subtractor_error and core_subtractor_error stay pending
+after the three recorded layout attempts above. The extract rows hold on the
+extracted core: 3.22 mV for the product DUT at ff_hot, 1.60 mV for the long
+DUT and 5.83 mV for the short DUT at ff_hot (signoff sim, commit 730317b).
+
+Figures named "on the schematic" by signoff sim
+-----------------------------------------------
+
+``signoff sim`` calls every row "met on the schematic" and writes
+``schematic`` in the netlist column of ``spec/values.csv``, also where the
+run used the extracted sc_core (its ``netlists/sc_core.spice`` is the Magic
+extraction, and the subtractor post tool reports the extracted view from the
+run's ``cells.spice``). The crossings table therefore names the core's view
+from the run's netlists folder, not from values.csv.
+
+Block benches at the range crossings
+------------------------------------
+
+.. crossings table begin
+
+Written by ``make crossings`` (tools/crossings.tcl), from signoff sim of
+benches/crossings.toml on the extracted layout of sc_core and the schematic of every other block.
+
+=============  ============  ====================  ==============  =================  ======
+block          crossing      row                   figure          limit              status
+=============  ============  ====================  ==============  =================  ======
+B5 drivers     ss_cold_high  driver_turn_off_ph    5.2102 ns       >= 3 ns, <= 10 ns  met
+B5 drivers     ss_hot        driver_turn_off_ph    8.97198 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ff_hot_low    driver_turn_off_ph    6.10828 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ss_bcs        driver_turn_off_ph    4.8823 ns       >= 3 ns, <= 10 ns  met
+B5 drivers     ff_wcs        driver_turn_off_ph    6.36142 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ss_cold_high  driver_turn_off_phb   6.0094 ns       >= 3 ns, <= 10 ns  met
+B5 drivers     ss_hot        driver_turn_off_phb   9.69993 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ff_hot_low    driver_turn_off_phb   6.24793 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ss_bcs        driver_turn_off_phb   5.76602 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ff_wcs        driver_turn_off_phb   6.34746 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ss_cold_high  driver_edge_skew      0.076 ns        <= 1 ns            met
+B5 drivers     ss_hot        driver_edge_skew      0.016 ns        <= 1 ns            met
+B5 drivers     ff_hot_low    driver_edge_skew      0.158 ns        <= 1 ns            met
+B5 drivers     ss_bcs        driver_edge_skew      0.119 ns        <= 1 ns            met
+B5 drivers     ff_wcs        driver_edge_skew      0.19 ns         <= 1 ns            met
+B5 drivers     ss_cold_high  driver_static         0.0179263 nA    <= 100 nA          met
+B5 drivers     ss_hot        driver_static         0.136486 nA     <= 100 nA          met
+B5 drivers     ff_hot_low    driver_static         8.0063 nA       <= 100 nA          met
+B5 drivers     ss_bcs        driver_static         0.00698658 nA   <= 100 nA          met
+B5 drivers     ff_wcs        driver_static         9.76248 nA      <= 100 nA          met
+B5 drivers     ss_cold_high  driver_swing          1.14911e-07 mV  <= 10 mV           met
+B5 drivers     ss_hot        driver_swing          8.66829e-05 mV  <= 10 mV           met
+B5 drivers     ff_hot_low    driver_swing          0.000836261 mV  <= 10 mV           met
+B5 drivers     ss_bcs        driver_swing          7.56561e-08 mV  <= 10 mV           met
+B5 drivers     ff_wcs        driver_swing          0.00111186 mV   <= 10 mV           met
+B5 drivers     ss_cold_high  lsh_static            0.00546429 nA   <= 100 nA          met
+B5 drivers     ss_hot        lsh_static            0.0607901 nA    <= 100 nA          met
+B5 drivers     ff_hot_low    lsh_static            3.63084 nA      <= 100 nA          met
+B5 drivers     ss_bcs        lsh_static            0.0026482 nA    <= 100 nA          met
+B5 drivers     ff_wcs        lsh_static            4.37064 nA      <= 100 nA          met
+B5 drivers     ss_cold_high  switch_resistance     4.28906 kohm    <= 20 kohm         met
+B5 drivers     ss_hot        switch_resistance     10.3743 kohm    <= 20 kohm         met
+B5 drivers     ff_hot_low    switch_resistance     8.31382 kohm    <= 20 kohm         met
+B5 drivers     ss_bcs        switch_resistance     6.4403 kohm     <= 20 kohm         met
+B5 drivers     ff_wcs        switch_resistance     5.66086 kohm    <= 20 kohm         met
+B4 amplifier   ss_cold_high  amp_phase_margin      89.7953 deg     >= 55 deg          met
+B4 amplifier   ss_hot        amp_phase_margin      87.5738 deg     >= 55 deg          met
+B4 amplifier   ff_hot_low    amp_phase_margin      85.6991 deg     >= 55 deg          met
+B4 amplifier   ss_bcs        amp_phase_margin      86.5431 deg     >= 55 deg          met
+B4 amplifier   ff_wcs        amp_phase_margin      89.0183 deg     >= 55 deg          met
+B4 amplifier   ss_cold_high  amp_startup           0.6108 mV       <= 5 mV            met
+B4 amplifier   ss_hot        amp_startup           0.2802 mV       <= 5 mV            met
+B4 amplifier   ff_hot_low    amp_startup           0.4482 mV       <= 5 mV            met
+B4 amplifier   ss_bcs        amp_startup           0.5069 mV       <= 5 mV            met
+B4 amplifier   ff_wcs        amp_startup           0.6259 mV       <= 5 mV            met
+B1 copier      ss_cold_high  copier_ratio_error    45.72 ppm       <= 2000 ppm        met
+B1 copier      ss_hot        copier_ratio_error    28.4 ppm        <= 2000 ppm        met
+B1 copier      ff_hot_low    copier_ratio_error    82.75 ppm       <= 2000 ppm        met
+B1 copier      ss_bcs        copier_ratio_error    38.63 ppm       <= 2000 ppm        met
+B1 copier      ff_wcs        copier_ratio_error    44.6 ppm        <= 2000 ppm        met
+B1 copier      ss_cold_high  stretch_copier_ratio  45.72 ppm       <= 600 ppm         met
+B1 copier      ss_hot        stretch_copier_ratio  28.4 ppm        <= 600 ppm         met
+B1 copier      ff_hot_low    stretch_copier_ratio  82.75 ppm       <= 600 ppm         met
+B1 copier      ss_bcs        stretch_copier_ratio  38.63 ppm       <= 600 ppm         met
+B1 copier      ff_wcs        stretch_copier_ratio  44.6 ppm        <= 600 ppm         met
+B3 SC network  ss_cold_high  subtractor_error      10.106 mV       <= 4 mV            missed
+B3 SC network  ss_hot        subtractor_error      8.445 mV        <= 4 mV            missed
+B3 SC network  ff_hot_low    subtractor_error      13.302 mV       <= 4 mV            missed
+B3 SC network  ss_bcs        subtractor_error      12.73 mV        <= 4 mV            missed
+B3 SC network  ff_wcs        subtractor_error      11.947 mV       <= 4 mV            missed
+=============  ============  ====================  ==============  =================  ======
+
+.. crossings table end

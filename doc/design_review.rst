@@ -63,8 +63,9 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
      - Uses the settling budget
      - C1 to C4 are 0.5 pF and Cc is 1 pF. The subtractor bench drives vg
        through 35 kohm.
-     - extract_product at ff_hot with PHASE_CYCLES 2 and 4. The PHASE_CYCLES 4
-       run is not built yet.
+     - extract_product at ff_hot with PHASE_CYCLES 2 and 4, by
+       ``make variant-phase_cycles_4`` (tools/variant.tcl). The run has not
+       been made yet.
    * - DR6
      - The copier routing and DUT steering changed on the same edge as the
        switches that trap the sample.
@@ -73,8 +74,9 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
        summing side (slot 0), input side (1), feedback (2), reset (3), then
        the copier and steering in slots 4 to 9, each tap about 3.4 ns apart
        at ff_hot. Routing is make-before-break.
-     - extract_product at every corner. The printout of the least time between
-       ordered edges is not built yet.
+     - extract_product prints ``edge_spacing_min_ns`` and ``vg_gap_step_mv``
+       at every corner (tools/edges.tcl). The slot resistor is 52 kohm, which
+       gives 2.43 ns at ff_hot and 3.64 ns at tt (see the design notes).
    * - DR7
      - A step between vout and a plate at closure couples to vg through the
        summing node; with the amplifier at a rail, vg reached 1.5 V.
@@ -83,10 +85,8 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
        closed whenever the line ``free`` is low, which is also its state while
        the drivers are unpowered.
      - extract_* print ``dut_max_v`` and ``dut_min_v``; amp_startup. The run with
-       the start-up slowed is not built yet. dut_max_v stays at or below 0.76 V;
-       dut_min_v falls 0.16 to 0.41 mV below ground at the first steering
-       closure (a different cause, see the design notes), and the dut_low rows
-       stay pending.
+       the start-up slowed is ``make variant-slowed_startup`` and has not been
+       made yet.
    * - DR8
      - The reference ran at a fixed 2 to 8 uA while the bench delivers 10 to
        13% more, which nearly cancels the floor.
@@ -102,7 +102,8 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
      - Breaks copier_ratio_error at ff_hot
      - out1 takes the cell refreshed three phases earlier.
      - copier bench at ff_hot. The PHASE_CYCLES 4 comparison ran in the copier's
-       development runs (-34.3 against -33.7 ppm), not in CI.
+       development runs (-34.3 against -33.7 ppm), not in CI, and is now
+       ``make variant-phase_cycles_4_copier``, not made yet on this design.
    * - DR10
      - A whole run of 192 cycles with 400 PSP devices costs 5 to 9
        CPU-minutes, beyond CI's limit for 39 runs.
@@ -126,7 +127,10 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
      - Hides layout errors in binding rows
      - A kind analog configuration of the drawn core must run extract_* and
        subtractor on its extracted netlist at every corner.
-     - Not built: the core is not drawn yet, and the rows stay pending.
+     - ``sc_core`` is drawn (layout/sc_core.py). signoff/vtmon_core.toml
+       checks its DRC and LVS and runs ``core_subtractor_error`` on the
+       extracted core, and signoff/vtmon.toml runs every extract and subtractor
+       row on it.
    * - R2
      - Before clk runs, registers that wake in any state can close a vg switch
        and a vout switch together while the reset is open.
@@ -135,13 +139,18 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
        through the synchroniser, and every line is masked by its slot's en tap.
        With vddl down the drivers hold every line low, which keeps the reset
        closed.
-     - A start-up run with clk stopped is not built yet.
+     - benches/startup_stopped.sp holds clk low with every register woken in
+       a seeded random state, and prints ``dut_min_v``, ``dut_max_v`` and
+       ``lines_high`` at every corner. In the co-simulation the reset by en
+       clears the woken state at time 0, so the run shows that the reset wins
+       and not a random state held while vddl ramps.
    * - R3
      - A real next stage samples after phase-6 switches start to open.
      - About 30 mV at the sampler
      - ``valid`` falls half a clock cycle before the gap.
-     - extract_product strobes vout at valid's fall. A bench sampler built from
-       a transistor switch is not built yet.
+     - The extract benches hold vout on the 2 pF through a ``swn`` switch
+       driven by a ``drv`` from valid, and judge the held value 200 ns after
+       valid falls. They also print vout at the fall (``vout_fN``).
    * - R4
      - Decoded control lines can glitch or lose the 2 ns order after routing.
      - Breaks the extraction rows after place and route
@@ -158,9 +167,9 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
      - Bottom-plate sampling for C3 and C4. At the end of phases 1 and 4 the
        reset opens after the vg-side switches of C1 and C2 and before those of
        C3 and C4.
-     - subtractor bench (``error_mv``, and ``gap_drift_mv`` once the new order
-       is built) at every corner. The new order is not built yet, and the row
-       stays pending.
+     - subtractor bench (``error_mv`` and ``gap_drift_mv``) at every corner,
+       on the extracted core. On the schematic the order gave 0.30 mV (tt),
+       0.60 mV (ss_cold) and 0.90 mV (ff_hot).
    * - DR13
      - The DUT node floats at 0 V until the first steering closure after the
        load frame, and the steering line's dip couples onto it (-0.41 mV at
@@ -168,15 +177,19 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
      - Breaks the dut_low rows
      - A park current of one to three microamperes into vg in the pre-load and
        load frames, off while en is low and while the IP extracts.
-     - ``dut_min_v`` of every extract bench at every corner. The park is not
-       built yet, and the rows stay pending with two recorded attempts.
+     - ``dut_min_v`` of every extract bench at every corner, and the start-up
+       bench. The park (cell ``park``, with its switch on the vg side) holds
+       vg at 0.25 to 0.47 V at the first steering closure at tt. The last
+       dip, at 1.38 ns, came from the sequencer's output bridges and is gone
+       since the lines leave through buffers on vddl.
    * - DR14
      - A whole run costs 700 to 870 s of analysis, so CI would need about 190
        minutes on two cores.
      - CI fails to land on a 2-core machine
      - The product run ends two frames after ready and the check geometries
-       one. The time table per stretch and block, and plain level shifters on
-       the routing lines, are not built yet.
+       one, the routing lines have plain level shifters (``lsh``), the supply
+       ramps take their time points from a 5 ns PWL, and the design notes hold
+       the time table per stretch and block.
      - extract_product prints ``time_points`` and its analysis time. CI's
        time is recorded in the design notes.
    * - DR15
@@ -192,7 +205,8 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
      - Breaks amp_phase_margin after layout
      - ``sc_core`` has separate pins ``ao`` and ``vout`` and brings out ``inn``
        and ``sum``.
-     - amp_loop on the extracted core. The core is not drawn yet.
+     - amp_loop on the extracted core at every corner (88.0 deg at tt in the
+       core's development run).
    * - DR17
      - A plain level shifter's output dips through the pull-up's gate overlap
        before it rises, so no driver can keep a line on the DUT node from
@@ -207,9 +221,8 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
      - subtractor_error
      - Order at the end of phases 1 and 4: summing side, vg side of C1 and C2,
        reset, vg side of C3 and C4.
-     - subtractor bench at every corner, and the ideal-switch trace for the
-       vg-side switches of C1 and C2 in the design notes. Neither is built
-       yet.
+     - subtractor bench at every corner, and the ideal-switch traces of both
+       pairs in the design notes.
    * - DR19
      - vout at vcm meets p4 at VGS1, 0.38 V away for the long DUT at ff_hot,
        which breaks the rule that vout lies within 0.3 V of every plate it
@@ -218,4 +231,6 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
      - The rule is restated: the step at each closure, coupled to vg through
        the network, must leave vg inside 0 to 1.2 V.
      - ``dut_min_v`` and ``dut_max_v`` of every extract bench, and the
-       subtractor bench's ``gap_drift_mv`` once it is built.
+       subtractor bench's ``gap_drift_mv``. The drift is far above the plan's
+       10 to 25 mV (21 to 244 mV on the schematic, largest after phase 1 at
+       vg = 0.4 V at ff_hot), and the DUT range rows judge its effect.

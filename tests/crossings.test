@@ -35,7 +35,7 @@ test crossings-1.6 {judging marks misses and lists missing runs} -body {
     set values [crossings::parse_values "row,where,value,unit,netlist\namp_phase_margin,ss_hot,50.1,deg,schematic"]
     lassign [crossings::judge {amp_phase_margin {min 55}} $values] table failures
     list [lindex $table 0 end] [lindex $table 1 end] $failures
-} -result {{missed (schematic)} {run failed} 1}
+} -result {missed {run failed} 1}
 
 test crossings-1.7 {the notes block is replaced, not repeated} -setup {
     set notes [makeFile "Notes\n=====\n" notes.rst]

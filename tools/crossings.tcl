@@ -3,7 +3,7 @@
 
 namespace eval crossings {
     variable config benches/crossings.toml
-    variable corners {ss_cold_high ss_hot ff_hot_low ss_bcs ff_wcs}
+    variable corners {ss_cold_high ss_hot ff_hot_low ss_bcs ff_wcs ss_cold_split}
 
     # Each row of the block benches, with its block and bench
     variable rows {
@@ -11,6 +11,8 @@ namespace eval crossings {
         driver_turn_off_phb  {B5 drivers drivers}
         driver_edge_skew     {B5 drivers drivers}
         driver_static        {B5 drivers drivers}
+        driver_swing         {B5 drivers drivers}
+        lsh_static           {B5 drivers drivers}
         switch_resistance    {B5 drivers drivers}
         amp_phase_margin     {B4 amplifier amp_loop}
         amp_startup          {B4 amplifier amp_startup}
@@ -67,7 +69,7 @@ proc crossings::parse_rows {text} {
         if {![regexp {^row (\S+), ([^:]+): .*? \(([^)]*)\) at } $line -> name status limit_text]} {
             fail "row line not understood: $line"
         }
-        if {![regexp {^(met|missed) } $status]} {
+        if {![regexp {^(met|missed)( |$)} $status]} {
             fail "row $name has no figure ($status)"
         }
         dict set found $name [parse_limits $limit_text]
@@ -141,7 +143,7 @@ proc crossings::judge {row_limits values} {
             lassign [dict get $values [list $row $corner]] value unit netlist
             set status [expr {[holds $limits $value] ? "met" : "missed"}]
             lappend table [list $block $corner $row "$value $unit" \
-                [limit_text $limits $unit] "$status ($netlist)"]
+                [limit_text $limits $unit] $status]
         }
     }
     return [list $table $failures]
@@ -213,12 +215,15 @@ proc crossings::main {argv} {
     set jobs 4
     set out build/crossings
     set notes doc/design_notes.rst
+    set reuse 0
     foreach {option value} $argv {
         switch -- $option {
             -jobs  { set jobs $value }
             -out   { set out $value }
             -notes { set notes $value }
-            default { fail "unknown option '$option' (use -jobs N, -out DIR, -notes FILE)" }
+            -reuse { set reuse $value }
+            -corners { set corners [split $value ,] }
+            default { fail "unknown option '$option' (use -jobs N, -out DIR, -notes FILE, -reuse 0|1, -corners A,B)" }
         }
     }
     if {![string is integer -strict $jobs] || $jobs < 1} {
@@ -228,16 +233,31 @@ proc crossings::main {argv} {
         fail "no notes file $notes"
     }
 
-    # Run every block bench at every crossing in one sign-off simulation
-    set command [list signoff sim $config {*}[benches] --corner [join $corners ,] \
-        --samples 0 -j $jobs --out $out]
-    puts "crossings: $command"
-    set code [catch {exec {*}$command 2>@1} output]
-    file mkdir [file dirname $out]
-    set channel [open $out.log w]
-    puts $channel $output
-    close $channel
-    puts $output
+    # Run every block bench at every crossing in one sign-off simulation, or
+    # judge the last run again from its log
+    if {$reuse} {
+        if {![file isfile $out.log]} {
+            fail "no log $out.log of an earlier run"
+        }
+        set channel [open $out.log]
+        set output [read $channel]
+        close $channel
+        set code [regexp {crossings: signoff sim exited non-zero} $output]
+        puts "crossings: judging the run logged in $out.log again"
+    } else {
+        set command [list signoff sim $config {*}[benches] --corner [join $corners ,] \
+            --samples 0 -j $jobs --out $out]
+        puts "crossings: $command"
+        set code [catch {exec {*}$command 2>@1} output]
+        if {$code} {
+            append output "\ncrossings: signoff sim exited non-zero"
+        }
+        file mkdir [file dirname $out]
+        set channel [open $out.log w]
+        puts $channel $output
+        close $channel
+        puts $output
+    }
 
     # Judge each row at each crossing from signoff's own values
     set csv [file join $out spec values.csv]
@@ -249,8 +269,16 @@ proc crossings::main {argv} {
     close $channel
     lassign [judge [parse_rows $output] $values] table failures
 
-    set block "Written by ``make crossings`` (tools/crossings.tcl), from signoff sim of\nbenches/crossings.toml"
-    append block " with the netlists that the run names in the status column.\n\n"
+    # Name the core's view from the netlists that the run used; signoff sim
+    # labels every value "schematic" in values.csv
+    if {[file isfile [file join $out netlists sc_core.spice]]} {
+        set view "the extracted layout of sc_core and the schematic of every other block"
+    } elseif {[file isfile [file join $out netlists sc_core.schematic.spice]]} {
+        set view "the schematic of every block"
+    } else {
+        fail "no netlist of sc_core in [file join $out netlists]"
+    }
+    set block "Written by ``make crossings`` (tools/crossings.tcl), from signoff sim of\nbenches/crossings.toml on $view.\n\n"
     append block [rst_table $table]
     write_notes $notes $block
     puts "crossings: table written to $notes"
