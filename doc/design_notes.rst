@@ -991,6 +991,47 @@ extraction, and the subtractor post tool reports the extracted view from the
 run's ``cells.spice``). The crossings table therefore names the core's view
 from the run's netlists folder, not from values.csv.
 
+Recorded variant runs
+---------------------
+
+``make variant-NAME`` (tools/variant.tcl) applies a patch from
+benches/variants/ to a copy of the project in build/variants/ and runs one
+bench there. These runs were made at commit 730317b plus the uncommitted
+notes of that day, on a machine shared with up to eight other runs.
+
+==========================  ===============================  ===========================================
+variant                     run                              figures
+==========================  ===============================  ===========================================
+phase_cycles_4              extract_product, ff_hot,         vt_ext 174.974 mV against 174.909 mV with
+                            extracted core                   PHASE_CYCLES 2 (same commit), a settling
+                                                             difference of 0.065 mV; error 3.15 mV,
+                                                             ready 98.3 cycles, 743.9 s of analysis
+phase_cycles_4_copier       copier, ff_hot                   ratio_ppm 55.31
+slowed_startup              extract_product, tt, schematic,  error 3.34 mV, ready 50.3 cycles,
+                            Ms of the bias start-up 1u/10u   dut_min_v +0.28 uV, dut_max_v 0.650 V,
+                                                             ready_error 0.123 mV
+==========================  ===============================  ===========================================
+
+The PHASE_CYCLES 4 difference stays inside the 0.3 mV that the budget gives
+DUT-node settling. The copier's PHASE_CYCLES 2 figure at ff_hot on this
+commit comes from the sign-off run, and the doubling test of a leakage error
+is judged against it there. With the start-up slowed, the DUT node stayed
+inside 0 to 1.2 V and the output settled before ready. The matching base run
+on the schematic (``make variant-slowed_startup_base``) has not been made.
+
+Edge spacing after the latch fix
+--------------------------------
+
+extract_product at ff_hot on commit 730317b (``signoff sim signoff/vtmon.toml
+extract_product --corner ff_hot``) printed ``edge_spacing_min_ns`` = 0.50:
+the first routing edge of slot 4 (Sc and the steering closing, through
+``lsh``) came 0.50 ns after the vg side of C3 and C4 opened in slot 3. The
+slot fix alone had given 2.43 ns. The latch fix in ``drv`` and ``lsh``
+changed their delays, which the slot spacing does not follow. The rule of 2
+ns stays open in ``signoff/pending`` (edge_spacing_2ns). A longer
+``slot_delay`` or matched delays of ``drv`` and ``lsh`` are the fixes to
+try.
+
 Block benches at the range crossings
 ------------------------------------
 
