@@ -1032,6 +1032,20 @@ ns stays open in ``signoff/pending`` (edge_spacing_2ns). A longer
 ``slot_delay`` or matched delays of ``drv`` and ``lsh`` are the fixes to
 try.
 
+Sign-off run time
+-----------------
+
+A clean-clone ``.ci/run`` of commit f29f3b1 on 8 cores took 57 min 7 s of
+wall time and 389 CPU-minutes: 2,883 s for the rows of signoff/vtmon.toml
+and 521 s for those of signoff/vtmon_core.toml. The extract runs in the
+development runs of commit 730317b took 566 to 816 s of analysis and 17,768
+to 21,107 time points each, and the subtractor bench on the extracted core
+532 to 597 s and 28,509 to 29,570 points, all with up to eight runs sharing
+the machine. The run grew against the last landing (2,725 s) because the
+drawn core's configuration adds three subtractor runs and the sequencer
+level gained 94 buffers. The 180 CPU-minute budget stays pending
+(cpu_budget).
+
 Block benches at the range crossings
 ------------------------------------
 
