@@ -7,6 +7,10 @@ Subtractor error with VGS1 = VGS2 stepped from 0.4 to 1.0 V
 
 .option xtrtol=7
 
+* Keep the default charge tolerance here. The sign-off's tenfold chgtol moved
+* this bench's error by 0.8 mV at tt, the extract benches' VT by 0.3 mV.
+.option chgtol=1e-14
+
 * Timing: ready comes 50 cycles after en, at 27.25 us. Each level is held for
 * one frame after that and changes 100 ns into the gap that follows a strobe,
 * when every SC switch is open. The run ends just after the seventh strobe.

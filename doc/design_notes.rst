@@ -1120,3 +1120,90 @@ B3 SC network  ff_wcs        subtractor_error      11.947 mV       <= 4 mV      
 =============  ============  ====================  ==============  =================  ======
 
 .. crossings table end
+
+Charge tolerance and the line buffers
+-------------------------------------
+
+The sign-off of commit f29f3b1 cost 389 CPU-minutes against CI's 180, and a
+profile of a whole run (``perf record`` on a development copy of
+extract_product at tt) put about 70% of the time in the PSP model's
+evaluation. Two changes cut it: the time points and the devices.
+
+**Time points.** Development copies of the clean-clone run folder of
+extract_product at tt (commit f29f3b1, extracted core), stopped at 12 us,
+ran side by side with one ngspice option changed at a time:
+
+==============================  ===========  ==========
+option against the sign-off's   time points  analysis s
+==============================  ===========  ==========
+none (reltol 1e-3, gear)        5,429        211.8
+vntol 1e-5                      5,429        216.8
+newtrunc                        5,429        179.3
+trtol 15 (xtrtol)               4,432        202.9
+method trap                     4,192        163.9
+chgtol 1e-13                    3,698        138.6
+chgtol 3e-13                    3,229        91.0
+chgtol 1e-12                    2,934        85.6
+chgtol 1e-13, trap              3,292        104.3
+chgtol 1e-13, trtol 15          3,331        109.5
+chgtol 1e-13, step ceiling 100n 3,640        124.9
+chgtol 1e-13, bridges 1 ns      3,634        140.5
+chgtol 1e-13, abstol 1e-10      3,697        130.0
+chgtol 1e-13, itl4 6            3,698        134.0
+==============================  ===========  ==========
+
+The charge tolerance governs the step in the frames, because the small
+devices' charges lie far below the default 1e-14 C. Whole runs of
+extract_product (``signoff sim``, each with its own ``--out``) judged the
+accuracy against the clean-clone run:
+
+=================  ==============  ==============  ==============
+chgtol             vt_ext_mv, tt   ss_cold         ff_hot
+=================  ==============  ==============  ==============
+1e-14 (CI run)     280.857         376.004         174.909
+1e-13              280.874         375.867         174.604
+3e-13              282.801
+1e-12              285.251
+=================  ==============  ==============  ==============
+
+chgtol 1e-13 moved the extracted VT by at most 0.31 mV and took 41% of the
+time points out (12,593 against 21,292 at tt). 3e-13 moved it by 1.9 mV and
+was dropped, as were trap and trtol 15 (0.70 and 0.53 mV at tt together with
+chgtol 1e-13). The subtractor bench is more sensitive. On the extracted core
+at tt it gave 11.559 mV with chgtol 1e-15 (51,021 points), 11.291 mV with
+the default and 10.478 mV with 1e-13, so a looser tolerance flatters it by
+0.8 mV. That bench therefore sets ``chgtol=1e-14`` again in its own deck,
+and its figures carry about 0.3 mV of tolerance against the 1e-15 run.
+
+**Devices.** The 41 switch lines left the sequencer level through a kit
+buffer each (164 of the run's 892 PSP devices), added for the dip at
+1.38 ns (see "Sequencer lines before vddl is up"). The dip came from bridges
+that stood high in reset. The bridges now start low and drive the drivers'
+input inverters, which are the first cells on vddl, and the status pins
+valid and ready keep their buffers. In the 12 us development runs side by
+side the same number of points took 81.0 s against 99.8 s.
+
+With both changes (``signoff sim signoff/vtmon.toml extract_product --corner
+tt,ss_cold,ff_hot``, with four to seven runs on the machine):
+
+==================  ==============  ==============  ==============
+figure              tt              ss_cold         ff_hot
+==================  ==============  ==============  ==============
+vt_ext_mv           280.831         375.933         174.661
+error_mv            2.07            1.25            3.47
+dut_min_v           +0.219 mV       +0.204 mV       +0.236 mV
+time_points         12,552          12,974          12,129
+analysis_s          289.1           305.3           289.6
+analysis_s, CI      715.0           715.4           765.0
+==================  ==============  ==============  ==============
+
+The lowest DUT node now comes at 50 ps, the first step off 0 V, and
+startup_stopped at tt gave +0.219 mV to 78.6 mV (76.1 s). At tt the copier
+bench gave 40.26 ppm in 138.4 s (64.78 ppm in 360.3 s in the CI run) and the
+subtractor bench on the extracted core 11.743 mV in 246.6 s and 26,875
+points (11.291 mV in 497.8 s).
+
+The CI run itself prints its CPU time at the end (``times`` in .ci/run). The
+whole sign-off is estimated from these runs at about 200 CPU-minutes with
+eight runs sharing the machine, still above the 180 minutes, so cpu_budget
+stays pending until a clean-clone run measures it.

@@ -79,16 +79,17 @@ set digital_in [concat d_clk_buf [lreverse [lmap name [taps en_tap] {string cat 
 puts $out [wrap [concat aseq \[ $digital_in \] \[ [lreverse $digital_out] \] vtmon_seq_model] ""]
 puts $out ""
 puts $out "* Bridges out of the RTL"
-set bridged [lmap name $outputs {string cat b_$name}]
+puts $out "* The switch lines leave their bridges straight into the drivers, whose input"
+puts $out "* inverters are the first cells on vddl. Every line is low in reset, so no"
+puts $out "* bridge moves before vddl is up. A kit buffer on each of the 41 lines cost"
+puts $out "* about a fifth of the analysis time of a whole run."
+set bridged [lmap name $outputs {
+    expr {$name in $switch_lines ? "l_$name" : "b_$name"}
+}]
 puts $out [wrap [concat aline_bridge \[ $digital_out \] \[ $bridged \] line_bridge] ""]
 puts $out ".model line_bridge dac_bridge out_low=0 out_high={vddl} out_undef=0 t_rise=200p t_fall=200p"
 puts $out ""
-puts $out "* Output cells"
-puts $out "* Every line leaves the RTL low in reset and enters a kit buffer, so no bridge"
-puts $out "* moves before vddl is up and each line follows the real logic supply."
-foreach name $switch_lines {
-    puts $out "xout_$name l_$name b_$name vddl vss sg13g2_buf_1"
-}
+puts $out "* Output cells of the status pins"
 foreach name $status_lines {
     puts $out "xout_$name $name b_$name vddl vss sg13g2_buf_1"
 }
