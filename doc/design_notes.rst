@@ -1120,3 +1120,96 @@ B3 SC network  ff_wcs        subtractor_error      11.947 mV       <= 4 mV      
 =============  ============  ====================  ==============  =================  ======
 
 .. crossings table end
+
+Gain error of the extracted core
+--------------------------------
+
+The gain error recorded under "Extracted core after the bottom-plate order"
+came from couplings onto the inn island in the gaps after phases 2 and 5,
+where the reset closes. In those gaps the summing node floats (its switch
+has opened), the amplifier follows inn through the reset, and vout falls
+from about vg to about vcm. The reset opens again at the start of phases 3
+and 6 and forms the inn island anew, while the floating bottom plates p3 and
+p4 and the inn node still couple to vout. When vout returns to vg in the
+transfer, that coupling moves a charge proportional to vg - vcm into the
+island. The amplifier holds inn, so the charge lands on Cc and moves the
+floating summing node, and the main transfer multiplies that step by the
+summing node's whole capacitance over C2 (phase 3) or C1 (phase 6), about
+4.3. Each fC on the island therefore moves vout by about 4.3 mV, in phase 3
+and again in phase 6. The same path makes the reset's own line coupling onto inn count,
+because the charge that free and free_b leave on inn as the reset opens is
+not cancelled by Cc either. Loads to vss, vdda, vcm and vcas do not make
+the gain error, because every node that they load returns to the same
+voltage in the phases that matter.
+
+The trace used copies of the run folder of ``signoff sim
+signoff/vtmon_core.toml subtractor --corner tt --samples 0`` outside the
+repository, with capacitors of the extracted sc_core commented out. In each
+copy vg was held at 0.4 V up to the end of the first frame after the load
+frame (15.5 us) and at 1.0 V through the next frame, and the run ended at
+21.7 us. vout - vg was taken 100 ns before a1o opened at the end of each
+frame. The unchanged copy gave -3.89 mV and -11.31 mV, against -3.95 mV and
+-11.31 mV at the strobes of the whole bench, so the first frames already
+carry the error.
+
+=====================================================  ===========  ===========
+capacitors taken out of the extracted core (tt)        vg = 0.4 V   vg = 1.0 V
+=====================================================  ===========  ===========
+none                                                   -3.89 mV     -11.31 mV
+every capacitor (623)                                  -1.86 mV     -2.56 mV
+sum to vss (160.6 fF)                                  -2.93 mV     -11.59 mV
+inn to vss (122.3 fF)                                  -3.77 mV     -12.75 mV
+inn to vcm (12.5 fF)                                   -3.76 mV     -11.56 mV
+p1 to p4 to vss (269 fF)                               -2.97 mV     -13.11 mV
+every signal net to vss, vdda, vcm and vcas (21)       -3.60 mV     -13.81 mV
+plate to plate (6)                                     -3.91 mV     -11.38 mV
+phase lines to signal nets (122)                       +3.05 mV     -4.46 mV
+between signal nets (32)                               -6.49 mV     -6.16 mV
+vout or ao to any signal net (11)                      -6.76 mV     -6.02 mV
+vout or ao to p1 to p4 (4, 2.0 fF)                     -5.43 mV     -7.68 mV
+vout or ao to inn and sum (4, 0.6 fF)                  -4.66 mV     -9.41 mV
+=====================================================  ===========  ===========
+
+The row "every capacitor" comes from a copy that ended at 40.5 us, with vg
+at 0.4 V up to 33.6 us and at 1.0 V after, and its four frames at 0.4 V gave
+-1.86 to -1.89 mV. With reltol
+1e-4 instead of 1e-3 the unchanged copy gave -3.15 mV and -11.74 mV, and the
+copy without the vout group -5.98 mV and -6.39 mV, so the couplings and not
+the solver's tolerance make the gain error. Without the phase lines' 122
+capacitors the error still ran from +3.05 to -4.46 mV, which crosses zero
+near vg = vcm, the sign of a coupling that sees vg - vcm.
+
+Each attempt below was measured with the same cut-off copy, with sc_core
+replaced by ``signoff extract signoff/vtmon_core.toml sc_core`` of the
+attempt's layout.
+
+Attempt 4: vout's track moved from the channel to a track of its own under
+the NMOS row, with the switches' vout taps dropping to it, so that no plate
+or inn tap crosses vout. vout to each plate fell from 0.5 to 0.09 fF and vout
+to inn from 0.44 to 0.07 fF. The error went to -11.64 mV at 0.4 V and
+-13.16 mV at 1.0 V. The gain part fell from 12.4 to 2.5 mV/V, but the
+offset grew, because the feedback switches' lines now coupled 0.48 fF less
+onto their plates and their dummies' lines only 0.14 fF less.
+
+Attempt 5: the dummies of the vout-side switches tap their plate like their
+switch, the gate taps of every switch and dummy stand 1.6 um off the plate
+tap instead of 0.7 um, and the capacitor array's taps stand 4 um clear of
+the last switch's gate tap (p4 had lain 1.6 um beside a4o_b for 21 um).
+Each phase line's coupling onto a plate fell from 1.1 to 2.3 fF to 0.37 to
+0.65 fF. The error went to -4.69 mV and -5.59 mV. Taking out the phase
+lines' capacitors to the plates then changed nothing (-4.95 and -6.07 mV),
+and taking out those to sum and inn gave +0.94 and +0.34 mV.
+
+Attempt 6: vss shields between the gate tap and the inn or sum tap of the
+reset, the summing switch and their dummies, and a shield and 2 um more
+space after each of the two dummies, whose island tap lay beside the next
+switch's gate tap (scm to inn and a1g to sum had been 0.21 fF). The error
+went to -3.86 mV and -4.18 mV. free to inn was still 0.337 fF and free_b to
+inn 0.155 fF, and without those two capacitors the error was +1.00 and
++0.25 mV, so their difference alone moved the output by about 4.5 mV.
+
+Attempt 7: the shield beside the reset switch leaves the lowest 5.5 um of
+its taps bare, so that free_b couples onto inn as much as free does through
+the dummy (0.323 against 0.337 fF). The error went to +0.10 mV and
+-0.53 mV. With 7.5 um bare (0.381 fF) it was +1.50 and +0.98 mV, about
+0.7 mV for each micrometre.

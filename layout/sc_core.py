@@ -100,7 +100,7 @@ class Device:
         self.x1, self.x2, self.y1, self.y2 = x1, x2, y1, y2
 
 
-def mos(name, kind, w, l, ng, strips, gates, sides=None, top_gates=(), taps=None):
+def mos(name, kind, w, l, ng, strips, gates, sides=None, top_gates=(), taps=None, pad=-0.55):
     """A kit MOS PCell with its fingers wired in its own cell.
 
     strips holds the net of every source/drain strip from left to right and
@@ -142,7 +142,7 @@ def mos(name, kind, w, l, ng, strips, gates, sides=None, top_gates=(), taps=None
     terminals = []
     for position, net in enumerate(strips):
         x = strip_x[position]
-        y_via = 0.2 if sides[net][0] == "below" else finger - 0.2
+        y_via = 0.2 if sides[net][0] == "below" else max(finger - 0.2, 0.2)
         stack(cell, x, y_via, "Metal1", "Metal2")
         box(cell, "Metal2", x - 0.2, y_via, x + 0.2, bar_y[net])
     for net, y in bar_y.items():
@@ -175,8 +175,8 @@ def mos(name, kind, w, l, ng, strips, gates, sides=None, top_gates=(), taps=None
         yc = (y1 + y2) / 2
         pad_x = taps.get(("gate", net, fingers[0]))
         if pad_x is None:
-            pad_x = -0.55
-            x1 = min(x1, -0.95)
+            pad_x = pad
+            x1 = min(x1, pad - 0.4)
             square(cell, "Cont", pad_x, yc, 0.16)
         box(cell, "GatPoly", x1, y1, x2, y2)
         for i in fingers:
@@ -194,9 +194,9 @@ def mos(name, kind, w, l, ng, strips, gates, sides=None, top_gates=(), taps=None
                   bbox.bottom * layout.dbu, bbox.top * layout.dbu)
 
 
-def plain(name, kind, w, l, ng, drain, gate, source):
+def plain(name, kind, w, l, ng, drain, gate, source, pad=-0.55):
     strips = [source if i % 2 == 0 else drain for i in range(ng + 1)]
-    return mos(name, kind, w, l, ng, strips, [gate] * ng)
+    return mos(name, kind, w, l, ng, strips, [gate] * ng, pad=pad)
 
 
 def resistor(name, w, l, top_net, bottom_net):
@@ -385,9 +385,22 @@ SWITCHES = [
     ("a4g", "vg", "p4", "a4g", "a4g_b"),
     ("a4o", "vout", "p4", "a4o", "a4o_b"),
 ]
+# Gate taps of the switches stand 1.6 um off the plate tap, which cuts the
+# phase line's coupling onto a floating plate to about a third
+SWITCH_PAD = -1.5
 for name, a, b, gate, gate_b in SWITCHES:
-    n_row.append(plain("Msw_" + name, "n", 0.6, 0.6, 1, a, gate, b))
-    n_row.append(plain("Mdm_" + name, "n", 0.3, 0.6, 1, b, gate_b, b))
+    if a == "vout":
+        # vout taps drop to their own track under the row, so no plate or inn
+        # tap crosses vout; 0.5 fF there gave a gain error of 1.2% of vg.
+        # The dummy's tap is placed like its switch's, so that both lines
+        # couple equally onto the plate.
+        n_row.append(mos("Msw_" + name, "n", 0.6, 0.6, 1, [b, a], [gate],
+                         sides={a: ("below", 0), b: ("above", 0)}, pad=SWITCH_PAD))
+        n_row.append(mos("Mdm_" + name, "n", 0.3, 0.6, 1, [b, b], [gate_b],
+                         sides={b: ("above", 0)}, pad=SWITCH_PAD))
+    else:
+        n_row.append(plain("Msw_" + name, "n", 0.6, 0.6, 1, a, gate, b, pad=SWITCH_PAD))
+        n_row.append(plain("Mdm_" + name, "n", 0.3, 0.6, 1, b, gate_b, b, pad=SWITCH_PAD))
 
 # Input pair: fingers dummy, M1, M2, M2, M1, dummy on one active, sharing the
 # tail strips; the dummies are off and their strips sit on load
@@ -433,21 +446,26 @@ passives = [
 GAP = 2.0
 TRACK_PITCH = 0.8
 
-# Tracks from the NMOS side up. The plates, vg and vout lie nearest the
-# switches so that a switch's two taps run side by side only briefly; vss
-# "shield" tracks part them, and the phase lines keep ao away from sum.
-TRACKS = ["vg", "shield", "vout", "shield", "p1", "shield", "p2", "shield", "p3", "shield",
+# Tracks from the NMOS side up. The plates and vg lie nearest the switches
+# so that a switch's two taps run side by side only briefly; vss "shield"
+# tracks part them, and the phase lines keep ao away from sum. vout has its
+# track under the NMOS row.
+TRACKS = ["vg", "shield", "p1", "shield", "p2", "shield", "p3", "shield",
           "p4", "shield", "vcm", "inn", "vss", "sum", "shield",
           "scm", "scm_b", "free", "free_b", "a1g", "a1g_b", "a1o", "a1o_b", "a2g", "a2g_b",
           "a2o", "a2o_b", "a3g", "a3g_b", "a3o", "a3o_b", "a4g", "a4g_b", "a4o", "a4o_b",
           "vcas", "ao", "vbn", "ctrl_n", "ctrl_p", "gate_n", "gate_p", "load", "stack_n",
           "degen", "inp", "comp", "vbp", "start", "tail", "stack_p", "vdda"]
-PHASE_LINES = TRACKS[17:37]
+PHASE_LINES = TRACKS[TRACKS.index("scm"):TRACKS.index("a4o_b") + 1]
 PORTS = ["vdda", "vss", "vg", "vcm", "inp", "vcas", "ao", "vout", "inn", "sum"] + PHASE_LINES
 
 n_height = max(d.y2 for d in n_row)
 channel_y = n_height + 3.0
 track_y = {net: channel_y + TRACK_PITCH * k for k, net in enumerate(TRACKS) if net != "shield"}
+
+# vout track under the switches, clear of their lowest shapes
+switch_bottom = min(n_height - d.y2 + d.y1 for d in n_row if d.name[:4] in ("Msw_", "Mdm_"))
+track_y["vout"] = switch_bottom - 1.5
 shield_y = [channel_y + TRACK_PITCH * k for k, net in enumerate(TRACKS) if net == "shield"]
 p_base = channel_y + TRACK_PITCH * len(TRACKS) + 3.5
 
@@ -477,13 +495,36 @@ def clashes(points):
     return False
 
 
+# The reset switch's shield leaves its lowest taps bare over this length, so
+# that free_b couples onto inn as much as free does through the dummy
+RESET_BARE = 5.5
+
 # NMOS row, hung from the channel so that the switches' taps stay short
 x = 0.0
 for device in n_row:
     x -= device.x1
-    for net, tx, ty in place(device, x, n_height - device.y2, False):
+    taps = place(device, x, n_height - device.y2, False)
+    for net, tx, ty in taps:
         route(net, tx, ty)
     x += device.x2 + GAP
+
+    # A vss shield runs between the reset's and the summing switch's gate
+    # tap and their inn or sum tap. Their lines move as the island is formed,
+    # and 0.18 fF more from free than from free_b onto inn moved the output
+    # by about 4.5 mV.
+    if device.name[4:] in ("rst", "scm"):
+        gate = [t for t in taps if t[0] in PHASE_LINES][0]
+        island = [t for t in taps if t[0] in ("inn", "sum")][0]
+        bottom = min(gate[2], island[2])
+        if device.name == "Msw_rst":
+            bottom = island[2] + RESET_BARE
+        route("vss", (gate[1] + island[1]) / 2, bottom)
+
+    # Shield inn and sum from the next switch's gate tap, which moves while
+    # the island floats
+    if device.name in ("Mdm_rst", "Mdm_scm"):
+        x += 2.0
+        route("vss", x - 2.0, n_height - 3.0)
 n_end = x
 
 # PMOS row and passives, each slid right until its taps clear the NMOS taps
@@ -494,6 +535,9 @@ for device in p_row + passives:
         p_end = x
         x += 4.0
     x -= device.x1
+    if device.name == "cap_array":
+        # keep the array's taps clear of the last switch's gate tap
+        x = max(x, n_end + 4.0 - min(tx for _, tx, _ in device.terminals))
     y = p_base + device.y2
     while clashes([(n, x + tx, y - ty) for n, tx, ty in device.terminals]):
         x += 0.2
@@ -532,7 +576,7 @@ for net in track_y:
     if not xs:
         fail("track %s has no taps" % net)
     left = min(xs) - 0.2
-    if net in PORTS:
+    if net in PORTS and net != "vout":
         left = label_x
     box(top, "Metal4", left, track_y[net] - 0.15, max(xs) + 0.2, track_y[net] + 0.15)
 
@@ -550,8 +594,11 @@ pin_layer = layout.layer(50, 2)
 text_layer = layout.layer(50, 25)
 for net in PORTS:
     y = track_y[net]
-    top.shapes(pin_layer).insert(pya.Box(dbu(label_x), dbu(y - 0.15), dbu(label_x + 1.0), dbu(y + 0.15)))
-    top.shapes(text_layer).insert(pya.Text(net, pya.Trans(dbu(label_x + 0.5), dbu(y))))
+    x = label_x
+    if net == "vout":
+        x = min(x for n, x, _, _ in verticals if n == "vout") - 0.2
+    top.shapes(pin_layer).insert(pya.Box(dbu(x), dbu(y - 0.15), dbu(x + 1.0), dbu(y + 0.15)))
+    top.shapes(text_layer).insert(pya.Text(net, pya.Trans(dbu(x + 0.5), dbu(y))))
 
 # Write the GDS
 folder = os.path.dirname(OUTPUT)
