@@ -1136,9 +1136,9 @@ island. The amplifier holds inn, so the charge lands on Cc and moves the
 floating summing node, and the main transfer multiplies that step by the
 summing node's whole capacitance over C2 (phase 3) or C1 (phase 6), about
 4.3. Each fC on the island therefore moves vout by about 4.3 mV, in phase 3
-and again in phase 6. The same path makes the reset's own line coupling onto inn count,
-because the charge that free and free_b leave on inn as the reset opens is
-not cancelled by Cc either. Loads to vss, vdda, vcm and vcas do not make
+and again in phase 6. The same path makes the reset's own line coupling onto
+inn count, because the charge that free and free_b leave on inn as the reset
+opens is not cancelled by Cc either. Loads to vss, vdda, vcm and vcas do not make
 the gain error, because every node that they load returns to the same
 voltage in the phases that matter.
 
@@ -1172,10 +1172,10 @@ vout or ao to inn and sum (4, 0.6 fF)                  -4.66 mV     -9.41 mV
 
 The row "every capacitor" comes from a copy that ended at 40.5 us, with vg
 at 0.4 V up to 33.6 us and at 1.0 V after, and its four frames at 0.4 V gave
--1.86 to -1.89 mV. With reltol
-1e-4 instead of 1e-3 the unchanged copy gave -3.15 mV and -11.74 mV, and the
-copy without the vout group -5.98 mV and -6.39 mV, so the couplings and not
-the solver's tolerance make the gain error. Without the phase lines' 122
+-1.86 to -1.89 mV. With reltol 1e-4 instead of 1e-3 the unchanged copy gave
+-3.15 mV and -11.74 mV, and the copy without the vout group -5.98 mV and
+-6.39 mV, so the couplings and not the solver's tolerance make the gain
+error. Without the phase lines' 122
 capacitors the error still ran from +3.05 to -4.46 mV, which crosses zero
 near vg = vcm, the sign of a coupling that sees vg - vcm.
 
@@ -1213,3 +1213,44 @@ its taps bare, so that free_b couples onto inn as much as free does through
 the dummy (0.323 against 0.337 fF). The error went to +0.10 mV and
 -0.53 mV. With 7.5 um bare (0.381 fF) it was +1.50 and +0.98 mV, about
 0.7 mV for each micrometre.
+
+With attempt 7 the layout is 379 by 173 um (``sc_core.area_um2`` = 65645,
+1521 fF of wiring capacitance), and ``signoff run signoff/vtmon_core.toml
+--only drc,lvs,pex,faults,lock`` gave zero DRC errors, a netgen match and the
+planted array fault caught by LVS. The whole subtractor bench on the
+extracted core (``signoff sim signoff/vtmon_core.toml subtractor --corner
+tt --samples 0``, then ``--corner ss_cold,ff_hot``) gave these errors:
+
+=======  ======  ======  ======  ======  ======  ======  ======  =====  ==========
+corner   0.4 V   0.5 V   0.6 V   0.7 V   0.8 V   0.9 V   1.0 V   worst  analysis s
+=======  ======  ======  ======  ======  ======  ======  ======  =====  ==========
+tt       +0.245  -0.054  +0.047  +0.036  +0.072  -0.346  -0.208  0.346  467.8
+ss_cold  +0.513  +0.271  +0.311  +0.007  +0.018  +0.007  -0.258  0.513  447.6
+ff_hot   -0.122  -0.298  -0.657  -0.908  -1.543  -2.079  -2.133  2.133  500.8
+=======  ======  ======  ======  ======  ======  ======  ======  =====  ==========
+
+The figures are in mV. Before the change the extracted core gave 11.31 mV
+at tt and 15.96 mV at ff_hot, and the schematic gives 0.30, 0.60 and
+0.90 mV. The row of 4 mV is met at the three corners, but ff_hot still
+carries a gain error of about 3.4 mV/V, above the 2 mV aimed at, and the
+reset's balance of attempt 7 was set at tt only. A cut-off copy of the
+ff_hot run, made as above, gave -0.09 and -2.21 mV. Without the 11
+capacitors from vout or ao to the signal nets it gave -0.62 and -0.93 mV,
+and without vg to vout (0.62 fF) alone -0.12 and -2.14 mV. The rest of the
+ff_hot error therefore still comes from vout's couplings to the floating
+plates and inn (0.05 to 0.10 fF each), whose place in the layout has not
+been traced yet. amp_loop on the
+extracted core (``signoff sim signoff/vtmon.toml amp_loop --corner C
+--samples 0`` for each corner) gave pm_deg 88.18, 89.00 and 86.85 at tt,
+ss_cold and ff_hot, with crossovers of 4.60, 4.12 and 5.20 MHz.
+
+``signoff sim signoff/vtmon.toml extract_product --corner tt --samples 0``
+on this layout gave vt_ext 283.038 mV against vt_ref 282.899 mV, an error
+of 0.14 mV (2.43 mV in the run recorded under "Level shifters at high vdda
+and low vddl"), ready_error 0.111 mV, 117.7 uA and 696.6 s of analysis
+(21,310 time points) with eight runs sharing the machine. signoff now reports
+function_tt and extraction_error_product as not measured, because 0.14 mV
+against a 10 mV limit looks to it like a figure without its unit's prefix.
+The bench's entry needs ``error_mv`` in its ``as_printed`` list, as it has
+for ``ready_error_mv``. extract_long and extract_short were not run on this
+layout.
