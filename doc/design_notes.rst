@@ -684,8 +684,9 @@ which draws it from the kit's PCells. The NMOS devices stand in one row along
 the bottom, the amplifier's first and each switch beside its dummy, and the
 PMOS devices in one n-well row above them, with the resistors, Cs, Cm and the
 capacitor array beside the well. Every device terminal rises on Metal3 to its
-own Metal4 track in the channel between the two rows, and every port is
-labelled on its track. C1 to C4 and Cc are built from 0.25 pF units (12.91 um
+own Metal4 track in the channel between the two rows (vout's taps drop to a
+track under the NMOS row since attempt 4 of "Gain error of the extracted
+core"), and every port is labelled on its track. C1 to C4 and Cc are built from 0.25 pF units (12.91 um
 square), two for each of C1 to C4 and four for Cc, in a 3 by 4
 common-centroid array inside a ring of 18 dummy units whose plates are shorted
 and tied to vss. The input pair is one six-finger PMOS (dummy, M1, M2, M2, M1,
