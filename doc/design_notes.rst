@@ -1253,5 +1253,10 @@ and low vddl"), ready_error 0.111 mV, 117.7 uA and 696.6 s of analysis
 function_tt and extraction_error_product as not measured, because 0.14 mV
 against a 10 mV limit looks to it like a figure without its unit's prefix.
 The bench's entry needs ``error_mv`` in its ``as_printed`` list, as it has
-for ``ready_error_mv``. extract_long and extract_short were not run on this
-layout.
+for ``ready_error_mv``. At ff_hot (``--corner ff_hot``, with eight runs
+sharing the machine) extract_product gave vt_ext 178.056 mV against
+178.123 mV, an error of 0.067 mV (3.22 mV before), 705.1 s of analysis, and
+the same note from signoff, there also for stretch_extraction_tt.
+extract_short gave 316.710 mV against 317.971 mV, 1.261 mV (5.83 mV before)
+in 588.0 s. extract_long and the other corners of these benches were not
+run on this layout.
