@@ -684,8 +684,9 @@ which draws it from the kit's PCells. The NMOS devices stand in one row along
 the bottom, the amplifier's first and each switch beside its dummy, and the
 PMOS devices in one n-well row above them, with the resistors, Cs, Cm and the
 capacitor array beside the well. Every device terminal rises on Metal3 to its
-own Metal4 track in the channel between the two rows, and every port is
-labelled on its track. C1 to C4 and Cc are built from 0.25 pF units (12.91 um
+own Metal4 track in the channel between the two rows (vout's taps drop to a
+track under the NMOS row since attempt 4 of "Gain error of the extracted
+core"), and every port is labelled on its track. C1 to C4 and Cc are built from 0.25 pF units (12.91 um
 square), two for each of C1 to C4 and four for Cc, in a 3 by 4
 common-centroid array inside a ring of 18 dummy units whose plates are shorted
 and tied to vss. The input pair is one six-finger PMOS (dummy, M1, M2, M2, M1,
@@ -1207,3 +1208,142 @@ The CI run itself prints its CPU time at the end (``times`` in .ci/run). The
 whole sign-off is estimated from these runs at about 200 CPU-minutes with
 eight runs sharing the machine, still above the 180 minutes, so cpu_budget
 stays pending until a clean-clone run measures it.
+
+Gain error of the extracted core
+--------------------------------
+
+The gain error recorded under "Extracted core after the bottom-plate order"
+came from couplings onto the inn island in the gaps after phases 2 and 5,
+where the reset closes. In those gaps the summing node floats (its switch
+has opened), the amplifier follows inn through the reset, and vout falls
+from about vg to about vcm. The reset opens again at the start of phases 3
+and 6 and forms the inn island anew, while the floating bottom plates p3 and
+p4 and the inn node still couple to vout. When vout returns to vg in the
+transfer, that coupling moves a charge proportional to vg - vcm into the
+island. The amplifier holds inn, so the charge lands on Cc and moves the
+floating summing node, and the main transfer multiplies that step by the
+summing node's whole capacitance over C2 (phase 3) or C1 (phase 6), about
+4.3. Each fC on the island therefore moves vout by about 4.3 mV, in phase 3
+and again in phase 6. The same path makes the reset's own line coupling onto
+inn count, because the charge that free and free_b leave on inn as the reset
+opens is not cancelled by Cc either. Loads to vss, vdda, vcm and vcas do not make
+the gain error, because every node that they load returns to the same
+voltage in the phases that matter.
+
+The trace used copies of the run folder of ``signoff sim
+signoff/vtmon_core.toml subtractor --corner tt --samples 0`` outside the
+repository, with capacitors of the extracted sc_core commented out. In each
+copy vg was held at 0.4 V up to the end of the first frame after the load
+frame (15.5 us) and at 1.0 V through the next frame, and the run ended at
+21.7 us. vout - vg was taken 100 ns before a1o opened at the end of each
+frame. The unchanged copy gave -3.89 mV and -11.31 mV, against -3.95 mV and
+-11.31 mV at the strobes of the whole bench, so the first frames already
+carry the error.
+
+=====================================================  ===========  ===========
+capacitors taken out of the extracted core (tt)        vg = 0.4 V   vg = 1.0 V
+=====================================================  ===========  ===========
+none                                                   -3.89 mV     -11.31 mV
+every capacitor (623)                                  -1.86 mV     -2.56 mV
+sum to vss (160.6 fF)                                  -2.93 mV     -11.59 mV
+inn to vss (122.3 fF)                                  -3.77 mV     -12.75 mV
+inn to vcm (12.5 fF)                                   -3.76 mV     -11.56 mV
+p1 to p4 to vss (269 fF)                               -2.97 mV     -13.11 mV
+every signal net to vss, vdda, vcm and vcas (21)       -3.60 mV     -13.81 mV
+plate to plate (6)                                     -3.91 mV     -11.38 mV
+phase lines to signal nets (122)                       +3.05 mV     -4.46 mV
+between signal nets (32)                               -6.49 mV     -6.16 mV
+vout or ao to any signal net (11)                      -6.76 mV     -6.02 mV
+vout or ao to p1 to p4 (4, 2.0 fF)                     -5.43 mV     -7.68 mV
+vout or ao to inn and sum (4, 0.6 fF)                  -4.66 mV     -9.41 mV
+=====================================================  ===========  ===========
+
+The row "every capacitor" comes from a copy that ended at 40.5 us, with vg
+at 0.4 V up to 33.6 us and at 1.0 V after, and its four frames at 0.4 V gave
+-1.86 to -1.89 mV. With reltol 1e-4 instead of 1e-3 the unchanged copy gave
+-3.15 mV and -11.74 mV, and the copy without the vout group -5.98 mV and
+-6.39 mV, so the couplings and not the solver's tolerance make the gain
+error. Without the phase lines' 122
+capacitors the error still ran from +3.05 to -4.46 mV, which crosses zero
+near vg = vcm, the sign of a coupling that sees vg - vcm.
+
+Each attempt below was measured with the same cut-off copy, with sc_core
+replaced by ``signoff extract signoff/vtmon_core.toml sc_core`` of the
+attempt's layout.
+
+Attempt 4: vout's track moved from the channel to a track of its own under
+the NMOS row, with the switches' vout taps dropping to it, so that no plate
+or inn tap crosses vout. vout to each plate fell from 0.5 to 0.09 fF and vout
+to inn from 0.44 to 0.07 fF. The error went to -11.64 mV at 0.4 V and
+-13.16 mV at 1.0 V. The gain part fell from 12.4 to 2.5 mV/V, but the
+offset grew, because the feedback switches' lines now coupled 0.48 fF less
+onto their plates and their dummies' lines only 0.14 fF less.
+
+Attempt 5: the dummies of the vout-side switches tap their plate like their
+switch, the gate taps of every switch and dummy stand 1.6 um off the plate
+tap instead of 0.7 um, and the capacitor array's taps stand 4 um clear of
+the last switch's gate tap (p4 had lain 1.6 um beside a4o_b for 21 um).
+Each phase line's coupling onto a plate fell from 1.1 to 2.3 fF to 0.37 to
+0.65 fF. The error went to -4.69 mV and -5.59 mV. Taking out the phase
+lines' capacitors to the plates then changed nothing (-4.95 and -6.07 mV),
+and taking out those to sum and inn gave +0.94 and +0.34 mV.
+
+Attempt 6: vss shields between the gate tap and the inn or sum tap of the
+reset, the summing switch and their dummies, and a shield and 2 um more
+space after each of the two dummies, whose island tap lay beside the next
+switch's gate tap (scm to inn and a1g to sum had been 0.21 fF). The error
+went to -3.86 mV and -4.18 mV. free to inn was still 0.337 fF and free_b to
+inn 0.155 fF, and without those two capacitors the error was +1.00 and
++0.25 mV, so their difference alone moved the output by about 4.5 mV.
+
+Attempt 7: the shield beside the reset switch leaves the lowest 5.5 um of
+its taps bare, so that free_b couples onto inn as much as free does through
+the dummy (0.323 against 0.337 fF). The error went to +0.10 mV and
+-0.53 mV. With 7.5 um bare (0.381 fF) it was +1.50 and +0.98 mV, about
+0.7 mV for each micrometre.
+
+With attempt 7 the layout is 379 by 173 um (``sc_core.area_um2`` = 65645,
+1521 fF of wiring capacitance), and ``signoff run signoff/vtmon_core.toml
+--only drc,lvs,pex,faults,lock`` gave zero DRC errors, a netgen match and the
+planted array fault caught by LVS. The whole subtractor bench on the
+extracted core (``signoff sim signoff/vtmon_core.toml subtractor --corner
+tt --samples 0``, then ``--corner ss_cold,ff_hot``) gave these errors:
+
+=======  ======  ======  ======  ======  ======  ======  ======  =====  ==========
+corner   0.4 V   0.5 V   0.6 V   0.7 V   0.8 V   0.9 V   1.0 V   worst  analysis s
+=======  ======  ======  ======  ======  ======  ======  ======  =====  ==========
+tt       +0.245  -0.054  +0.047  +0.036  +0.072  -0.346  -0.208  0.346  467.8
+ss_cold  +0.513  +0.271  +0.311  +0.007  +0.018  +0.007  -0.258  0.513  447.6
+ff_hot   -0.122  -0.298  -0.657  -0.908  -1.543  -2.079  -2.133  2.133  500.8
+=======  ======  ======  ======  ======  ======  ======  ======  =====  ==========
+
+The figures are in mV. Before the change the extracted core gave 11.31 mV
+at tt and 15.96 mV at ff_hot, and the schematic gives 0.30, 0.60 and
+0.90 mV. The row of 4 mV is met at the three corners, but ff_hot still
+carries a gain error of about 3.4 mV/V, above the 2 mV aimed at, and the
+reset's balance of attempt 7 was set at tt only. A cut-off copy of the
+ff_hot run, made as above, gave -0.09 and -2.21 mV. Without the 11
+capacitors from vout or ao to the signal nets it gave -0.62 and -0.93 mV,
+and without vg to vout (0.62 fF) alone -0.12 and -2.14 mV. The rest of the
+ff_hot error therefore still comes from vout's couplings to the floating
+plates and inn (0.05 to 0.10 fF each), whose place in the layout has not
+been traced yet. amp_loop on the
+extracted core (``signoff sim signoff/vtmon.toml amp_loop --corner C
+--samples 0`` for each corner) gave pm_deg 88.18, 89.00 and 86.85 at tt,
+ss_cold and ff_hot, with crossovers of 4.60, 4.12 and 5.20 MHz.
+
+``signoff sim signoff/vtmon.toml extract_product --corner tt --samples 0``
+on this layout gave vt_ext 283.038 mV against vt_ref 282.899 mV, an error
+of 0.14 mV (2.43 mV in the run recorded under "Level shifters at high vdda
+and low vddl"), ready_error 0.111 mV, 117.7 uA and 696.6 s of analysis
+(21,310 time points) with eight runs sharing the machine. signoff now reports
+function_tt and extraction_error_product as not measured, because 0.14 mV
+against a 10 mV limit looks to it like a figure without its unit's prefix.
+The bench's entry needs ``error_mv`` in its ``as_printed`` list, as it has
+for ``ready_error_mv``. At ff_hot (``--corner ff_hot``, with eight runs
+sharing the machine) extract_product gave vt_ext 178.056 mV against
+178.123 mV, an error of 0.067 mV (3.22 mV before), 705.1 s of analysis, and
+the same note from signoff, there also for stretch_extraction_tt.
+extract_short gave 316.710 mV against 317.971 mV, 1.261 mV (5.83 mV before)
+in 588.0 s. extract_long and the other corners of these benches were not
+run on this layout.
