@@ -113,13 +113,17 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1520 -230 0 0 {name=l29 lab=vdda}
-C {lab_pin.sym} 1480 -200 0 0 {name=l30 lab=lvl_b}
+C {lab_pin.sym} 1480 -200 0 0 {name=l30 lab=phb}
 C {lab_pin.sym} 1520 -170 0 0 {name=l31 lab=ph}
 C {lab_pin.sym} 1520 -200 0 0 {name=l32 lab=vdda}
 T {Output inverters keep the line loads off the
 latch. Driven from the latch nodes directly, a
 keeper line's own switch coupled its gate up
 with vdda and flipped the latch at power-up} 1580 -230 0 0 0.2 0.2 {}
+T {Pull-up gated by phb, so ph closes its switch only
+after phb has fallen through the weak Mlatch. This
+matches the dummy's edge and keeps a routing closure
+3 ns behind the slow turn-off edges of the slot before} 1580 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -100 0 0 {name=Mph_down
 l=0.6u
 w=0.6u
