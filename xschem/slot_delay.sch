@@ -4,17 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {RC of 62 kohm and 150 fF into a buffer, so that a drv line's slow turn-off edge stays 3 ns ahead of the next slot's drv edge at ff_hot} -40 -120 0 0 0.25 0.25 {}
+T {RC of 57 kohm and 150 fF into a buffer, so that a drv line's slow turn-off edge stays 3 ns ahead of the next slot's drv edge at ff_hot} -40 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1
 w=0.5e-6
-l=120e-6
+l=110e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {240 squares of rppd, 62 kohm} 15 -10 0 0 0.2 0.2 {}
+T {220 squares of rppd, 57 kohm} 15 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -30 0 0 {name=p1 lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=p2 lab=mid}
 C {sg13g2_pr/cap_cmim.sym} 100 0 0 0 {name=C1
