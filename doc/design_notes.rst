@@ -1120,3 +1120,101 @@ B3 SC network  ff_wcs        subtractor_error      11.947 mV       <= 4 mV      
 =============  ============  ====================  ==============  =================  ======
 
 .. crossings table end
+
+Routing edges after the latch fix
+---------------------------------
+
+After the latch fix, ``signoff sim signoff/vtmon.toml extract_product
+--samples 0`` on commit d450555 printed ``edge_spacing_min_ns`` = 0.50 at
+ff_hot and 1.94 at tt. Both times the short step ran from the vg side of C3
+and C4 opening (slot 3) to the first routing edge (Sc and the steering
+closing in slot 4).
+
+A development copy of the tt deck, cut at 13.5 us and saving the taps, the
+sequencer's outputs and the drivers' inner nodes, shows why. In the gap after
+phase 1 of the first calibration frame the taps came 6.4 ns apart. ``a3g``
+reached mid-swing 5.1 ns after its input, because its controlled edge took
+9.3 ns from 90 to 10% on the extracted core's load (5.6 ns on the drivers
+bench's 30 fF). ``t4`` rose 0.50 ns after its input, since the level
+shifter's pull-up followed ``lvl_b``, which the 3 um pull-down drops at once
+against the weakened latch PMOS. Its dummy line ``t4_b`` fell 2.7 ns after
+``t4``, once ``lvl`` had risen through the weak Mlatch.
+
+Attempt 1, not kept: ``slot_delay`` at 340 squares (88 kohm) alone gave
+4.17 ns at ff_hot and 5.83 ns at tt, but the time points rose from 21,107 to
+23,387 at ff_hot and from 21,292 to 23,231 at tt. Attempt 2, not kept, was
+tried only in development copies at ff_hot with the nominal 3.3 V and 1.2 V
+supplies. It fed both gates of ph's output stage from ``phb`` and gave 3.16
+ns, but the steering's make-before-break overlap fell from 7.0 to 1.6 ns.
+
+The fix gates only ``Mph_up`` of ``lsh`` from ``phb``, and ``Mph_down``
+stays on ``lvl_b``. A routing line now closes its switch right after its
+dummy line has fallen, and it still opens from ``lvl_b``. No device was
+added. With the slot taps unchanged this gave 2.86 ns at ff_hot and 4.44 ns
+at tt, with 21,219 and 21,346 time points. The short step at ff_hot is then
+the one from ``a3g`` to ``sa0``, two controlled edges one slot apart, so
+``slot_delay`` went from 200 to 220 squares (57 kohm). With 240 squares the
+spacing was 3.71 ns at ff_hot, 5.40 ns at tt and 7.54 ns at ss_cold, but the
+time points rose by 6.0% at ff_hot and 4.4% at tt.
+
+===================  =============  ============  =========  =========  =============
+figure               ff_hot before  ff_hot after  tt before  tt after   ss_cold after
+===================  =============  ============  =========  =========  =============
+edge_spacing_min_ns  0.50           3.32          1.94       5.00       6.96
+vg_gap_step_mv       63.54          29.28         11.08      26.78      46.11
+error_mv             3.22           3.47          2.04       2.00       1.25
+dut_min_v            +0.236 mV      +0.236 mV     +0.219 mV  +0.219 mV  +0.204 mV
+dut_max_v            0.583 V        0.573 V       0.644 V    0.627 V    0.682 V
+ready_cycles         50.31          50.31         50.31      50.31      50.30
+time_points          21,107         21,813        21,292     21,604     21,139
+analysis_s           825.0          754.2         812.1      719.7      688.5
+===================  =============  ============  =========  =========  =============
+
+The before columns are commit d450555 and the after columns commit a2bf910,
+all from ``signoff sim signoff/vtmon.toml extract_product --corner CORNER
+--samples 0`` on a machine shared with other runs, so the analysis times
+compare loosely. The time points rose by 3.3% at ff_hot and 1.5% at tt.
+The runs with 240 squares are commit 2978007, and the other attempts ran the
+same command on uncommitted copies of the project.
+
+``vg_gap_step_mv`` now reads a fall of vg, where it read a rise before. Its
+window ends at the first routing edge. In the development copies the rise
+came as the new steering path started to conduct, before ``t4`` reached
+mid-swing, and that now falls outside the window. The window now also ends
+3.3 ns after ``a3g``'s mid-swing at ff_hot instead of 0.5 ns, while the C3 and C4
+switches are still turning off, and the fall comes within that stretch. Its
+cause was not traced further. The vg side of C3 and C4 opens after the
+reset, so the sample is already held on the inn island when vg moves.
+
+The subtractor bench drives the core through ``drv`` and the slot taps. On
+the schematic at tt (``signoff sim signoff/vtmon.toml subtractor --corner tt
+--schematic --samples 0``) its error was 3.08 mV on commit d450555 and 3.03
+mV on commit a2bf910, and ``gap_drift_mv`` went from 148.7 to 153.5.
+
+Development copies measured the gap's other margins with the new ``lsh``. At
+ss_cold with 240 squares, tap 9 came 89.4 ns after tap 0, well inside the
+250 ns gap, so 220 squares land it near 82 ns (scaled, not run). The
+steering's new path closed 8.0 ns before the old one opened there, and the
+next cell's Sb closed 7.8 ns before the old one opened. With 200 squares
+these overlaps were 4.4 and 3.8 ns at tt and 3.3 and 2.1 ns at ff_hot, and
+220 squares add about 0.5 ns to each at ff_hot. The copies at 220 squares
+were not run.
+The drivers bench (``signoff sim signoff/vtmon.toml drivers --corner
+tt,ss_cold,ff_hot --samples 0``) gives these ``lsh`` delays after the change.
+
+=============  ==============  ==============  ==============
+figure         tt              ss_cold         ff_hot
+=============  ==============  ==============  ==============
+lsh_on_ns      0.78 to 4.10    1.18 to 4.55    0.58 to 3.89
+lsh_on_b_ns    3.56 to 3.58    3.91 to 3.91    3.47 to 3.47
+lsh_off_ns     2.67 to 2.19    3.10 to 2.69    2.50 to 1.95
+lsh_off_b_ns   0.73 to 0.75    1.10 to 1.13    0.56 to 0.58
+=============  ==============  ==============  ==============
+
+The turn-on edges of ph and phb now lie within 0.65 ns of each other at the
+three corners, against up to 2.9 ns before. At turn-off, phb still rises 1.4
+to 1.6 ns before ph falls. Every drivers row is met at the three corners with
+the same figures as before, since ``drv`` did not change. At the crossing
+ss_cold_split (``signoff sim benches/crossings.toml drivers --corner
+ss_cold_split --samples 0``) both cells still flip, with ``swing_short_mv``
+at 1.1e-7 and ``lsh_on_ns`` at 3.81.
