@@ -17,6 +17,12 @@ Copier ratio over one rotation, product DUT 0.5/0.35 um
 vvdda vdda 0 pwl(0 0 {t_vdda} 0 {t_vdda + t_ramp} {vdd})
 vvddl vddl 0 pwl(0 0 {t_vddl} 0 {t_vddl + t_ramp} {vddl})
 
+* Set a time point every 5 ns through both supply ramps, as the extract benches
+* do. With the sign-off's charge tolerance the ramp stopped with "timestep too
+* small" at iref at ff_hot and at the ff_wcs crossing.
+.include step.inc
+rstep step 0 1meg
+
 * ID sink: 2 uA with 10 Mohm and 0.5 pF across it, on once vdda is up
 vmeter iref isink 0
 iref isink 0 pwl(0 0 {t_vdda + t_ramp} 0 {t_vdda + t_ramp + 0.2u} 2u)
@@ -69,7 +75,7 @@ vmeter1 cell_out1 out1 0
 vmeter4 cell_out4 out4 0
 
 * B2 DUT stage with the product DUT
-xstage vdda out1 out4 vg 0 t1 t1_b d1 d1_b t4 t4_b d4 d4_b park park_b dut_stage
+xstage vdda out1 out4 vg 0 t1 t1_b d1 d1_b t4 t4_b d4 d4_b park dut_stage
 + w=0.5u l=0.35u
 
 * Wire loads between blocks, as at the top

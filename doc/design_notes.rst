@@ -1445,3 +1445,53 @@ the same figures as before, since ``drv`` did not change. At the crossing
 ss_cold_split (``signoff sim benches/crossings.toml drivers --corner
 ss_cold_split --samples 0``) both cells still flip, with ``swing_short_mv``
 at 1.1e-7 and ``lsh_on_ns`` at 3.81.
+
+Park switch and the level shifter's ph output
+---------------------------------------------
+
+With the drawn core, the slot taps and the new ``lsh`` merged, extract_long
+at ff_hot (``signoff sim signoff/vtmon.toml extract_long --corner ff_hot``)
+gave ``dut_min_v`` = -0.353 mV at 3.526 us, where the park and the dump
+switches d1 and d4 close together in the pre-load. Until then nothing drives
+vg, and it rests near 0.1 mV. A development copy of that deck, cut at 3.7 us,
+saved the lines. ``lsh`` moved phb before ph in both directions, so the park's
+PMOS switch (gate on park_b) pushed vg down before its half-size dummy on park
+pushed it up. Worse, ph floated between its pull-down turning off (gate on
+lvl_b) and its pull-up turning on (gate on phb), and phb's edge took it
+0.086 to 0.106 V below ground.
+
+Two changes, each tried in the cut-off copy of extract_long at ff_hot:
+
+======================================================  ============
+change                                                  lowest vg
+======================================================  ============
+none (PMOS park with dummy, ph pull-down on lvl_b)      -0.353 mV
+NMOS park switch on park, no dummy                      -0.238 mV
+NMOS park, ph pull-up back on lvl_b (the lsh before)     +0.060 mV
+NMOS park, ph as the inverse of phb                     +0.050 mV
+======================================================  ============
+
+The park switch is now an HV NMOS (0.6/0.6 um) on the vg side, gated by park,
+with no dummy, so closing it only lifts vg. ``lsh`` drives ph as the inverse of
+phb, which keeps the closing order of "Routing edges after the latch fix" and
+removes the float. The opening edge now also waits for phb, which shortens the
+make-before-break overlaps. A development copy of extract_product at ff_hot,
+cut at 16 us, gave 2.09 ns and 1.61 ns between a steering path closing and the
+other path of the same output opening, and 1.58 to 2.02 ns between one cell's
+Sb closing and the outgoing cell's Sb opening (3.3 ns and 2.1 ns with the
+previous lsh at 200 squares). The architecture asks only that the new path
+close first, and the overlaps stay positive. vg stayed above 3.26 mV from
+3 us to 16 us there.
+
+The margin on the DUT node's floor is still thin. vg rests near 0.1 mV until
+the park closes, so any negative edge on a line that reaches vg before the
+park can take it below ground.
+
+Copier bench in the supply ramp
+-------------------------------
+
+With chgtol at 1e-13 the copier bench stopped with "timestep too small" at
+iref at 0.31 us, inside the vdda ramp, at ff_hot (``signoff sim
+signoff/vtmon.toml copier``) and at the ff_wcs crossing, as the extract
+benches did before their step source. The copier bench now carries the same
+5 ns step source (benches/step.inc) through both ramps.

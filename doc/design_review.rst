@@ -64,19 +64,22 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
      - C1 to C4 are 0.5 pF and Cc is 1 pF. The subtractor bench drives vg
        through 35 kohm.
      - extract_product at ff_hot with PHASE_CYCLES 2 and 4, by
-       ``make variant-phase_cycles_4`` (tools/variant.tcl). The run has not
-       been made yet.
+       ``make variant-phase_cycles_4`` (tools/variant.tcl). At commit 730317b
+       the extracted VT moved by 0.065 mV (design notes, "Recorded variant
+       runs").
    * - DR6
      - The copier routing and DUT steering changed on the same edge as the
        switches that trap the sample.
      - Breaks the extraction rows and the DUT range
      - Every line has its own slot on a chain of RC taps of the gap strobe:
        summing side (slot 0), input side (1), feedback (2), reset (3), then
-       the copier and steering in slots 4 to 9, each tap about 3.4 ns apart
-       at ff_hot. Routing is make-before-break.
+       the copier and steering in slots 4 to 9. Routing is make-before-break,
+       and a routing line closes its switch only after its dummy line has
+       fallen.
      - extract_product prints ``edge_spacing_min_ns`` and ``vg_gap_step_mv``
-       at every corner (tools/edges.tcl). The slot resistor is 52 kohm, which
-       gives 2.43 ns at ff_hot and 3.64 ns at tt (see the design notes).
+       at every corner (tools/edges.tcl). With the slot resistor at 57 kohm
+       it gave 3.32 ns at ff_hot, 5.00 ns at tt and 6.96 ns at ss_cold
+       (commit a2bf910, design notes "Routing edges after the latch fix").
    * - DR7
      - A step between vout and a plate at closure couples to vg through the
        summing node; with the amplifier at a rail, vg reached 1.5 V.
@@ -84,9 +87,9 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
      - The amplifier and its bias run from the supply ramp. The reset switch is
        closed whenever the line ``free`` is low, which is also its state while
        the drivers are unpowered.
-     - extract_* print ``dut_max_v`` and ``dut_min_v``; amp_startup. The run with
-       the start-up slowed is ``make variant-slowed_startup`` and has not been
-       made yet.
+     - extract_* print ``dut_max_v`` and ``dut_min_v``; amp_startup. With the
+       start-up slowed (``make variant-slowed_startup``, commit 730317b) the
+       DUT node stayed inside 0 to 1.2 V and the error was 3.34 mV at tt.
    * - DR8
      - The reference ran at a fixed 2 to 8 uA while the bench delivers 10 to
        13% more, which nearly cancels the floor.
@@ -101,9 +104,9 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
      - Leakage droop with a younger out1 cell gave 900 to 2200 ppm.
      - Breaks copier_ratio_error at ff_hot
      - out1 takes the cell refreshed three phases earlier.
-     - copier bench at ff_hot. The PHASE_CYCLES 4 comparison ran in the copier's
-       development runs (-34.3 against -33.7 ppm), not in CI, and is now
-       ``make variant-phase_cycles_4_copier``, not made yet on this design.
+     - copier bench at ff_hot. ``make variant-phase_cycles_4_copier`` gave
+       55.31 ppm at commit 730317b, against 70.42 ppm with PHASE_CYCLES 2 in
+       the sign-off run of commit f29f3b1.
    * - DR10
      - A whole run of 192 cycles with 400 PSP devices costs 5 to 9
        CPU-minutes, beyond CI's limit for 39 runs.

@@ -1,6 +1,6 @@
 * DUT stage
 
-.subckt dut_stage vdda out1 out4 vg vss t1 t1_b d1 d1_b t4 t4_b d4 d4_b park park_b
+.subckt dut_stage vdda out1 out4 vg vss t1 t1_b d1 d1_b t4 t4_b d4 d4_b park
 + w=0.5u l=0.35u
 xdut vg vss dut w={w} l={l}
 
@@ -9,7 +9,7 @@ xsteer1 vss out1 vg t1 t1_b d1 d1_b steer
 xsteer4 vss out4 vg t4 t4_b d4 d4_b steer
 
 * Park current into vg before the first steering closure
-xpark vdda vss vg park park_b park
+xpark vdda vss vg park park
 
 * wire loads
 xcw_vg vg vss cparasitic c=20f

@@ -23,7 +23,7 @@ xcopier vdda vss vcas iref out1 out4 sa0 sa0_b sb0 sb0_b sc0 sc0_b sd0 sd0_b sa1
 + sc5 sc5_b sd5 sd5_b run_b run kp kp_b copier
 
 * B2 DUT stage
-xstage vdda out1 out4 vg vss t1 t1_b d1 d1_b t4 t4_b d4 d4_b park park_b dut_stage
+xstage vdda out1 out4 vg vss t1 t1_b d1 d1_b t4 t4_b d4 d4_b park dut_stage
 + w={dut_w} l={dut_l}
 
 * B3 SC network and B4 amplifier, drawn as one cell; ao and vout join here

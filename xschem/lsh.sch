@@ -120,10 +120,13 @@ T {Output inverters keep the line loads off the
 latch. Driven from the latch nodes directly, a
 keeper line's own switch coupled its gate up
 with vdda and flipped the latch at power-up} 1580 -230 0 0 0.2 0.2 {}
-T {Pull-up gated by phb, so ph closes its switch only
+T {ph is the inverse of phb, so ph closes its switch only
 after phb has fallen through the weak Mlatch. This
 matches the dummy's edge and keeps a routing closure
-3 ns behind the slow turn-off edges of the slot before} 1580 -380 0 0 0.2 0.2 {}
+3 ns behind the slow turn-off edges of the slot before.
+With the pull-down on lvl_b, ph floated between the two
+and phb's edge took it 0.1 V below ground, which took
+the DUT node below ground through the park switch} 1580 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -100 0 0 {name=Mph_down
 l=0.6u
 w=0.6u
@@ -133,7 +136,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1520 -130 0 0 {name=l33 lab=ph}
-C {lab_pin.sym} 1480 -100 0 0 {name=l34 lab=lvl_b}
+C {lab_pin.sym} 1480 -100 0 0 {name=l34 lab=phb}
 C {lab_pin.sym} 1520 -70 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1520 -100 0 0 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 150 0 0 {name=Mphb_up

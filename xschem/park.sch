@@ -12,14 +12,14 @@ T {On the vg side: with the switch on the vdda side,
 the long device's channel drew its charge partly from
 vg as it formed and took vg 0.1 to 0.26 V below ground.
 Here mid waits at vdda and its charge lifts vg as the
-switch closes. Conducts while pk_b is low, so it is off
-while vddl is down and while en is low} 460 -60 0 0 0.2 0.2 {}
-T {Half-size dummy on vg} 660 -60 0 0 0.2 0.2 {}
+switch closes. NMOS with no dummy, so closing only lifts
+vg: lsh moves phb before ph, and a PMOS switch on phb with
+its dummy on ph pushed vg 0.35 mV below ground first.
+Off while pk is low: vddl down, en low} 460 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -340 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -200 -300 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 -260 0 0 {name=p3 lab=vg}
 C {iopin.sym} -200 -220 0 0 {name=p4 lab=pk}
-C {iopin.sym} -200 -180 0 0 {name=p5 lab=pk_b}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=Mlimit
 l=15u
 w=0.3u
@@ -32,27 +32,15 @@ C {lab_pin.sym} 420 -230 0 0 {name=l1 lab=vdda}
 C {lab_pin.sym} 420 -170 0 0 {name=l2 lab=mid}
 C {lab_pin.sym} 380 -200 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 420 -200 0 0 {name=l4 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=Mswitch
-l=0.5u
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=Mswitch
+l=0.6u
 w=0.6u
 ng=1
 m=1
-model=sg13_hv_pmos
+model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=mid}
 C {lab_pin.sym} 420 30 0 0 {name=l6 lab=vg}
-C {lab_pin.sym} 380 0 0 0 {name=l7 lab=pk_b}
-C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=Mswitch_dummy
-l=0.5u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=vg}
-C {lab_pin.sym} 620 30 0 0 {name=l10 lab=vg}
-C {lab_pin.sym} 580 0 0 0 {name=l11 lab=pk}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vdda}
+C {lab_pin.sym} 380 0 0 0 {name=l7 lab=pk}
+C {lab_pin.sym} 420 0 0 0 {name=l8 lab=vss}

@@ -18,6 +18,3 @@ B 5 97.5 -2.5 102.5 2.5 {name=vg dir=inout}
 L 4 -100 -20 -80 -20 {}
 T {pk} -75 -26 0 0 0.2 0.2 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=pk dir=in}
-L 4 -100 20 -80 20 {}
-T {pk_b} -75 14 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=pk_b dir=in}
