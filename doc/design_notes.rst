@@ -1495,3 +1495,61 @@ iref at 0.31 us, inside the vdda ramp, at ff_hot (``signoff sim
 signoff/vtmon.toml copier``) and at the ff_wcs crossing, as the extract
 benches did before their step source. The copier bench now carries the same
 5 ns step source (benches/step.inc) through both ramps.
+
+With ph as the inverse of phb, the drivers bench (``signoff sim
+signoff/vtmon.toml drivers --corner tt,ss_cold,ff_hot``, commit 72fcd6e)
+gave these lsh delays, and every drivers row kept its figure:
+
+=============  ======  =======  ======
+figure, ns     tt      ss_cold  ff_hot
+=============  ======  =======  ======
+lsh_on_ns      3.97    4.57     4.16
+lsh_on_b_ns    3.49    3.91     3.61
+lsh_off_ns     0.91    1.59     1.14
+lsh_off_b_ns   0.59    1.14     0.77
+=============  ======  =======  ======
+
+The extract benches at the same commit (``signoff sim signoff/vtmon.toml
+extract_product extract_long extract_short --corner tt,ss_cold,ff_hot``, eight
+runs at once) gave:
+
+===============  ==========  =======  ==========  ===============  ===========  ==========
+bench, corner    error_mv    spacing  vg step mV  dut_min_v        time points  analysis s
+===============  ==========  =======  ==========  ===============  ===========  ==========
+product, tt      0.120       4.55     39.42       +0.249 mV        12,356       303.6
+product, ss_cold 0.022       6.33     48.46       +0.232 mV        12,762       321.6
+product, ff_hot  0.719       3.17     20.02       +0.267 mV        12,052       306.4
+long, tt         0.313       4.55     37.53       +0.237 mV        10,603       256.8
+long, ss_cold    0.571       6.33     46.61       +0.221 mV        10,915       263.4
+long, ff_hot     0.163       3.17     18.71       +0.050 mV        10,350       265.1
+short, tt        1.043       4.55     39.26       +0.250 mV        10,600       255.8
+short, ss_cold   1.037       6.34     46.73       +0.233 mV        10,969       272.5
+short, ff_hot    1.483       3.16     19.74       +0.269 mV        10,367       255.0
+===============  ==========  =======  ==========  ===============  ===========  ==========
+
+``startup_stopped`` gave its highest DUT node at 0.52 V at ss_cold (0.30 V
+at ff_hot, 0.42 V at tt), where the run of "Charge tolerance and the line
+buffers" gave 78.6 mV at tt. A development copy of the ss_cold deck, cut at
+0.8 us, shows the cause. While vdda ramps and vddl is still down, ph of every
+``lsh`` follows vdda up to 1.41 V until the latches resolve at 0.44 us (vdda
+1.42 V), because ph's inverter now takes its input from phb, which was
+still at 0.72 V then. The steering, dump and park switches conduct together
+and join out1 and out4 (0.56 V) to vg. The earlier lsh, whose ph followed
+lvl_b, kept the lines low. The node stays inside the
+0 to 1.2 V of the row, and nothing is stored at that time, so the change was
+kept for its edge order. A weak pull-down on ph, or an output stage that
+holds ph low while vddl is down, would remove the glitch; neither was tried.
+
+Sign-off of the drawn core
+--------------------------
+
+``signoff run signoff/vtmon_core.toml`` at commit 13e8ac8, with the pending
+list of commit 72fcd6e and its park and copier changes in the tree (they do
+not reach the subtractor bench), passed DRC, LVS, extraction, the lock and the layout
+fault. The subtractor bench on the extracted core gave 0.496 mV at tt,
+0.513 mV at ss_cold and 2.183 mV at ff_hot (355 to 379 s of analysis each),
+and the same bench through signoff/vtmon.toml at commit f166ee7 gave 0.626,
+0.353 and 2.272 mV. signoff still fails the row core_subtractor_error
+because drv and slot_delay, through which the bench drives the core, have no
+layout, so that row stands in the pending list with this reason. The row's
+item with "/schematic" no longer fails and was removed.
