@@ -174,7 +174,9 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
        C3 and C4.
      - subtractor bench (``error_mv`` and ``gap_drift_mv``) at every corner,
        on the extracted core. On the schematic the order gave 0.30 mV (tt),
-       0.60 mV (ss_cold) and 0.90 mV (ff_hot).
+       0.60 mV (ss_cold) and 0.90 mV (ff_hot). On the extracted core, after
+       the layout's seventh attempt, 0.63, 0.35 and 2.27 mV (``signoff sim``,
+       commit f166ee7).
    * - DR13
      - The DUT node floats at 0 V until the first steering closure after the
        load frame, and the steering line's dip couples onto it (-0.41 mV at
@@ -183,8 +185,10 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
      - A park current of one to three microamperes into vg in the pre-load and
        load frames, off while en is low and while the IP extracts.
      - ``dut_min_v`` of every extract bench at every corner, and the start-up
-       bench. The park (cell ``park``, with its switch on the vg side) holds
-       vg at 0.25 to 0.47 V at the first steering closure at tt. The last
+       bench. The park (cell ``park``, an NMOS switch on the vg side without a
+       dummy, so that closing it only lifts vg) holds vg at 0.25 to 0.47 V at
+       the first steering closure at tt. The lowest node in the development
+       runs of commit 72fcd6e is +0.050 mV (long DUT, ff_hot). The last
        dip, at 1.38 ns, came from the sequencer's output bridges, which stood
        high in reset. They now start low and drive the drivers directly.
    * - DR14
@@ -214,14 +218,17 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
      - Breaks amp_phase_margin after layout
      - ``sc_core`` has separate pins ``ao`` and ``vout`` and brings out ``inn``
        and ``sum``.
-     - amp_loop on the extracted core at every corner (88.0 deg at tt in the
-       core's development run).
+     - amp_loop on the extracted core at every corner (86.8 to 89.0 deg in
+       ``signoff sim`` at commit f166ee7).
    * - DR17
      - A plain level shifter's output dips through the pull-up's gate overlap
        before it rises, so no driver can keep a line on the DUT node from
        dipping below ground.
      - dut_low
-     - As DR13.
+     - As DR13. ``lsh`` drives ph as the inverse of phb, so ph no longer
+       floats between its pull-down and its pull-up, where phb's edge took it
+       0.1 V below ground (design notes, "Park switch and the level
+       shifter's ph output").
      - As DR13.
    * - DR18
      - Opening the reset before the vg-side switches of C1 and C2 leaves p1
