@@ -1204,10 +1204,16 @@ bench gave 40.26 ppm in 138.4 s (64.78 ppm in 360.3 s in the CI run) and the
 subtractor bench on the extracted core 11.743 mV in 246.6 s and 26,875
 points (11.291 mV in 497.8 s).
 
-The CI run itself prints its CPU time at the end (``times`` in .ci/run). The
-whole sign-off is estimated from these runs at about 200 CPU-minutes with
-eight runs sharing the machine, still above the 180 minutes, so cpu_budget
-stays pending until a clean-clone run measures it.
+The CI run itself prints its CPU time at the end (``times`` in .ci/run).
+``signoff run signoff/vtmon.toml -j 4`` at commit 923e7bb, with two more
+runs of other work on the machine, took 39 min 28 s and 155.5 CPU-minutes
+(154.9 user, 0.6 system): 9,206 s of ngspice analysis, of which the 19 runs
+of extract_product took 6,202 s (309 to 355 s each), extract_long and
+extract_short 1,632 s, the subtractor 749 s, the copier 433 s and
+startup_stopped 190 s. With the drawn core's configuration (three subtractor
+runs of about 365 s, DRC, LVS and extraction) the whole sign-off comes to
+about 178 CPU-minutes, just inside the 180. cpu_budget stays pending until a
+clean-clone run of .ci/run measures it.
 
 Gain error of the extracted core
 --------------------------------
