@@ -1055,72 +1055,90 @@ Block benches at the range crossings
 Written by ``make crossings`` (tools/crossings.tcl), from signoff sim of
 benches/crossings.toml on the extracted layout of sc_core and the schematic of every other block.
 
-=============  ============  ====================  ==============  =================  ======
-block          crossing      row                   figure          limit              status
-=============  ============  ====================  ==============  =================  ======
-B5 drivers     ss_cold_high  driver_turn_off_ph    5.2102 ns       >= 3 ns, <= 10 ns  met
-B5 drivers     ss_hot        driver_turn_off_ph    8.97198 ns      >= 3 ns, <= 10 ns  met
-B5 drivers     ff_hot_low    driver_turn_off_ph    6.10828 ns      >= 3 ns, <= 10 ns  met
-B5 drivers     ss_bcs        driver_turn_off_ph    4.8823 ns       >= 3 ns, <= 10 ns  met
-B5 drivers     ff_wcs        driver_turn_off_ph    6.36142 ns      >= 3 ns, <= 10 ns  met
-B5 drivers     ss_cold_high  driver_turn_off_phb   6.0094 ns       >= 3 ns, <= 10 ns  met
-B5 drivers     ss_hot        driver_turn_off_phb   9.69993 ns      >= 3 ns, <= 10 ns  met
-B5 drivers     ff_hot_low    driver_turn_off_phb   6.24793 ns      >= 3 ns, <= 10 ns  met
-B5 drivers     ss_bcs        driver_turn_off_phb   5.76602 ns      >= 3 ns, <= 10 ns  met
-B5 drivers     ff_wcs        driver_turn_off_phb   6.34746 ns      >= 3 ns, <= 10 ns  met
-B5 drivers     ss_cold_high  driver_edge_skew      0.076 ns        <= 1 ns            met
-B5 drivers     ss_hot        driver_edge_skew      0.016 ns        <= 1 ns            met
-B5 drivers     ff_hot_low    driver_edge_skew      0.158 ns        <= 1 ns            met
-B5 drivers     ss_bcs        driver_edge_skew      0.119 ns        <= 1 ns            met
-B5 drivers     ff_wcs        driver_edge_skew      0.19 ns         <= 1 ns            met
-B5 drivers     ss_cold_high  driver_static         0.0179263 nA    <= 100 nA          met
-B5 drivers     ss_hot        driver_static         0.136486 nA     <= 100 nA          met
-B5 drivers     ff_hot_low    driver_static         8.0063 nA       <= 100 nA          met
-B5 drivers     ss_bcs        driver_static         0.00698658 nA   <= 100 nA          met
-B5 drivers     ff_wcs        driver_static         9.76248 nA      <= 100 nA          met
-B5 drivers     ss_cold_high  driver_swing          1.14911e-07 mV  <= 10 mV           met
-B5 drivers     ss_hot        driver_swing          8.66829e-05 mV  <= 10 mV           met
-B5 drivers     ff_hot_low    driver_swing          0.000836261 mV  <= 10 mV           met
-B5 drivers     ss_bcs        driver_swing          7.56561e-08 mV  <= 10 mV           met
-B5 drivers     ff_wcs        driver_swing          0.00111186 mV   <= 10 mV           met
-B5 drivers     ss_cold_high  lsh_static            0.00546429 nA   <= 100 nA          met
-B5 drivers     ss_hot        lsh_static            0.0607901 nA    <= 100 nA          met
-B5 drivers     ff_hot_low    lsh_static            3.63084 nA      <= 100 nA          met
-B5 drivers     ss_bcs        lsh_static            0.0026482 nA    <= 100 nA          met
-B5 drivers     ff_wcs        lsh_static            4.37064 nA      <= 100 nA          met
-B5 drivers     ss_cold_high  switch_resistance     4.28906 kohm    <= 20 kohm         met
-B5 drivers     ss_hot        switch_resistance     10.3743 kohm    <= 20 kohm         met
-B5 drivers     ff_hot_low    switch_resistance     8.31382 kohm    <= 20 kohm         met
-B5 drivers     ss_bcs        switch_resistance     6.4403 kohm     <= 20 kohm         met
-B5 drivers     ff_wcs        switch_resistance     5.66086 kohm    <= 20 kohm         met
-B4 amplifier   ss_cold_high  amp_phase_margin      89.7953 deg     >= 55 deg          met
-B4 amplifier   ss_hot        amp_phase_margin      87.5738 deg     >= 55 deg          met
-B4 amplifier   ff_hot_low    amp_phase_margin      85.6991 deg     >= 55 deg          met
-B4 amplifier   ss_bcs        amp_phase_margin      86.5431 deg     >= 55 deg          met
-B4 amplifier   ff_wcs        amp_phase_margin      89.0183 deg     >= 55 deg          met
-B4 amplifier   ss_cold_high  amp_startup           0.6108 mV       <= 5 mV            met
-B4 amplifier   ss_hot        amp_startup           0.2802 mV       <= 5 mV            met
-B4 amplifier   ff_hot_low    amp_startup           0.4482 mV       <= 5 mV            met
-B4 amplifier   ss_bcs        amp_startup           0.5069 mV       <= 5 mV            met
-B4 amplifier   ff_wcs        amp_startup           0.6259 mV       <= 5 mV            met
-B1 copier      ss_cold_high  copier_ratio_error    45.72 ppm       <= 2000 ppm        met
-B1 copier      ss_hot        copier_ratio_error    28.4 ppm        <= 2000 ppm        met
-B1 copier      ff_hot_low    copier_ratio_error    82.75 ppm       <= 2000 ppm        met
-B1 copier      ss_bcs        copier_ratio_error    38.63 ppm       <= 2000 ppm        met
-B1 copier      ff_wcs        copier_ratio_error    44.6 ppm        <= 2000 ppm        met
-B1 copier      ss_cold_high  stretch_copier_ratio  45.72 ppm       <= 600 ppm         met
-B1 copier      ss_hot        stretch_copier_ratio  28.4 ppm        <= 600 ppm         met
-B1 copier      ff_hot_low    stretch_copier_ratio  82.75 ppm       <= 600 ppm         met
-B1 copier      ss_bcs        stretch_copier_ratio  38.63 ppm       <= 600 ppm         met
-B1 copier      ff_wcs        stretch_copier_ratio  44.6 ppm        <= 600 ppm         met
-B3 SC network  ss_cold_high  subtractor_error      10.106 mV       <= 4 mV            missed
-B3 SC network  ss_hot        subtractor_error      8.445 mV        <= 4 mV            missed
-B3 SC network  ff_hot_low    subtractor_error      13.302 mV       <= 4 mV            missed
-B3 SC network  ss_bcs        subtractor_error      12.73 mV        <= 4 mV            missed
-B3 SC network  ff_wcs        subtractor_error      11.947 mV       <= 4 mV            missed
-=============  ============  ====================  ==============  =================  ======
+=============  =============  ====================  ==============  =================  ======
+block          crossing       row                   figure          limit              status
+=============  =============  ====================  ==============  =================  ======
+B5 drivers     ss_cold_high   driver_turn_off_ph    5.21008 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ss_hot         driver_turn_off_ph    8.97198 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ff_hot_low     driver_turn_off_ph    6.10828 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ss_bcs         driver_turn_off_ph    4.8823 ns       >= 3 ns, <= 10 ns  met
+B5 drivers     ff_wcs         driver_turn_off_ph    6.36143 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ss_cold_split  driver_turn_off_ph    5.21025 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ss_cold_high   driver_turn_off_phb   6.00943 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ss_hot         driver_turn_off_phb   9.69993 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ff_hot_low     driver_turn_off_phb   6.24791 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ss_bcs         driver_turn_off_phb   5.76601 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ff_wcs         driver_turn_off_phb   6.34748 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ss_cold_split  driver_turn_off_phb   6.01213 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ss_cold_high   driver_edge_skew      0.077 ns        <= 1 ns            met
+B5 drivers     ss_hot         driver_edge_skew      0.016 ns        <= 1 ns            met
+B5 drivers     ff_hot_low     driver_edge_skew      0.158 ns        <= 1 ns            met
+B5 drivers     ss_bcs         driver_edge_skew      0.119 ns        <= 1 ns            met
+B5 drivers     ff_wcs         driver_edge_skew      0.191 ns        <= 1 ns            met
+B5 drivers     ss_cold_split  driver_edge_skew      0.071 ns        <= 1 ns            met
+B5 drivers     ss_cold_high   driver_static         0.0179263 nA    <= 100 nA          met
+B5 drivers     ss_hot         driver_static         0.136486 nA     <= 100 nA          met
+B5 drivers     ff_hot_low     driver_static         8.0063 nA       <= 100 nA          met
+B5 drivers     ss_bcs         driver_static         0.00698658 nA   <= 100 nA          met
+B5 drivers     ff_wcs         driver_static         9.76248 nA      <= 100 nA          met
+B5 drivers     ss_cold_split  driver_static         0.00699804 nA   <= 100 nA          met
+B5 drivers     ss_cold_high   driver_swing          1.14911e-07 mV  <= 10 mV           met
+B5 drivers     ss_hot         driver_swing          8.66829e-05 mV  <= 10 mV           met
+B5 drivers     ff_hot_low     driver_swing          0.000836261 mV  <= 10 mV           met
+B5 drivers     ss_bcs         driver_swing          7.56561e-08 mV  <= 10 mV           met
+B5 drivers     ff_wcs         driver_swing          0.00111186 mV   <= 10 mV           met
+B5 drivers     ss_cold_split  driver_swing          1.14911e-07 mV  <= 10 mV           met
+B5 drivers     ss_cold_high   lsh_static            0.00546431 nA   <= 100 nA          met
+B5 drivers     ss_hot         lsh_static            0.0607901 nA    <= 100 nA          met
+B5 drivers     ff_hot_low     lsh_static            3.63084 nA      <= 100 nA          met
+B5 drivers     ss_bcs         lsh_static            0.00264822 nA   <= 100 nA          met
+B5 drivers     ff_wcs         lsh_static            4.37064 nA      <= 100 nA          met
+B5 drivers     ss_cold_split  lsh_static            0.00265636 nA   <= 100 nA          met
+B5 drivers     ss_cold_high   switch_resistance     4.28906 kohm    <= 20 kohm         met
+B5 drivers     ss_hot         switch_resistance     10.3743 kohm    <= 20 kohm         met
+B5 drivers     ff_hot_low     switch_resistance     8.31382 kohm    <= 20 kohm         met
+B5 drivers     ss_bcs         switch_resistance     6.4403 kohm     <= 20 kohm         met
+B5 drivers     ff_wcs         switch_resistance     5.66086 kohm    <= 20 kohm         met
+B5 drivers     ss_cold_split  switch_resistance     4.28906 kohm    <= 20 kohm         met
+B4 amplifier   ss_cold_high   amp_phase_margin      89.9324 deg     >= 55 deg          met
+B4 amplifier   ss_hot         amp_phase_margin      87.7175 deg     >= 55 deg          met
+B4 amplifier   ff_hot_low     amp_phase_margin      85.8885 deg     >= 55 deg          met
+B4 amplifier   ss_bcs         amp_phase_margin      86.7366 deg     >= 55 deg          met
+B4 amplifier   ff_wcs         amp_phase_margin      89.1543 deg     >= 55 deg          met
+B4 amplifier   ss_cold_split  amp_phase_margin      89.9324 deg     >= 55 deg          met
+B4 amplifier   ss_cold_high   amp_startup           0.6108 mV       <= 5 mV            met
+B4 amplifier   ss_hot         amp_startup           0.2802 mV       <= 5 mV            met
+B4 amplifier   ff_hot_low     amp_startup           0.4482 mV       <= 5 mV            met
+B4 amplifier   ss_bcs         amp_startup           0.5069 mV       <= 5 mV            met
+B4 amplifier   ff_wcs         amp_startup           0.6259 mV       <= 5 mV            met
+B4 amplifier   ss_cold_split  amp_startup           0.6108 mV       <= 5 mV            met
+B1 copier      ss_cold_high   copier_ratio_error    24.27 ppm       <= 2000 ppm        met
+B1 copier      ss_hot         copier_ratio_error    85.01 ppm       <= 2000 ppm        met
+B1 copier      ff_hot_low     copier_ratio_error    11.27 ppm       <= 2000 ppm        met
+B1 copier      ss_bcs         copier_ratio_error    2.13 ppm        <= 2000 ppm        met
+B1 copier      ff_wcs         copier_ratio_error    35.68 ppm       <= 2000 ppm        met
+B1 copier      ss_cold_split  copier_ratio_error    33.38 ppm       <= 2000 ppm        met
+B1 copier      ss_cold_high   stretch_copier_ratio  24.27 ppm       <= 600 ppm         met
+B1 copier      ss_hot         stretch_copier_ratio  85.01 ppm       <= 600 ppm         met
+B1 copier      ff_hot_low     stretch_copier_ratio  11.27 ppm       <= 600 ppm         met
+B1 copier      ss_bcs         stretch_copier_ratio  2.13 ppm        <= 600 ppm         met
+B1 copier      ff_wcs         stretch_copier_ratio  35.68 ppm       <= 600 ppm         met
+B1 copier      ss_cold_split  stretch_copier_ratio  33.38 ppm       <= 600 ppm         met
+B3 SC network  ss_cold_high   subtractor_error      0.653 mV        <= 4 mV            met
+B3 SC network  ss_hot         subtractor_error      1.286 mV        <= 4 mV            met
+B3 SC network  ff_hot_low     subtractor_error      1.715 mV        <= 4 mV            met
+B3 SC network  ss_bcs         subtractor_error      2.208 mV        <= 4 mV            met
+B3 SC network  ff_wcs         subtractor_error      1.476 mV        <= 4 mV            met
+B3 SC network  ss_cold_split  subtractor_error      0.485 mV        <= 4 mV            met
+=============  =============  ====================  ==============  =================  ======
 
 .. crossings table end
+
+The table comes from ``make crossings JOBS=8`` on the tree of commit 72fcd6e
+(the drawn core after its seventh attempt, the slot taps at 220 squares, ph of
+``lsh`` as the inverse of phb). Every block row is met at all six crossings,
+ss_cold_split included, and no case needed a row of its own beyond
+driver_swing.
 
 Charge tolerance and the line buffers
 -------------------------------------
