@@ -1230,8 +1230,18 @@ of extract_product took 6,202 s (309 to 355 s each), extract_long and
 extract_short 1,632 s, the subtractor 749 s, the copier 433 s and
 startup_stopped 190 s. With the drawn core's configuration (three subtractor
 runs of about 365 s, DRC, LVS and extraction) the whole sign-off comes to
-about 178 CPU-minutes, just inside the 180. cpu_budget stays pending until a
-clean-clone run of .ci/run measures it.
+about 178 CPU-minutes, just inside the 180.
+
+A clean-clone ``.ci/run`` of commit a6e12a7 on 8 cores, with an empty HOME
+and nothing else on the machine, took 24 min 29 s of wall time and
+163.4 CPU-minutes (162.8 user, 0.6 system, as ``times`` printed them), inside
+the 180. Its 37 ngspice runs took 9,657 s of analysis: extract_product
+5,894 s in 19 runs (283.6 to 335.9 s each, 12,356 time points at tt),
+extract_long and extract_short 1,531 s, the subtractor 826 s in
+signoff/vtmon.toml and 761 s in signoff/vtmon_core.toml, the copier 475 s and
+startup_stopped 170 s. Both configurations ended SIGNOFF OPEN, with only the
+rows of the parts not built yet and the core row held by the undrawn drivers
+open. The mismatch row's worst sample gave 0.416 mV (sample 11).
 
 Gain error of the extracted core
 --------------------------------

@@ -52,6 +52,7 @@ and the design notes explain each.
 | extraction error, product DUT 0.5/0.35 um | 10 mV | 0.72 mV (ff_hot, extracted core) | met |
 | extraction error, long DUT 2/1 um | 10 mV | 0.57 mV (ss_cold, extracted core) | met |
 | extraction error, short DUT 0.3/0.13 um | 10 mV | 1.48 mV (ff_hot, extracted core) | met |
+| extraction error, 16 mismatch samples of the product DUT at tt | 10 mV | 0.42 mV (sample 11, extracted core; the CI run of commit a6e12a7) | met |
 | subtractor error, VGS1 = VGS2 from 0.4 to 1.0 V | 4 mV | 2.27 mV (ff_hot), 0.63 mV (tt), extracted core | met |
 | copier ratio error | 2000 ppm | 31.8 ppm (tt) | met |
 | amplifier phase margin, transfer configuration | 55 deg min | 86.8 deg (ff_hot, extracted core) | met |
@@ -67,7 +68,8 @@ and the design notes explain each.
 | extraction floor, worst geometry and corner | 5 mV budget | -2.99 mV (short DUT, ff_hot), from `make floor` | within budget |
 
 The mismatch row (16 samples of extract_product at tt) runs only in the
-whole sign-off. `signoff run` writes the full table of rows,
+whole sign-off. A clean-clone CI run takes about 25 minutes and 163
+CPU-minutes on 8 cores. `signoff run` writes the full table of rows,
 figures and corners to `build/signoff/vtmon/spec/table.md`, and
 `build/signoff/vtmon_core/` holds the drawn core's DRC, LVS and its row.
 `make crossings` runs the block benches at the range crossings and writes
