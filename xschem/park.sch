@@ -15,7 +15,8 @@ Here mid waits at vdda and its charge lifts vg as the
 switch closes. NMOS with no dummy, so closing only lifts
 vg: lsh moves phb before ph, and a PMOS switch on phb with
 its dummy on ph pushed vg 0.35 mV below ground first.
-Off while pk is low: vddl down, en low} 460 -60 0 0 0.2 0.2 {}
+Off while pk is low (en low). In the vdda ramp, until
+the drivers' latches resolve, pk follows vdda to 1.4 V} 460 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -340 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -200 -300 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 -260 0 0 {name=p3 lab=vg}
