@@ -122,6 +122,9 @@ alter vi6 ac = 0
 alter ii3 ac = 1
 alter ii6 ac = 1
 ac dec 40 100 1g
+rusage time
+let frequency_points = length(ac1.frequency) + length(frequency)
+echo "frequency_points = $&frequency_points"
 let bad = op1.bad
 let ti3 = (1 - i(vi3)) / i(vi3)
 let ti6 = (1 - i(vi6)) / i(vi6)

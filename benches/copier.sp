@@ -94,6 +94,8 @@ save i(vmeter1) i(vmeter4) i(vmeter) v(iref) v(vdda) v(t1) v(t4)
 echo "copier: figures from the schematic of B1 and B5, with sc_core as configured for the cascode bias, B1 from the supply ramp to the end of the second calibration frame"
 run
 rusage time
+let time_points = length(time)
+echo "time_points = $&time_points"
 
 * Take the DUT current as what the closed steering switch passes into vg
 meas tran vdda_run find v(vdda) at=3u

@@ -39,6 +39,9 @@ echo "drivers: figures from the schematic, one drv and one lsh with 30 fF loads,
 save v(a) v(ph) v(phb) v(vdda) v(vddl) i(vdda) i(vddl) v(node_0) v(out_0) v(node_0p6) v(out_0p6) v(node_1p2) v(out_1p2)
 save v(plain) v(plain_b) i(vdda_plain) i(vddl_plain)
 tran 50p 2u
+rusage time
+let time_points = length(time)
+echo "time_points = $&time_points"
 
 * Set the thresholds from the supplies
 let vd = v(vdda)[0]

@@ -58,6 +58,8 @@ save v(xip.a4g) v(xip.a4o) v(xip.t1) v(xip.d1) v(xip.t4) v(xip.d4) v(xip.run) v(
 echo "startup_stopped: figures from the schematic, whole circuit with clk held low"
 run
 rusage time
+let time_points = length(time)
+echo "time_points = $&time_points"
 
 * DUT node with en low, with en high, and over the whole run
 meas tran vddl_run find v(vddl) at=2u
