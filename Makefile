@@ -50,7 +50,7 @@ build/rtl/vtmon_seq_wake.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -P vtmon_seq_cosim.WAKE_SEED=$(WAKE_SEED) -o $@ -s vtmon_seq_cosim $(RTL)
 
-# Generated levels and ramp step source; keep the committed copies current
+# Generated levels and step sources; keep the committed copies current
 levels:
 	tclsh spice/gen_levels.tcl
 	tclsh benches/gen_step.tcl
@@ -62,6 +62,7 @@ check-levels:
 	diff -q build/levels/drivers.spice spice/drivers.spice
 	tclsh benches/gen_step.tcl build/levels
 	diff -q build/levels/step.inc benches/step.inc
+	diff -q build/levels/edge_marks.inc benches/edge_marks.inc
 
 tools-test:
 	tclsh tests/all.tcl

@@ -33,12 +33,18 @@ xlsh vdda_plain vddl_plain 0 in plain plain_b lsh
 xcw_plain plain 0 cparasitic c=30f
 xcw_plain_b plain_b 0 cparasitic c=30f
 
+* Set a time point at least every 50 ps for 30 ns after each input edge, so
+* that the edges are resolved without a 50 ps step through the flat stretches
+.include edge_marks.inc
+rmark_on mark_on 0 1meg
+rmark_off mark_off 0 1meg
+
 .control
 set num_threads=1
 echo "drivers: figures from the schematic, one drv and one lsh with 30 fF loads, in high from 21 ns to 1 us"
 save v(a) v(ph) v(phb) v(vdda) v(vddl) i(vdda) i(vddl) v(node_0) v(out_0) v(node_0p6) v(out_0p6) v(node_1p2) v(out_1p2)
 save v(plain) v(plain_b) i(vdda_plain) i(vddl_plain)
-tran 50p 2u
+tran 50p 2u 0 5n
 rusage time
 let time_points = length(time)
 echo "time_points = $&time_points"
