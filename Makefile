@@ -12,7 +12,7 @@ CORE_CONFIG := signoff/vtmon_core.toml
 CORNER ?= tt
 VARIANTS := phase_cycles_2 phase_cycles_4 phase_cycles_4_copier slowed_startup slowed_startup_base
 
-.PHONY: all kit netlists rtl layout layout-png levels check-levels tools-test signoff test sim floor crossings $(VARIANTS:%=variant-%) clean
+.PHONY: all kit netlists rtl layout layout-png levels check-levels tools-test signoff timepoints test sim floor crossings $(VARIANTS:%=variant-%) clean
 
 all: netlists rtl layout
 
@@ -74,7 +74,13 @@ signoff: all
 	signoff run $(CORE_CONFIG) || status=1; \
 	exit $$status
 
-test: all check-levels tools-test signoff
+# Time points and analysis time of every ngspice run of the last sign-off
+TIMEPOINT_RUNS := build/signoff/vtmon build/signoff/vtmon_core
+
+timepoints:
+	tclsh tools/timepoints.tcl $(TIMEPOINT_RUNS)
+
+test: all check-levels tools-test signoff timepoints
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0

@@ -1,0 +1,1 @@
+* Time-point test run
