@@ -274,14 +274,20 @@ else
       echo "vg_fast_s$&k = $&vg_fast_at"
       echo "vout_slow_s$&k = $&vout_slow_at"
       echo "vg_slow_s$&k = $&vg_slow_at"
-      let worst = max(worst, abs(vout_fast_at - vg_fast_at))
-      let worst = max(worst, abs(vout_slow_at - vg_slow_at))
+
+      * Print each error in mV as well, where six digits keep the microvolts
+      let error_fast = 1e3 * (vout_fast_at - vg_fast_at)
+      let error_slow = 1e3 * (vout_slow_at - vg_slow_at)
+      echo "error_fast_s{$&k}_mv = $&error_fast"
+      echo "error_slow_s{$&k}_mv = $&error_slow"
+      let worst = max(worst, abs(error_fast))
+      let worst = max(worst, abs(error_slow))
     end
     let k = k + 1
   end
   echo "strobe_count = $&count"
   if missing = 0
-    let error_mv = 1e3 * worst
+    let error_mv = worst
     echo "error_mv = $&error_mv"
   end
 

@@ -101,7 +101,11 @@ test core-4.3 {vg away from its level fails} -body {
     core::errors [dict replace [case_figures core_run.log] vg_slow_s5 0.79]
 } -returnCodes error -result "core: strobe 5 saw vg = 0.79 V (slow) against the level 0.8 V"
 
-test core-4.4 {a short sweep fails} -body {
+test core-4.4 {an error that disagrees with vout and vg fails} -body {
+    core::errors [dict replace [case_figures core_run.log] error_fast_s6_mv -0.45]
+} -returnCodes error -result "core: strobe 6 (fast) printed an error of -0.4500 mV where vout - vg is -0.4000 mV"
+
+test core-4.5 {a short sweep fails} -body {
     core::errors [dict replace [case_figures core_run.log] strobe_count 6]
 } -returnCodes error -result "core: strobe_count 6 is not the 7 levels of the sweep"
 
@@ -148,7 +152,11 @@ test core-6.6 {a run without its analysis time fails} -body {
     run_text [regsub -line {^Total analysis time.*$} [case_text core_run.log] ""]
 } -result {1 {strobe: the run printed no total analysis time}}
 
-test core-6.7 {a run without its time points fails} -body {
+test core-6.7 {a missing error of one level fails} -body {
+    run_text [regsub -line {^error_slow_s7_mv = .*$} [case_text core_run.log] ""]
+} -result {1 {strobe: the run printed no figure error_slow_s7_mv}}
+
+test core-6.8 {a run without its time points fails} -body {
     run_text [regsub -line {^time_points = .*$} [case_text core_run.log] ""]
 } -result {1 {strobe: the run printed no figure time_points}}
 

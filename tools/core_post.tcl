@@ -22,6 +22,10 @@ namespace eval core {
     # Before CAL1 each amplifier sits in reset, vout at vcm within this, in volts
     variable idle_tolerance 0.02
 
+    # The deck prints vout and vg to six digits, so vout - vg from them may
+    # miss the error it prints in mV by this much, in volts
+    variable print_tolerance 1.1e-5
+
     # The deck's own worst may differ from the printed levels by rounding, in mV
     variable worst_tolerance 0.002
 }
@@ -34,7 +38,7 @@ proc core::fail {message} {
 # strobe::read_figures would pass over as if it were missing
 proc core::check_garbled {path} {
     set text [strobe::read_log $path]
-    set wanted {^(level_s|frames_s|vout_(fast|slow)_s|vg_(fast|slow)_s|vout_idle_|vcm_idle_v$|gap_|error_mv$|strobe_count$|slot_ns$|time_points$)}
+    set wanted {^(level_s|frames_s|vout_(fast|slow)_s|vg_(fast|slow)_s|error_(fast|slow)_s|vout_idle_|vcm_idle_v$|gap_|error_mv$|strobe_count$|slot_ns$|time_points$)}
     foreach {whole name value} [regexp -all -inline -line \
             {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $text] {
         set name [string tolower $name]
@@ -63,12 +67,15 @@ proc core::label {level} {
 }
 
 # Collect vout - vg at every strobe as a list of {label fast slow}, in
-# volts. Each strobe must lie in its own frame from CAL1 on, vg must have
-# followed the source in both copies, and the levels must be the sweep's.
+# volts, from the errors that the deck prints in mV. Each strobe must lie in
+# its own frame from CAL1 on, vg must have followed the source in both
+# copies, each error must agree with the printed vout and vg, and the levels
+# must be the sweep's.
 proc core::errors {figures} {
     variable levels
     variable vg_tolerance
     variable frame_tolerance
+    variable print_tolerance
     set count [strobe::figure $figures strobe_count]
     if {$count != [llength $levels]} {
         fail "strobe_count $count is not the [llength $levels] levels of the sweep"
@@ -89,10 +96,15 @@ proc core::errors {figures} {
         foreach edge {fast slow} {
             set vout [strobe::figure $figures vout_${edge}_s$k]
             set vg [strobe::figure $figures vg_${edge}_s$k]
+            set error [expr {[strobe::figure $figures error_${edge}_s${k}_mv] / 1000.0}]
             if {abs($vg - $level) > $vg_tolerance} {
                 fail "strobe $k saw vg = $vg V ($edge) against the level $level V"
             }
-            lappend pair [expr {$vout - $vg}]
+            if {abs($error - ($vout - $vg)) > $print_tolerance} {
+                fail [format "strobe %d (%s) printed an error of %.4f mV where vout - vg is %.4f mV" \
+                        $k $edge [expr {1000.0 * $error}] [expr {1000.0 * ($vout - $vg)}]]
+            }
+            lappend pair $error
         }
         lappend result [list $name {*}$pair]
     }
