@@ -1587,3 +1587,93 @@ and the same bench through signoff/vtmon.toml at commit f166ee7 gave 0.626,
 because drv and slot_delay, through which the bench drives the core, have no
 layout, so that row stands in the pending list with this reason. The row's
 item with "/schematic" no longer fails and was removed.
+
+Co-simulation stepping back
+---------------------------
+
+The first cut of the core bench (see "Core bench on the core alone") fed the
+slot taps into the RTL straight from the ``d_buffer`` chains. The Icarus
+shim then printed "time reversal" at 2 to 15 tap edges a run, and signoff
+voids a run with that error. d_cosim cannot undo a step, and ngspice
+rejected steps after the RTL had already moved on to a tap. Feeding each
+tap 10 ps late through a ``d_buffer`` still left seven at tt on the
+extracted core. A d_cosim output delay of 5 ns removed them, but the lines
+then went wrong (scm stayed open through phase 1 of CAL1, and the error was
+247 mV), and that cause was not traced further. Each tap now crosses a
+``dac_bridge`` and an ``adc_bridge`` into the RTL, as in the whole circuit,
+so it arrives 10 ps after an accepted step. No run since has printed a time
+reversal.
+
+Core bench on the core alone
+----------------------------
+
+The row ``core_subtractor_error`` of signoff/vtmon_core.toml now runs on a
+bench that holds ``sc_core`` and no other cell (benches/core.sp). Two
+copies of the extracted core run side by side on one sequencer, one with
+3 ns and one with 10 ns turn-off edges, the two ends of the drivers' range,
+so that both settings share their time points. The whole chain, with
+``drv`` and ``slot_delay``, stays in the subtractor bench of
+signoff/vtmon.toml.
+
+==================  ==========================================================
+part                in benches/core.sp
+==================  ==========================================================
+sequencer           the unchanged RTL in d_cosim, clock and en from sources
+                    through an ``adc_bridge``
+slot taps           ``d_buffer`` chains of 3.17 ns for the gap and en taps,
+                    each tap into the RTL through a ``dac_bridge`` and an
+                    ``adc_bridge`` (10 ps)
+SC lines            a ``d_buffer`` and a ``d_inverter`` for each line pair,
+                    then a ``dac_bridge`` to vdda for each line
+turn-off edges      3 and 10 ns from 10 to 90% (ramps of 3.75 and 12.5 ns),
+                    the line falling and its complement rising, matched
+turn-on edges       0.77 ns (line) and 1.67 ns (complement), the drivers bench
+                    at tt on 30 fF
+vg, vcm             one source each, behind 35 kohm and 1 kohm for each copy
+loads               2 pF on vout, 60 fF of cascode gates on vcas, and the wire
+                    loads of the levels: vg 20 fF, vout 40 fF, vcas 50 fF,
+                    vcm 40 fF, each phase line 20 fF, none on inn or sum
+==================  ==========================================================
+
+Each line reaches mid-swing 6.5 ns after its sequencer edge, whatever its
+ramp, so the slots set the spacing at mid-swing. Every corner takes the
+least spacing that the whole circuit shows (3.17 ns at ff_hot, against
+4.55 ns at tt and 6.33 ns at ss_cold). The supplies are DC from t = 0 and en
+rises at 0.1 us, so the pre-load and load frames pass with the SC lines idle.
+One vg level is held for each frame from the first calibration frame on, 0.4
+V in CAL1 up to 1.0 V in the fourth frame after CAL3. vout is read where the
+next stage would sample it, at the fall of valid from CAL3 on and at the
+same instant of phase 6 in CAL1 and CAL2, and the figure is the worst
+``|vout - vg|`` over both copies and the seven levels. The deck also prints the
+mid-swing times of the bottom-plate gap after phase 1 of the last frame, and
+tools/core_post.tcl fails the run unless the summing side, the vg side of C1
+and C2, the reset and the vg side of C3 and C4 open in that order, each step
+within 0.25 ns of the slot. The steps measured 3.09 to 3.23 ns, because a tap
+reaches the RTL at the time step after its bridge crosses.
+
+``signoff run signoff/vtmon_core.toml -j 2`` at commit aa7aba9 ended SIGNOFF
+PASS (DRC, LVS, extraction, the lock, the row at the three corners and the
+planted array fault). Its row figures, in mV:
+
+=======  ==============  ==============  ========  ===========  ==========
+corner   3 ns edges      10 ns edges     error_mv  time points  analysis s
+=======  ==============  ==============  ========  ===========  ==========
+tt       -0.20 to -1.63  +0.78 to +2.28  2.282     12,252       32.6
+ss_cold  -0.20 to -0.85  +0.42 to +1.89  1.887     12,156       30.5
+ff_hot   -0.59 to -1.91  +1.15 to +2.55  2.552     12,541       34.0
+=======  ==============  ==============  ========  ===========  ==========
+
+The whole chain gave 0.50, 0.51 and 2.18 mV (see "Sign-off of the drawn
+core"), with the drivers' own edges of 5.5 to 7 ns. The error changes sign
+between the two ends of the range, at every level and corner, so the
+channel charge that each switch leaves on its plates depends on how fast it
+turns off. The schematic core shows the same (``signoff sim
+signoff/vtmon_core.toml subtractor --corner tt --schematic --samples 0``:
+-2.24 to -2.97 mV with 3 ns edges and +1.59 to +2.32 mV with 10 ns, 12,011
+time points, 18.9 s). signoff notes that the operating point converged only
+through ngspice's transient fallback. The XSPICE part alone has no DC
+solution (the deck without the cores fails it too), so the deck prints vout
+of both copies and vcm at 7 us, in the reset before CAL1, and the post fails
+the run when they differ by more than 20 mV. They differed by 0.5 to 0.6 mV. The three runs took 97 s of analysis
+together, where the whole chain in this configuration took 355 to 379 s
+each.

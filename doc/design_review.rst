@@ -250,3 +250,19 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
        subtractor bench's ``gap_drift_mv``. The drift is far above the plan's
        10 to 25 mV (21 to 244 mV on the schematic, largest after phase 1 at
        vg = 0.4 V at ff_hot), and the DUT range rows judge its effect.
+   * - DR20
+     - The only bench of signoff/vtmon_core.toml drove the drawn core through
+       ``drv`` and ``slot_delay``, which have no layout, so signoff held
+       ``core_subtractor_error`` open although its figure was met, and the
+       configuration could never end SIGNOFF PASS.
+     - The drawn core is never signed off
+     - The core's bench holds ``sc_core`` alone. Its lines come from the
+       sequencer's RTL through XSPICE delays and bridges, each in its slot at
+       the least spacing of the whole circuit (3.17 ns), with turn-off edges
+       of 3 and 10 ns, and the 2 pF is an ideal capacitor. The whole chain
+       stays in the subtractor bench of signoff/vtmon.toml.
+     - ``signoff run signoff/vtmon_core.toml`` ends SIGNOFF PASS, with
+       ``core_subtractor_error`` at 2.28, 1.89 and 2.55 mV (tt, ss_cold,
+       ff_hot) on benches/core.sp, whose post fails on a wrong opening order
+       in the bottom-plate gap (design notes, "Core bench on the core
+       alone").

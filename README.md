@@ -54,6 +54,7 @@ and the design notes explain each.
 | extraction error, short DUT 0.3/0.13 um | 10 mV | 1.48 mV (ff_hot, extracted core) | met |
 | extraction error, 16 mismatch samples of the product DUT at tt | 10 mV | 0.42 mV (sample 11, extracted core; the CI run of commit a6e12a7) | met |
 | subtractor error, VGS1 = VGS2 from 0.4 to 1.0 V | 4 mV | 2.27 mV (ff_hot), 0.63 mV (tt), extracted core | met |
+| subtractor error of `sc_core` alone, 3 ns and 10 ns turn-off edges | 4 mV | 2.55 mV (ff_hot, extracted core; `signoff run signoff/vtmon_core.toml` at commit aa7aba9) | met |
 | copier ratio error | 2000 ppm | 31.8 ppm (tt) | met |
 | amplifier phase margin, transfer configuration | 55 deg min | 86.8 deg (ff_hot, extracted core) | met |
 | amplifier start-up error | 5 mV | 0.63 mV (ff_hot, extracted core) | met |
@@ -71,7 +72,9 @@ The mismatch row (16 samples of extract_product at tt) runs only in the
 whole sign-off. A clean-clone CI run takes about 25 minutes and 163
 CPU-minutes on 8 cores. `signoff run` writes the full table of rows,
 figures and corners to `build/signoff/vtmon/spec/table.md`, and
-`build/signoff/vtmon_core/` holds the drawn core's DRC, LVS and its row.
+`build/signoff/vtmon_core/` holds the drawn core's DRC, LVS and its row,
+which runs on a bench of the core alone (`benches/core.sp`) and ends
+`SIGNOFF PASS`.
 `make crossings` runs the block benches at the range crossings and writes
 its table into the design notes.
 
