@@ -21,7 +21,7 @@ xcw_vcas vcas 0 cparasitic c=30f
 .control
 set num_threads=1
 echo "amp_startup: figures from sc_core as configured (extracted layout in the sign-off, schematic with --schematic), from 0 V (uic), supply ramp 1 us to 6 us, strobe at 16 us"
-tran 5n 16.5u uic
+tran 5n 16.5u 0 100n uic
 rusage time
 let time_points = length(time)
 echo "time_points = $&time_points"

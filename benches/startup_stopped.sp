@@ -20,7 +20,7 @@ vvdda vdda 0 pwl(0 0 {t_vdda} 0 {t_vdda + t_ramp} {vdd})
 vvddl vddl 0 pwl(0 0 {t_vddl} 0 {t_vddl + t_ramp} {vddl})
 
 * Set a time point every 5 ns through both supply ramps, as the extract benches do
-vstep step 0 pulse(0 1 {t_vdda} 1n 1n 1.5n 5n {(t_vddl + t_ramp - t_vdda) / 5n + 20})
+.include step.inc
 rstep step 0 1meg
 
 * Common mode behind 1 kohm
