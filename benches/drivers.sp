@@ -33,8 +33,8 @@ xlsh vdda_plain vddl_plain 0 in plain plain_b lsh
 xcw_plain plain 0 cparasitic c=30f
 xcw_plain_b plain_b 0 cparasitic c=30f
 
-* Set a time point at least every 50 ps for 30 ns after each input edge, so
-* that the edges are resolved without a 50 ps step through the flat stretches
+* Set a time point at least every 100 ps for 20 ns after each input edge, so
+* that the edges are resolved without a fine step through the flat stretches
 .include edge_marks.inc
 rmark_on mark_on 0 1meg
 rmark_off mark_off 0 1meg

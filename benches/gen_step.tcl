@@ -49,7 +49,7 @@ proc write_include {path title body} {
 write_include [file join $folder step.inc] "Supply-ramp step source" \
     [step_source vstep step 5000 300 "{t_vdda}"]
 
-# Drivers bench: one vertex every 50 ps over 30 ns from each input edge
+# Drivers bench: one vertex every 100 ps over 20 ns from each input edge
 write_include [file join $folder edge_marks.inc] "Edge-window step sources of the drivers bench" \
-    [join [list [step_source vmark_on mark_on 50 600 20n] \
-               [step_source vmark_off mark_off 50 600 1u]] "\n"]
+    [join [list [step_source vmark_on mark_on 100 200 20n] \
+               [step_source vmark_off mark_off 100 200 1u]] "\n"]
