@@ -17,8 +17,8 @@ test timepoints-1.2 {an AC run gives frequency points and no time points} -body 
 test timepoints-1.3 {runs add up by bench, a fault's runs apart} -body {
     set sums [timepoints::sums [file join $cases run]]
     list [dict get $sums extract_product] [dict get $sums amp_loop] \
-        [dict get $sums {faults/short_c amp_startup}] [lsort [dict keys $sums]]
-} -result {{runs 2 points 13000 frequency 0 seconds 300.0} {runs 1 points 0 frequency 562 seconds 2.25} {runs 1 points 300 frequency 0 seconds 3.0} {amp_loop extract_product {faults/short_c amp_startup}}}
+        [dict get $sums {amp_startup, fault short_c}] [lsort [dict keys $sums]]
+} -result {{runs 2 points 13000 frequency 0 seconds 300.0} {runs 1 points 0 frequency 562 seconds 2.25} {runs 1 points 300 frequency 0 seconds 3.0} {amp_loop {amp_startup, fault short_c} extract_product}}
 
 test timepoints-1.4 {the table ends with the sums over every run} -body {
     set table [timepoints::table [list [file join $cases run]]]

@@ -75,21 +75,24 @@ proc timepoints::runs {folder} {
     return [lsort $result]
 }
 
-# Name a run's bench: the folder under spec/ in the run's path, with the
-# path above spec/ (a fault's folder, for one) before it
+# Name a run's bench: the folder under spec/ in the run's path, and for a
+# planted fault's run (faults/NAME/run/spec/BENCH) the fault's name after it
 proc timepoints::bench_name {folder path} {
     set parts [file split [string range $path [string length $folder] end]]
-    set parts [lrange $parts 0 end-1]
+    set parts [lsearch -all -inline -not -exact [lrange $parts 0 end-1] /]
     set index [lsearch -exact $parts spec]
     if {$index < 0 || $index + 1 >= [llength $parts]} {
         fail "$path is not under a spec/BENCH folder"
     }
     set bench [lindex $parts [expr {$index + 1}]]
-    set above [lsearch -all -inline -not -exact [lrange $parts 0 [expr {$index - 1}]] /]
-    if {[llength $above] > 0} {
-        set bench "[join $above /] $bench"
+    set above [lrange $parts 0 [expr {$index - 1}]]
+    if {[llength $above] == 0} {
+        return $bench
     }
-    return $bench
+    if {[llength $above] == 3 && [lindex $above 0] eq "faults" && [lindex $above 2] eq "run"} {
+        return "$bench, fault [lindex $above 1]"
+    }
+    fail "$path is neither a bench's run nor a planted fault's"
 }
 
 # Sum the runs of each bench: a dict of bench -> {runs points frequency seconds}
