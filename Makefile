@@ -67,11 +67,16 @@ check-levels:
 tools-test:
 	tclsh tests/all.tcl
 
-# Run both configurations whole, and fail if either fails
+# Run both configurations whole, side by side, and fail if either fails.
+# The core's DRC runs on one thread, so it overlaps the models runs; its log
+# is printed when both are done.
 signoff: all
+	@mkdir -p build
 	status=0; \
+	signoff run $(CORE_CONFIG) > build/signoff-core.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG) || status=1; \
-	signoff run $(CORE_CONFIG) || status=1; \
+	wait $$core || status=1; \
+	cat build/signoff-core.log; \
 	exit $$status
 
 # Time points and analysis time of every ngspice run of the last sign-off
