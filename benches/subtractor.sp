@@ -11,11 +11,13 @@ Subtractor error with VGS1 = VGS2 stepped from 0.4 to 1.0 V
 * this bench's error by 0.8 mV at tt, the extract benches' VT by 0.3 mV.
 .option chgtol=1e-14
 
-* Timing: ready comes 50 cycles after en, at 27.25 us. Each level is held for
-* one frame after that and changes 100 ns into the gap that follows a strobe,
-* when every SC switch is open. The run ends just after the seventh strobe.
+* Timing: the SC network starts its first calibration frame 14 cycles after
+* en, at 9.75 us, and the phase 6 strobe of that frame comes at 15.25 us.
+* Each level is held for one frame and changes 100 ns into the gap that
+* follows a strobe, when every SC switch is open. The run ends just after
+* the seventh strobe.
 .param t_vdda=0.2u t_vddl=1.2u t_ramp=0.5u t_en=2.1u
-.param frame=6u t_step=33.6u t_edge=20n t_end=69.5u
+.param frame=6u t_step=15.6u t_edge=20n t_end=51.5u
 
 .param clock_cycles=200 t_stop={t_end + 1u}
 .include sources.inc
@@ -91,39 +93,64 @@ xcw_vcm vcm 0 cparasitic c=40f
 .tran 5n {t_end} 0 50n uic
 .control
 set num_threads=1
-save v(vout) v(vg) v(vg_src) v(valid) v(ready) v(vddl) v(vdda) v(free) v(scm)
+save v(vout) v(vg) v(vg_src) v(valid) v(vddl) v(vdda) v(en) v(clk) v(free) v(scm) v(a1o)
 echo "subtractor: figures from sc_core as configured (extracted layout in the sign-off, schematic with --schematic) and the schematic of B5 and the sequencer"
 run
 rusage time
 let time_points = length(time)
 echo "time_points = $&time_points"
 
-* Find ready, then strobe at the next seven falls of valid
+* Find the first calibration frame from the first closing of the summing
+* switch after en, then strobe phase 6 of it and of the six frames after it
 meas tran vddl_run find v(vddl) at=30u
 let half = vddl_run / 2
 meas tran vdda_run find v(vdda) at=30u
 let half_a = vdda_run / 2
 let gap_count = 0
-let t_ready = -1
-meas tran t_ready when v(ready)=$&half rise=1
-if t_ready < 0
-  echo "subtractor: ready never rose, no strobes taken"
+let t_en_rise = -1
+let t_cal = -1
+meas tran t_en_rise when v(en)=$&half rise=1
+if t_en_rise > 0
+  meas tran t_cal when v(scm)=$&half_a rise=1 td=$&t_en_rise
+end
+if t_cal < 0
+  echo "subtractor: the SC network never started, no strobes taken"
 else
-  let t_from = t_ready + 1u
   let count = 7
   let k = 1
   while k <= count
+    * Take the clock edge that ends phase 6's first cycle, found from a1o,
+    * which closes only in phase 6, about 15 ns after it starts. The next
+    * stage samples at the fall of valid, which follows that edge by about
+    * 1 ns in the frames that have valid.
+    let t_phase = -1
+    let t_clock = -1
+    let t_valid = -1
     let t_strobe = -1
+    let from_valid = 0
     let vout_strobe = 1e9
     let vg_strobe = 1e9
     let level_strobe = 1e9
-    meas tran t_strobe when v(valid)=$&half fall=$&k td=$&t_from
+    meas tran t_phase when v(a1o)=$&half_a rise=$&k td=$&t_cal
+    if t_phase > 0
+      let t_search = t_phase + 300n
+      meas tran t_clock when v(clk)=$&half rise=1 td=$&t_search
+    end
+    if t_clock > 0
+      let t_strobe = t_clock
+      let t_search = t_clock - 100n
+      meas tran t_valid when v(valid)=$&half fall=1 td=$&t_search
+      if t_valid > 0 and t_valid < t_clock + 100n
+        let t_strobe = t_valid
+        let from_valid = 1
+      end
+    end
     if t_strobe > 0
       meas tran vout_strobe find v(vout) at=$&t_strobe
       meas tran vg_strobe find v(vg) at=$&t_strobe
       meas tran level_strobe find v(vg_src) at=$&t_strobe
     end
-    let frames = (t_strobe - t_ready) / 6u
+    let frames = (t_strobe - t_cal) / 6u
     if t_strobe < 0 or vout_strobe > 1e8 or vg_strobe > 1e8 or level_strobe > 1e8
       echo "subtractor: strobe $&k is missing"
     else
@@ -134,6 +161,7 @@ else
       echo "vg_s$&k = $&vg_s"
       echo "level_s$&k = $&level_s"
       echo "frames_s$&k = $&frames"
+      echo "valid_s$&k = $&from_valid"
 
       * Drift of vout through the strobed frame's two bottom-plate gaps, after
       * phases 1 and 4, from the reset opening to the summing switch closing
@@ -186,8 +214,8 @@ else
   * Check the output range over the swept frames
   let vout_min_v = -1e9
   let vout_max_v = -1e9
-  meas tran vout_min_v min v(vout) from=$&t_from
-  meas tran vout_max_v max v(vout) from=$&t_from
+  meas tran vout_min_v min v(vout) from=$&t_cal
+  meas tran vout_max_v max v(vout) from=$&t_cal
   echo "vout_min_v = $&vout_min_v"
   echo "vout_max_v = $&vout_max_v"
 end

@@ -79,7 +79,27 @@ test subtractor-4.4 {vg away from the source level fails} -body {
 
 test subtractor-4.5 {a strobe in the wrong frame fails} -body {
     subtractor::errors [case_figures subtractor_frame_skipped.log]
-} -returnCodes error -result "subtractor: strobe 3 came 4.00 frames after ready, not 3"
+} -returnCodes error -result "subtractor: strobe 3 came 3.938 frames after the first calibration frame began, outside 2.9 to 3.0"
+
+test subtractor-4.16 {a strobe at the start of phase 6 fails} -body {
+    set figures [case_figures subtractor_run.log]
+    dict set figures frames_s2 1.8750
+    subtractor::errors $figures
+} -returnCodes error -result "subtractor: strobe 2 came 1.875 frames after the first calibration frame began, outside 1.9 to 2.0"
+
+test subtractor-4.17 {a first strobe before the calibration frames fails} -body {
+    set figures [case_figures subtractor_run.log]
+    dict set figures frames_s1 -0.0625
+    subtractor::errors $figures
+} -returnCodes error -result "subtractor: strobe 1 came -0.062 frames after the first calibration frame began, outside 0.9 to 1.0"
+
+test subtractor-4.18 {a missing strobe fails} -body {
+    set figures [case_figures subtractor_run.log]
+    foreach name {vout vg level frames valid} {
+        dict unset figures ${name}_s2
+    }
+    subtractor::errors $figures
+} -returnCodes error -result "strobe: the run printed no figure vout_s2"
 
 test subtractor-4.6 {a level strobed twice fails} -body {
     set figures [case_figures subtractor_run.log]

@@ -7,6 +7,13 @@ namespace eval subtractor {
     # Largest step between the source and vg at a strobe, in volts
     variable vg_tolerance 0.005
 
+    # Strobe k must come late in phase 6 of the k-th frame from the first
+    # calibration frame's start, in frames. The next stage samples 0.5 us
+    # before the frame ends (0.917 frames), and the phase's first edge
+    # would come at 0.833.
+    variable strobe_earliest 0.9
+    variable strobe_latest 1.0
+
     # A bottom-plate gap's window must open 150 to 300 ns after its search
     # starts (the gap itself starts 250 ns after it) and last 150 to 300 ns
     variable gap_least 150e-9
@@ -23,10 +30,13 @@ proc subtractor::label {level} {
 }
 
 # Collect vout - vg at every strobe as a list of {label error} pairs.
-# Each strobe must lie in its own frame after ready, vg must have followed
-# the source, and no level may appear twice.
+# Strobe k must lie late in phase 6 of the k-th frame from the first
+# calibration frame on, vg must have followed the source, and no level may
+# appear twice.
 proc subtractor::errors {figures} {
     variable vg_tolerance
+    variable strobe_earliest
+    variable strobe_latest
     set count [strobe::figure $figures strobe_count]
     if {$count != int($count) || $count < 1} {
         fail "strobe_count $count is not a positive whole number"
@@ -38,8 +48,10 @@ proc subtractor::errors {figures} {
         set vg [strobe::figure $figures vg_s$k]
         set level [strobe::figure $figures level_s$k]
         set frames [strobe::figure $figures frames_s$k]
-        if {abs($frames - $k) > 0.1} {
-            fail "strobe $k came [format %.2f $frames] frames after ready, not $k"
+        set place [expr {$frames - ($k - 1)}]
+        if {$place <= $strobe_earliest || $place >= $strobe_latest} {
+            fail [format "strobe %d came %.3f frames after the first calibration frame began, outside %.1f to %.1f" \
+                    $k $frames [expr {$k - 1 + $strobe_earliest}] [expr {$k - 1 + $strobe_latest}]]
         }
         if {abs($vg - $level) > $vg_tolerance} {
             fail "strobe $k saw vg = $vg V against the level $level V"
