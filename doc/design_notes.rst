@@ -1587,3 +1587,68 @@ and the same bench through signoff/vtmon.toml at commit f166ee7 gave 0.626,
 because drv and slot_delay, through which the bench drives the core, have no
 layout, so that row stands in the pending list with this reason. The row's
 item with "/schematic" no longer fails and was removed.
+
+Subtractor bench from the first calibration frame
+-------------------------------------------------
+
+The subtractor bench took its first level only after ready, at 33.25 us, and
+spent 27 of its 69.5 us on the supply ramps, the load frame and three
+calibration frames in which nothing was strobed. Its vg comes from a source,
+so nothing in it waits for the copier, and the SC network runs its six
+phases from the first calibration frame on. The bench now steps the levels
+0.4 to 1.0 V one a frame from that frame on and ends at 51.5 us, 0.25 us
+after the seventh strobe.
+
+Each strobe is taken where the next stage samples vout: at the fall of
+valid, or in a frame without valid at the clock edge that valid's fall
+follows by about 1 ns (the edge that ends the first cycle of phase 6). That
+edge is found from the first rise of the clock 300 ns after ``a1o`` closes,
+because ``a1o`` closes only in phase 6, about 15 ns after the phase starts.
+The first calibration frame is taken from the first closing of the summing
+switch after en (9.76 us). tools/subtractor_post.tcl requires strobe k to
+lie between 0.9 and 1.0 frames into the k-th frame from there (0.914 in the
+runs below, 0.833 at the phase's own first edge), so a strobe in the wrong
+frame or at the wrong edge fails, as a missing or garbled one does.
+
+Both decks ran at tt with ``signoff sim signoff/vtmon.toml subtractor
+--corner tt --samples 0``, on the extracted core and the unchanged
+sequencer, side by side with two other runs on the machine. The first is
+the deck of commit 8b3d106, the second a development copy of the deck of
+commit 15b0935 (the same deck before two comments were reworded).
+
+=================  =====================  ========================
+level, V           after ready, mV        first calibration frame
+=================  =====================  ========================
+0.4                +0.219                 +0.312
+0.5                -0.017                 -0.037
+0.6                +0.046                 +0.056
+0.7                +0.043                 -0.024
+0.8                +0.073                 -0.092
+0.9                -0.374                 -0.368
+1.0                -0.626                 -0.498
+error_mv           0.626                  0.498
+time points        27,117                 19,876
+analysis s         232.3                  168.3
+=================  =====================  ========================
+
+Every level agrees within 0.17 mV. The largest differences come at 0.8 and
+1.0 V, in frames that follow steady frames in both runs, so they are the
+spread of the two runs' time steps (about 0.3 mV, see "Charge tolerance and
+the line buffers"), not an effect of the calibration frames. The 0.4 V
+level, strobed in the first calibration frame, moved by 0.09 mV. Levels 0.4
+and 0.5 V were strobed on the clock edge and the others at valid's fall.
+
+The other corners ran at commit 15b0935 (``--corner ss_cold,ff_hot -j 2``)
+on the same sequencer. The column "after ready" is the run of commit f166ee7
+(see "Sign-off of the drawn core").
+
+=============  ===================  ========  ===========  ==========
+corner         after ready, mV      error_mv  time points  analysis s
+=============  ===================  ========  ===========  ==========
+tt             0.626                0.498     19,876       168.3
+ss_cold        0.353                0.340     19,665       169.5
+ff_hot         2.272                2.392     20,258       179.4
+=============  ===================  ========  ===========  ==========
+
+signoff/vtmon_core.toml runs the same bench file and post script. It was
+not run with the new deck.

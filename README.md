@@ -40,8 +40,8 @@ configurations):
 The subtracting amplifier, its switches and capacitors (`sc_core`) are drawn
 and run as an extracted netlist; every other block is simulated from its
 schematic. The figures below were printed by `signoff sim` at commit 72fcd6e
-(the subtractor, amplifier and driver rows at commit f166ee7, whose core,
-drivers and slot taps are the same), the worst of tt, ss_cold and ff_hot
+(the amplifier and driver rows at commit f166ee7, whose core, drivers and
+slot taps are the same, and rows that name another run), the worst of tt, ss_cold and ff_hot
 unless a corner is named, on the extracted core where the row runs through
 it. `signoff/pending` lists every row that is not met yet, with its reason,
 and the design notes explain each.
@@ -53,7 +53,7 @@ and the design notes explain each.
 | extraction error, long DUT 2/1 um | 10 mV | 0.57 mV (ss_cold, extracted core) | met |
 | extraction error, short DUT 0.3/0.13 um | 10 mV | 1.48 mV (ff_hot, extracted core) | met |
 | extraction error, 16 mismatch samples of the product DUT at tt | 10 mV | 0.42 mV (sample 11, extracted core; the CI run of commit a6e12a7) | met |
-| subtractor error, VGS1 = VGS2 from 0.4 to 1.0 V | 4 mV | 2.27 mV (ff_hot), 0.63 mV (tt), extracted core | met |
+| subtractor error, VGS1 = VGS2 from 0.4 to 1.0 V | 4 mV | 2.39 mV (ff_hot), 0.50 mV (tt), extracted core, commit 15b0935 | met |
 | copier ratio error | 2000 ppm | 31.8 ppm (tt) | met |
 | amplifier phase margin, transfer configuration | 55 deg min | 86.8 deg (ff_hot, extracted core) | met |
 | amplifier start-up error | 5 mV | 0.63 mV (ff_hot, extracted core) | met |
