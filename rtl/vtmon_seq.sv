@@ -36,8 +36,7 @@ module vtmon_seq #(
         LOAD  = 3'd1,
         CAL1  = 3'd2,
         CAL2  = 3'd3,
-        CAL3  = 3'd4,
-        STEADY = 3'd5
+        STEADY = 3'd4
     } frame_t;
 
     // SC line bits
@@ -146,7 +145,6 @@ module vtmon_seq #(
             PRE:     after = LOAD;
             LOAD:    after = CAL1;
             CAL1:    after = CAL2;
-            CAL2:    after = CAL3;
             default: after = STEADY;
         endcase
     endfunction
@@ -242,7 +240,7 @@ module vtmon_seq #(
     always_ff @(negedge clk or negedge reset_n)
         if (!reset_n) valid_rise_q <= 1'b0;
         else valid_rise_q <= running && phase == 3'd5 && cycle == CW'(PHASE_CYCLES - 2)
-                             && (frame == CAL3 || frame == STEADY);
+                             && (frame == CAL2 || frame == STEADY);
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
@@ -250,7 +248,7 @@ module vtmon_seq #(
             ready        <= 1'b0;
         end else begin
             valid_fall_q <= running_next && cycle_next == CW'(PHASE_CYCLES - 1);
-            if (running && phase == 3'd5 && frame == CAL3 && cycle_next == CW'(PHASE_CYCLES - 1))
+            if (running && phase == 3'd5 && frame == CAL2 && cycle_next == CW'(PHASE_CYCLES - 1))
                 ready <= 1'b1;
         end
 

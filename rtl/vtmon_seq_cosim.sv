@@ -51,7 +51,7 @@ module vtmon_seq_cosim #(
             u_seq.cycle          = $random(seed);
             u_seq.phase          = $random(seed);
             u_seq.frame          = u_seq.frame.first();
-            repeat ($unsigned($random(seed)) % 6) u_seq.frame = u_seq.frame.next();
+            repeat ($unsigned($random(seed)) % u_seq.frame.num()) u_seq.frame = u_seq.frame.next();
             u_seq.gap_sc         = $random(seed);
             u_seq.gap_late       = $random(seed);
             u_seq.gap_steer      = $random(seed);
