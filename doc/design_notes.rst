@@ -1652,3 +1652,86 @@ ff_hot         2.272                2.392     20,258       179.4
 
 signoff/vtmon_core.toml runs the same bench file and post script. It was
 not run with the new deck.
+
+Ready one frame earlier
+-----------------------
+
+The sequencer raised ready at the end of the third calibration frame, 50
+cycles after en, and valid came in phase 6 of that frame and of every steady
+frame. The figures in "Charge tolerance and the line buffers" and in the
+runs after it show the output settled well before that (ready_error 0.13 mV
+at ss_cold, against 2 mV), so one calibration frame was taken out. The
+sequencer now runs two calibration frames, raises ready at the end of the
+second, 38 cycles after en, and gives valid from that frame on. The SC
+network and the copier run exactly as before in both calibration frames.
+extract_product still ends two frames after ready with three strobes (64
+cycles), and extract_long and extract_short one frame after it with two (52
+cycles).
+
+``signoff sim signoff/vtmon.toml extract_product extract_long extract_short
+--corner tt,ss_cold,ff_hot --samples 0 -j 2``, on the extracted core and a
+development copy identical to commit 5643aae, with two to four other runs on
+the machine, gave:
+
+================  ========  ===========  ======  =========  =========  ======  ===========  ==========
+bench, corner     error_mv  ready error  cycles  dut_min_v  dut_max_v  uA      time points  analysis s
+================  ========  ===========  ======  =========  =========  ======  ===========  ==========
+product, tt       0.120     0.199        38.30   +0.249 mV  0.614 V    117.5   10,631       210.5
+product, ss_cold  0.022     0.177        38.30   +0.232 mV  0.682 V    95.1    10,964       217.4
+product, ff_hot   0.718     0.123        38.30   +0.267 mV  0.531 V    151.6   10,383       212.9
+long, tt          0.314     0.224        38.30   +0.237 mV  0.535 V    117.4   8,884        170.7
+long, ss_cold     0.568     0.253        38.30   +0.221 mV  0.598 V    95.1    9,137        182.4
+long, ff_hot      0.166     0.069        38.30   +0.050 mV  0.471 V    150.5   8,685        181.3
+short, tt         1.044     0.318        38.30   +0.250 mV  0.715 V    117.6   8,882        180.9
+short, ss_cold    1.037     0.293        38.30   +0.233 mV  0.787 V    95.2    9,178        184.6
+short, ff_hot     1.485     0.203        38.30   +0.269 mV  0.620 V    152.2   8,698        183.8
+================  ========  ===========  ======  =========  =========  ======  ===========  ==========
+
+Here "ready error" is ``ready_error_mv``, "cycles" is ``ready_cycles`` and
+"uA" is ``supply_ua``. Against the runs of commit 72fcd6e (see "Park switch
+and the level shifter's ph output") the extraction errors moved by at most
+0.004 mV and the lowest DUT node not at all, because the final output is the
+same, and the time points fell by 14% for the product DUT (10,631 against
+12,356 at tt) and by 16% for the check geometries. extract_product's ready
+error rose from 0.13 mV at ss_cold at commit 72fcd6e to 0.199 mV at tt,
+because the first strobe at which ready is high now comes one frame
+earlier. The check geometries' ready errors (up to 0.318 mV) are printed
+but judged by no row.
+
+The 16 mismatch samples of extract_product at tt (``signoff sim
+signoff/vtmon.toml extract_product --corner tt --samples 16 -j 2``, the same
+copy, which signoff runs as ``tt_sample_1`` to ``tt_sample_16`` with seeds 1
+to 16 beside the nominal ``tt``) gave:
+
+========  ========  ===========  ======  =========  =========  ======  ===========  ==========
+sample    error_mv  ready error  cycles  dut_min_v  dut_max_v  uA      time points  analysis s
+========  ========  ===========  ======  =========  =========  ======  ===========  ==========
+1         0.093     0.155        38.30   +0.249 mV  0.614 V    118.2   10,687       237.4
+2         0.049     0.140        38.30   +0.249 mV  0.624 V    115.4   10,661       246.5
+3         0.182     0.128        38.30   +0.249 mV  0.612 V    112.1   10,680       229.6
+4         0.241     0.130        38.30   +0.249 mV  0.615 V    115.1   10,638       230.2
+5         0.056     0.127        38.30   +0.249 mV  0.614 V    113.7   10,754       230.5
+6         0.120     0.171        38.30   +0.249 mV  0.621 V    117.3   10,632       204.0
+7         0.061     0.174        38.30   +0.249 mV  0.609 V    116.7   10,650       210.7
+8         0.027     0.135        38.30   +0.249 mV  0.619 V    116.2   10,762       234.6
+9         0.116     0.186        38.30   +0.249 mV  0.614 V    112.8   10,781       238.2
+10        0.044     0.183        38.30   +0.249 mV  0.617 V    116.2   10,608       215.2
+11        0.415     0.129        38.30   +0.249 mV  0.618 V    114.2   10,657       211.6
+12        0.113     0.124        38.30   +0.249 mV  0.604 V    115.6   10,607       203.7
+13        0.113     0.176        38.30   +0.249 mV  0.616 V    115.9   10,693       210.4
+14        0.116     0.136        38.30   +0.249 mV  0.614 V    113.6   10,680       202.9
+15        0.313     0.151        38.30   +0.249 mV  0.615 V    115.9   10,649       201.4
+16        0.188     0.157        38.30   +0.249 mV  0.621 V    119.6   10,730       205.5
+========  ========  ===========  ======  =========  =========  ======  ===========  ==========
+
+The worst sample is still sample 11, at 0.415 mV (0.416 mV in the CI run of
+commit a6e12a7), and the worst ready error over the samples is 0.186 mV
+(sample 9). Every row holds at every corner and on every sample, so the
+change was kept.
+
+The copier bench measures the rotation of the second calibration frame and
+startup_stopped holds the clock low, so neither depends on the frame count.
+Run once at tt on the same copy (``signoff sim signoff/vtmon.toml copier
+startup_stopped --corner tt --samples 0 -j 2``), the copier gave 31.82 ppm
+in 122.7 s and startup_stopped a DUT node from +0.249 mV to 0.424 V in
+43.4 s, as before. Neither deck prints its time points.

@@ -39,32 +39,34 @@ configurations):
 
 The subtracting amplifier, its switches and capacitors (`sc_core`) are drawn
 and run as an extracted netlist; every other block is simulated from its
-schematic. The figures below were printed by `signoff sim` at commit 72fcd6e
-(the amplifier and driver rows at commit f166ee7, whose core, drivers and
-slot taps are the same, and rows that name another run), the worst of tt, ss_cold and ff_hot
-unless a corner is named, on the extracted core where the row runs through
-it. `signoff/pending` lists every row that is not met yet, with its reason,
-and the design notes explain each.
+schematic. The figures below were printed by `signoff sim`, the worst of
+tt, ss_cold and ff_hot unless a corner is named, on the extracted core where
+the row runs through it. The whole-circuit rows (extraction errors, ready,
+supply current, DUT node range and edge spacing) come from commit 5643aae,
+the subtractor row from commit 15b0935, the amplifier and driver rows from
+commit f166ee7 and the others from commit 72fcd6e. The core, drivers and
+slot taps are the same in all four. `signoff/pending` lists every row that
+is not met yet, with its reason, and the design notes explain each.
 
 | row | limit | figure | status |
 |---|---|---|---|
 | function_tt, product DUT at tt | 10 mV | 0.12 mV (extracted core) | met |
 | extraction error, product DUT 0.5/0.35 um | 10 mV | 0.72 mV (ff_hot, extracted core) | met |
 | extraction error, long DUT 2/1 um | 10 mV | 0.57 mV (ss_cold, extracted core) | met |
-| extraction error, short DUT 0.3/0.13 um | 10 mV | 1.48 mV (ff_hot, extracted core) | met |
-| extraction error, 16 mismatch samples of the product DUT at tt | 10 mV | 0.42 mV (sample 11, extracted core; the CI run of commit a6e12a7) | met |
-| subtractor error, VGS1 = VGS2 from 0.4 to 1.0 V | 4 mV | 2.39 mV (ff_hot), 0.50 mV (tt), extracted core, commit 15b0935 | met |
+| extraction error, short DUT 0.3/0.13 um | 10 mV | 1.49 mV (ff_hot, extracted core) | met |
+| extraction error, 16 mismatch samples of the product DUT at tt | 10 mV | 0.42 mV (sample 11, extracted core) | met |
+| subtractor error, VGS1 = VGS2 from 0.4 to 1.0 V | 4 mV | 2.39 mV (ff_hot), 0.50 mV (tt), extracted core | met |
 | copier ratio error | 2000 ppm | 31.8 ppm (tt) | met |
 | amplifier phase margin, transfer configuration | 55 deg min | 86.8 deg (ff_hot, extracted core) | met |
 | amplifier start-up error | 5 mV | 0.63 mV (ff_hot, extracted core) | met |
-| cycles from en to ready | 128 | 50.3 | met |
-| output change after ready, at the sampler | 2 mV | 0.13 mV (ss_cold) | met |
+| cycles from en to ready | 128 | 38.3 | met |
+| output change after ready, at the sampler | 2 mV | 0.20 mV (tt) | met |
 | supply current at tt | 500 uA | 117 uA | met |
 | DUT node, highest | 1.2 V | 0.79 V (short DUT, ss_cold) | met |
 | DUT node, lowest | 0 V | +0.050 mV (long DUT, ff_hot) | met |
 | start-up with clk stopped, DUT node | 0 to 1.2 V | 0.23 mV to 0.52 V (ss_cold) | met |
 | phase driver turn-off edges | 3 to 10 ns | 5.2 to 7.0 ns (8.97 ns at the ss_hot crossing) | met |
-| least spacing of ordered switch edges | 2 ns (architecture) | 3.17 ns (ff_hot) | met |
+| least spacing of ordered switch edges | 2 ns (architecture) | 3.16 ns (short DUT, ff_hot) | met |
 | extraction floor, worst geometry and corner | 5 mV budget | -2.99 mV (short DUT, ff_hot), from `make floor` | within budget |
 
 The mismatch row (16 samples of extract_product at tt) runs only in the
