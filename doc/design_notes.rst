@@ -1735,3 +1735,18 @@ Run once at tt on the same copy (``signoff sim signoff/vtmon.toml copier
 startup_stopped --corner tt --samples 0 -j 2``), the copier gave 31.82 ppm
 in 122.7 s and startup_stopped a DUT node from +0.249 mV to 0.424 V in
 43.4 s, as before. Neither deck prints its time points.
+
+The subtractor bench, whose levels do not depend on ready, ran again on the
+new sequencer at commit 5643aae (``signoff sim signoff/vtmon.toml subtractor
+--corner tt``, then ``--corner ss_cold,ff_hot -j 2``). Its second level is
+now strobed at valid's fall, which comes 1 ns after the clock edge used
+before, and the per-level errors moved by at most 0.12 mV (1.0 V at tt), the
+same spread as in "Subtractor bench from the first calibration frame":
+
+=============  ========  ===========  ==========
+corner         error_mv  time points  analysis s
+=============  ========  ===========  ==========
+tt             0.621     19,902       151.6
+ss_cold        0.340     19,681       142.3
+ff_hot         2.323     20,295       152.9
+=============  ========  ===========  ==========
