@@ -1677,3 +1677,166 @@ of both copies and vcm at 7 us, in the reset before CAL1, and the post fails
 the run when they differ by more than 20 mV. They differed by 0.5 to 0.6 mV. The three runs took 97 s of analysis
 together, where the whole chain in this configuration took 355 to 379 s
 each.
+
+Subtractor bench from the first calibration frame
+-------------------------------------------------
+
+The subtractor bench took its first level only after ready, at 33.25 us, and
+spent 27 of its 69.5 us on the supply ramps, the load frame and three
+calibration frames in which nothing was strobed. Its vg comes from a source,
+so nothing in it waits for the copier, and the SC network runs its six
+phases from the first calibration frame on. The bench now steps the levels
+0.4 to 1.0 V one a frame from that frame on and ends at 51.5 us, 0.25 us
+after the seventh strobe.
+
+Each strobe is taken where the next stage samples vout: at the fall of
+valid, or in a frame without valid at the clock edge that valid's fall
+follows by about 1 ns (the edge that ends the first cycle of phase 6). That
+edge is found from the first rise of the clock 300 ns after ``a1o`` closes,
+because ``a1o`` closes only in phase 6, about 15 ns after the phase starts.
+The first calibration frame is taken from the first closing of the summing
+switch after en (9.76 us). tools/subtractor_post.tcl requires strobe k to
+lie between 0.9 and 1.0 frames into the k-th frame from there (0.914 in the
+runs below, 0.833 at the phase's own first edge), so a strobe in the wrong
+frame or at the wrong edge fails, as a missing or garbled one does.
+
+Both decks ran at tt with ``signoff sim signoff/vtmon.toml subtractor
+--corner tt --samples 0``, on the extracted core and the unchanged
+sequencer, side by side with two other runs on the machine. The first is
+the deck of commit 8b3d106, the second a development copy of the deck of
+commit 15b0935 (the same deck before two comments were reworded).
+
+=================  =====================  ========================
+level, V           after ready, mV        first calibration frame
+=================  =====================  ========================
+0.4                +0.219                 +0.312
+0.5                -0.017                 -0.037
+0.6                +0.046                 +0.056
+0.7                +0.043                 -0.024
+0.8                +0.073                 -0.092
+0.9                -0.374                 -0.368
+1.0                -0.626                 -0.498
+error_mv           0.626                  0.498
+time points        27,117                 19,876
+analysis s         232.3                  168.3
+=================  =====================  ========================
+
+Every level agrees within 0.17 mV. The largest differences come at 0.8 and
+1.0 V, in frames that follow steady frames in both runs, so they are the
+spread of the two runs' time steps (about 0.3 mV, see "Charge tolerance and
+the line buffers"), not an effect of the calibration frames. The 0.4 V
+level, strobed in the first calibration frame, moved by 0.09 mV. Levels 0.4
+and 0.5 V were strobed on the clock edge and the others at valid's fall.
+
+The other corners ran at commit 15b0935 (``--corner ss_cold,ff_hot -j 2``)
+on the same sequencer. The column "after ready" is the run of commit f166ee7
+(see "Sign-off of the drawn core").
+
+=============  ===================  ========  ===========  ==========
+corner         after ready, mV      error_mv  time points  analysis s
+=============  ===================  ========  ===========  ==========
+tt             0.626                0.498     19,876       168.3
+ss_cold        0.353                0.340     19,665       169.5
+ff_hot         2.272                2.392     20,258       179.4
+=============  ===================  ========  ===========  ==========
+
+signoff/vtmon_core.toml runs the same bench file and post script. It was
+not run with the new deck.
+
+Ready one frame earlier
+-----------------------
+
+The sequencer raised ready at the end of the third calibration frame, 50
+cycles after en, and valid came in phase 6 of that frame and of every steady
+frame. The figures in "Charge tolerance and the line buffers" and in the
+runs after it show the output settled well before that (ready_error 0.13 mV
+at ss_cold, against 2 mV), so one calibration frame was taken out. The
+sequencer now runs two calibration frames, raises ready at the end of the
+second, 38 cycles after en, and gives valid from that frame on. The SC
+network and the copier run exactly as before in both calibration frames.
+extract_product still ends two frames after ready with three strobes (64
+cycles), and extract_long and extract_short one frame after it with two (52
+cycles).
+
+``signoff sim signoff/vtmon.toml extract_product extract_long extract_short
+--corner tt,ss_cold,ff_hot --samples 0 -j 2``, on the extracted core and a
+development copy identical to commit 5643aae, with two to four other runs on
+the machine, gave:
+
+================  ========  ===========  ======  =========  =========  ======  ===========  ==========
+bench, corner     error_mv  ready error  cycles  dut_min_v  dut_max_v  uA      time points  analysis s
+================  ========  ===========  ======  =========  =========  ======  ===========  ==========
+product, tt       0.120     0.199        38.30   +0.249 mV  0.614 V    117.5   10,631       210.5
+product, ss_cold  0.022     0.177        38.30   +0.232 mV  0.682 V    95.1    10,964       217.4
+product, ff_hot   0.718     0.123        38.30   +0.267 mV  0.531 V    151.6   10,383       212.9
+long, tt          0.314     0.224        38.30   +0.237 mV  0.535 V    117.4   8,884        170.7
+long, ss_cold     0.568     0.253        38.30   +0.221 mV  0.598 V    95.1    9,137        182.4
+long, ff_hot      0.166     0.069        38.30   +0.050 mV  0.471 V    150.5   8,685        181.3
+short, tt         1.044     0.318        38.30   +0.250 mV  0.715 V    117.6   8,882        180.9
+short, ss_cold    1.037     0.293        38.30   +0.233 mV  0.787 V    95.2    9,178        184.6
+short, ff_hot     1.485     0.203        38.30   +0.269 mV  0.620 V    152.2   8,698        183.8
+================  ========  ===========  ======  =========  =========  ======  ===========  ==========
+
+Here "ready error" is ``ready_error_mv``, "cycles" is ``ready_cycles`` and
+"uA" is ``supply_ua``. Against the runs of commit 72fcd6e (see "Park switch
+and the level shifter's ph output") the extraction errors moved by at most
+0.004 mV and the lowest DUT node not at all, because the final output is the
+same, and the time points fell by 14% for the product DUT (10,631 against
+12,356 at tt) and by 16% for the check geometries. extract_product's ready
+error rose from 0.13 mV at ss_cold at commit 72fcd6e to 0.199 mV at tt,
+because the first strobe at which ready is high now comes one frame
+earlier. The check geometries' ready errors (up to 0.318 mV) are printed
+but judged by no row.
+
+The 16 mismatch samples of extract_product at tt (``signoff sim
+signoff/vtmon.toml extract_product --corner tt --samples 16 -j 2``, the same
+copy, which signoff runs as ``tt_sample_1`` to ``tt_sample_16`` with seeds 1
+to 16 beside the nominal ``tt``) gave:
+
+========  ========  ===========  ======  =========  =========  ======  ===========  ==========
+sample    error_mv  ready error  cycles  dut_min_v  dut_max_v  uA      time points  analysis s
+========  ========  ===========  ======  =========  =========  ======  ===========  ==========
+1         0.093     0.155        38.30   +0.249 mV  0.614 V    118.2   10,687       237.4
+2         0.049     0.140        38.30   +0.249 mV  0.624 V    115.4   10,661       246.5
+3         0.182     0.128        38.30   +0.249 mV  0.612 V    112.1   10,680       229.6
+4         0.241     0.130        38.30   +0.249 mV  0.615 V    115.1   10,638       230.2
+5         0.056     0.127        38.30   +0.249 mV  0.614 V    113.7   10,754       230.5
+6         0.120     0.171        38.30   +0.249 mV  0.621 V    117.3   10,632       204.0
+7         0.061     0.174        38.30   +0.249 mV  0.609 V    116.7   10,650       210.7
+8         0.027     0.135        38.30   +0.249 mV  0.619 V    116.2   10,762       234.6
+9         0.116     0.186        38.30   +0.249 mV  0.614 V    112.8   10,781       238.2
+10        0.044     0.183        38.30   +0.249 mV  0.617 V    116.2   10,608       215.2
+11        0.415     0.129        38.30   +0.249 mV  0.618 V    114.2   10,657       211.6
+12        0.113     0.124        38.30   +0.249 mV  0.604 V    115.6   10,607       203.7
+13        0.113     0.176        38.30   +0.249 mV  0.616 V    115.9   10,693       210.4
+14        0.116     0.136        38.30   +0.249 mV  0.614 V    113.6   10,680       202.9
+15        0.313     0.151        38.30   +0.249 mV  0.615 V    115.9   10,649       201.4
+16        0.188     0.157        38.30   +0.249 mV  0.621 V    119.6   10,730       205.5
+========  ========  ===========  ======  =========  =========  ======  ===========  ==========
+
+The worst sample is still sample 11, at 0.415 mV (0.416 mV in the CI run of
+commit a6e12a7), and the worst ready error over the samples is 0.186 mV
+(sample 9). Every row holds at every corner and on every sample, so the
+change was kept.
+
+The copier bench measures the rotation of the second calibration frame and
+startup_stopped holds the clock low, so neither depends on the frame count.
+Run once at tt on the same copy (``signoff sim signoff/vtmon.toml copier
+startup_stopped --corner tt --samples 0 -j 2``), the copier gave 31.82 ppm
+in 122.7 s and startup_stopped a DUT node from +0.249 mV to 0.424 V in
+43.4 s, as before. Neither deck prints its time points.
+
+The subtractor bench, whose levels do not depend on ready, ran again on the
+new sequencer at commit 5643aae (``signoff sim signoff/vtmon.toml subtractor
+--corner tt``, then ``--corner ss_cold,ff_hot -j 2``). Its second level is
+now strobed at valid's fall, which comes 1 ns after the clock edge used
+before, and the per-level errors moved by at most 0.12 mV (1.0 V at tt), the
+same spread as in "Subtractor bench from the first calibration frame":
+
+=============  ========  ===========  ==========
+corner         error_mv  time points  analysis s
+=============  ========  ===========  ==========
+tt             0.621     19,902       151.6
+ss_cold        0.340     19,681       142.3
+ff_hot         2.323     20,295       152.9
+=============  ========  ===========  ==========
