@@ -9,6 +9,12 @@
 
 .option xtrtol=7
 
+* Merge breakpoints less than 0.3 ns apart
+* Each line edge of a bridge set one at its start and one at its end 0.2 ns
+* later, and each cut the next step to a tenth. The start stays a time point,
+* so every edge keeps its time.
+.option minbreak=0.3n
+
 * Timing: supplies, enable, end of the run and the reference sweep
 .param t_vdda=0.2u t_vddl=1.2u t_ramp=0.5u t_en=2.1u
 .param t_stop={t_en + run_cycles * 0.5u}
@@ -51,7 +57,8 @@ isweep 0 sweep pwl(0 0 {t_sweep} 0 {t_sweep + 1u} 1.2u {t_end} 17u)
 vsweepmeter sweep xip.vg 0
 
 * Run, strobes and figures
-.tran 5n {t_end} 0 50n uic
+* The 200 ns ceiling binds only between edges and in the reference sweep.
+.tran 5n {t_end} 0 200n uic
 .control
 set num_threads=1
 save v(vout) v(held) v(valid) v(ready) v(vddl) v(vdda) v(en) v(xip.vg) v(iref) i(vvdda) i(vvddl) i(vmeter) i(vsweepmeter)
