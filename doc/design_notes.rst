@@ -1587,3 +1587,179 @@ and the same bench through signoff/vtmon.toml at commit f166ee7 gave 0.626,
 because drv and slot_delay, through which the bench drives the core, have no
 layout, so that row stands in the pending list with this reason. The row's
 item with "/schematic" no longer fails and was removed.
+
+Points a frame
+--------------
+
+A whole run of extract_product took 12,356 time points at tt on commit
+8b3d106 (``signoff sim signoff/vtmon.toml extract_product --corner
+tt,ss_cold,ff_hot --samples 0 -j 2``), and each of its frames about 1,560.
+To see where a frame's points go, development copies of that deck ran through
+``signoff sim`` at tt from a scratch configuration outside the repository,
+each ending at 15.75 us, the end of the first calibration frame. Each copy
+saved only v(en) and v(vout) and wrote its time vector, and the points from
+9.75 to 15.75 us were counted from it. In a copy that holds a group, the
+RTL takes that group's inputs from XSPICE digital stand-ins (a digital clock
+at the analog clock's mid-swing times, or digital delays of 4.5 ns for the
+taps), or a digital latch holds each line of the group at its value from
+9.75 us on. The stand-ins exist only in these copies.
+
+=============================================  ===========  ===========  ==========
+group held in the first calibration frame      frame        to 15.75 us  analysis s
+=============================================  ===========  ===========  ==========
+none                                           1,733        4,694        95.3
+clock (from 9.75 us, RTL on a digital clock)   1,460        4,451        86.3
+gap-strobe taps (RTL on digital delays)        1,356        3,962        60.4
+en taps (RTL on digital delays)                1,733        4,667        81.3
+SC lines (latched from 9.75 us)                1,363        4,324        75.7
+copier routing and steering (latched)          1,317        4,266        74.2
+step ceiling 500 ns in place of 50 ns          1,709        4,629        87.0
+=============================================  ===========  ===========  ==========
+
+The routing group holds t1, d1, t4, d4, Sa to Sd of the six cells, run, kp
+and park. The copies shared the machine with up to six runs of other work,
+so their seconds compare loosely. The clock costs 273 points a frame (11 an
+edge), the gap-strobe taps 377 (about 3 a tap and gap edge), the SC lines
+370 and the routing 416. The en taps cost nothing in a frame, because they
+move only at the enable edges, and the ceiling costs 24. Of the frame's
+1,733 steps, 679 are shorter than 0.3 ns and 638 from 0.3 to 1 ns.
+
+The time vector shows why. Every breakpoint cuts the next step to a tenth of
+the last step or of the distance to the next breakpoint, whichever is
+smaller, and restarts the integration at first order, and the step can at
+most double from one point to the next. A clock edge has two breakpoints
+1 ns apart and costs about 14 points before the step is back at 50 ns. A tap
+crossing that moves a line starts that line's bridge edge 1 ns later (the
+co-simulation's output delay), with breakpoints at the start of the edge
+and at its end 0.2 ns later, and the driver's edge that follows holds the
+step near 0.3 to 0.5 ns. Each gap edge thus runs through about 70 ns of
+short steps, one tap after the other.
+
+The netlist of the run (``cells.spice`` and ``run.sp``) holds these devices:
+
+================================  =========  ========================  ===========
+block                             instances  devices each              MOS in all
+================================  =========  ========================  ===========
+drv (sample lines)                16         13 MOS, 2 MIM             208
+lsh (routing lines)               25         11 MOS                    275
+slot_delay (gap and en taps)      18         4 MOS, 1 MIM, 1 rppd      72
+sequencer buffers                 5          4 MOS                     20
+copier_cell                       6          12 MOS, 1 MIM             72
+keeper                            1          3 MOS                     3
+DUT stage (dut, steer, park)      1          13 MOS                    13
+sc_core, extracted                1          64 MOS, 32 MIM, 2 rppd    64
+bench sampler (drv, swn)          1          15 MOS, 2 MIM             15
+================================  =========  ========================  ===========
+
+The sequencer buffers are the clock and enable inputs, the gap strobe's
+first tap and the valid and ready pins, and sc_core also holds 605 wiring
+capacitors. The drivers hold 483 of the 742 MOS devices. Every driver output
+drives a switch, a dummy or the other output's inverter (park_b of the park
+line feeds ph's inverter), and every en tap orders the openings when en
+falls, so no device was taken out.
+
+Changes tried
+~~~~~~~~~~~~~
+
+The same copies gave these points with one change each. ``minbreak`` is
+ngspice's least distance between two breakpoints, below which the later one
+is dropped.
+
+=======================================  ===========  ===========  ===========  ==========
+change                                   frame        to 15.75 us  0 to 1.7 us  analysis s
+=======================================  ===========  ===========  ===========  ==========
+none                                     1,733        4,694        1,387        95.3
+clock edges 5 ns, same mid-swing times   1,699        4,673        1,422        80.1
+minbreak 0.3 ns                          1,620        4,015        905          75.2
+minbreak 0.3 ns, ceiling 200 ns          1,596        3,949        904          89.1
+minbreak 1.2 ns                          1,219        3,224        862          79.2
+minbreak 1.2 ns, clock edges 5 ns        1,328        3,506        878          85.4
+=======================================  ===========  ===========  ===========  ==========
+
+Whole runs then judged the extracted VT. The first row is the sign-off deck
+of commit 8b3d106 and the second its deck with the change through
+``signoff sim signoff/vtmon.toml extract_product``. The other rows are
+whole development copies of that deck, each with its change, through
+``signoff sim`` of the scratch configuration.
+
+========================================  ==================  ==================  ==================
+vt_ext_mv and time points                 tt                  ss_cold             ff_hot
+========================================  ==================  ==================  ==================
+8b3d106                                   282.786, 12,356     377.210, 12,762     177.410, 12,052
+minbreak 1.2 ns, ceiling 200 ns           283.109, 8,294      377.134, 8,579      177.328, 7,748
+same, clock and en edges 5 ns             283.130, 9,021
+minbreak 0.3 ns, ceiling 200 ns           282.785, 10,771     377.287, 10,652     177.500, 9,648
+same, clock edges 5 ns                    283.067, 10,737                         178.158, 9,937
+========================================  ==================  ==================  ==================
+
+Only minbreak 0.3 ns with the 200 ns ceiling kept the extracted VT within
+0.1 mV at the three corners (-0.001, +0.077 and +0.090 mV), and it is now in
+benches/extract_body.inc, so the long and short DUTs take it too. The 5 ns
+clock edges moved the VT by +0.28 mV at tt and +0.75 mV at ff_hot and gave
+ff_hot more points, and were dropped. The cause of that move was not traced.
+The two settings of the kept change were not run apart.
+
+Line edges moved by merged breakpoints
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With minbreak at 1.2 ns the extracted VT rose by 0.32 mV at tt, although the
+time points fell by a third. Two things moved. The clock edge lost its
+end's breakpoint, so one 5 ns step crossed the whole edge and the RTL saw it
+up to 4.5 ns late (ready_cycles went from 50.3114 to 50.3171). With 5 ns
+clock edges, which keep both breakpoints, the VT still rose by 0.34 mV and
+``edge_spacing_min_ns`` still went from 4.55 to 5.42 ns, so the line edges
+had moved against each other. A bridge starts its edge at the first time
+point after its input changed, and with the edge's start merged into the
+breakpoint that the tap's crossing had set less than 1 ns before it, that
+time point came late by up to a step. minbreak 0.3 ns merges only the end of each bridge edge into its
+start, so every edge keeps its time.
+
+Run time after the change
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/vtmon.toml extract_product --samples 0`` on commit
+8b3d106 (before, with ``--corner tt,ss_cold,ff_hot -j 2``) and on commit
+ffc8831 (after, with ``--corner tt`` and then ``--corner ss_cold,ff_hot
+-j 2``) gave:
+
+===================  ==========  ==========  ==========  ==========  ==========  ==========
+figure               tt before   tt after    ss_cold     ss_cold     ff_hot      ff_hot
+                                             before      after       before      after
+===================  ==========  ==========  ==========  ==========  ==========  ==========
+time_points          12,356      10,771      12,762      10,652      12,052      9,648
+analysis_s           258.7       250.8       266.8       236.1       260.8       214.9
+vt_ext_mv            282.786     282.785     377.210     377.287     177.410     177.500
+error_mv             0.120       0.300       0.022       0.067       0.719       0.827
+dut_min_v            +0.249 mV   +0.249 mV   +0.232 mV   +0.232 mV   +0.267 mV   +0.267 mV
+dut_max_v            0.614 V     0.617 V     0.682 V     0.682 V     0.531 V     0.536 V
+ready_cycles         50.311      50.318      50.312      50.320      50.311      50.316
+ready_error_mv       0.110       0.299       0.134       0.277       0.058       0.188
+supply_ua            117.47      117.45      95.12       95.12       151.62      151.69
+edge_spacing_min_ns  4.55        4.64        6.33        6.33        3.17        3.38
+===================  ==========  ==========  ==========  ==========  ==========  ==========
+
+The time points fell by 12.8% at tt, 16.5% at ss_cold and 19.9% at
+ff_hot, short of the 35% aimed at, and every row of extract_product stays
+met. The runs shared the machine with four to seven runs of other work. A
+copy of the 8b3d106 deck that ran at tt beside the tt run after the change
+took 265.6 s for its 12,356 points against 250.8 s for 10,771, so a point
+now costs about 8% more, likely because the longer steps through the edges
+take more Newton iterations. The lowest DUT node is still the first step
+off 0 V at 50 ps. The ready error rose by 0.13 to 0.19 mV against the 2 mV
+row. The ready time moved by up to 4 ns, the resolution that the longer
+steps leave to the measurement of ready's edge.
+
+The frames' points are now mostly the line and clock edges themselves, and
+the extracted VT follows the steps through those edges to a few tenths of a
+mV. Every change here that moved a line edge or the clock's shape moved it
+by 0.28 to 0.75 mV. A further large cut therefore needs fewer edges in a
+frame rather than cheaper ones. The subtractor bench is unchanged, because
+sources.inc and signoff/vtmon.toml were not edited.
+
+minbreak also drops a ramp vertex of the 5 ns step source (see "Convergence
+in the supply ramp") when a step ends within 0.3 ns before it. Development
+copies ending at 2.2 us, with the kept change, went through both ramps
+without a stop in the decks that had stopped before: the first two mismatch
+samples of extract_product at tt (986 and 1,007 points, through ``signoff
+sim`` with ``--samples 2``) and extract_long at ss_cold (972 points). The
+other mismatch samples and corners of the three benches were not run.
