@@ -1763,3 +1763,22 @@ without a stop in the decks that had stopped before: the first two mismatch
 samples of extract_product at tt (986 and 1,007 points, through ``signoff
 sim`` with ``--samples 2``) and extract_long at ss_cold (972 points). The
 other mismatch samples and corners of the three benches were not run.
+
+The check geometries take the change through the same body. At tt,
+``signoff sim signoff/vtmon.toml extract_long extract_short --corner tt
+--samples 0 -j 2`` on commit ffc8831 and development copies of the 8b3d106
+decks, run side by side after it, gave:
+
+===================  ==========  ==========  ==========  ==========
+figure at tt         long        long        short       short
+                     before      after       before      after
+===================  ==========  ==========  ==========  ==========
+time_points          10,603      9,108       10,600      9,139
+analysis_s           187.3       179.5       195.3       181.4
+vt_ext_mv            213.804     213.809     423.168     423.157
+error_mv             0.313       0.163       1.043       1.251
+edge_spacing_min_ns  4.55        4.64        4.55        4.64
+===================  ==========  ==========  ==========  ==========
+
+Every row of the two benches was met at tt. They were not run at ss_cold
+and ff_hot with the change.
