@@ -1767,7 +1767,7 @@ other mismatch samples and corners of the three benches were not run.
 The check geometries take the change through the same body. At tt,
 ``signoff sim signoff/vtmon.toml extract_long extract_short --corner tt
 --samples 0 -j 2`` on commit ffc8831 and development copies of the 8b3d106
-decks, run side by side after it, gave:
+decks, run together after it, gave:
 
 ===================  ==========  ==========  ==========  ==========
 figure at tt         long        long        short       short
