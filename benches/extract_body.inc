@@ -57,8 +57,9 @@ isweep 0 sweep pwl(0 0 {t_sweep} 0 {t_sweep + 1u} 1.2u {t_end} 17u)
 vsweepmeter sweep xip.vg 0
 
 * Run, strobes and figures
-* The 200 ns ceiling binds only between edges and in the reference sweep.
-.tran 5n {t_end} 0 200n uic
+* Keep the 50 ns step ceiling. With 200 ns the reference sweep's VGS at ID
+* rose by 0.1 to 0.2 mV and moved the regression's VT by as much.
+.tran 5n {t_end} 0 50n uic
 .control
 set num_threads=1
 save v(vout) v(held) v(valid) v(ready) v(vddl) v(vdda) v(en) v(xip.vg) v(iref) i(vvdda) i(vvddl) i(vmeter) i(vsweepmeter)
