@@ -227,30 +227,39 @@ else
   echo "vcm_idle_v = $&idle_vcm"
 end
 
-* Find the first fall of valid, in CAL3
+* Find the first fall of valid and the frame it comes in, counted from
+* CAL1. The sequencer decides how many calibration frames pass without
+* valid, so the deck does not assume it.
 let vdd_run = -1
 meas tran vdd_run find v(vdda) at=1u
 let half_a = vdd_run / 2
+let count = 7
 let t_valid = -1
+let first = -1
 meas tran t_valid when v(valid)=$&half fall=1
-if t_valid < 0 or vdd_run < 0
-  echo "core: valid never fell, no strobes taken"
+if t_valid > 0
+  let first = floor((t_valid - t_first) / frame + 0.5)
+end
+if t_valid < 0 or vdd_run < 0 or first < 0 or first >= count
+  echo "core: valid never fell in the swept frames, no strobes taken"
 else
+  echo "valid_frame = $&first"
 
-  * Strobe at each fall of valid, and in CAL1 and CAL2 at the same instant of
-  * phase 6, two and one frames before the first
-  let count = 7
+  * Strobe at each fall of valid, and in the frames before the first one at
+  * the same instant of phase 6, whole frames earlier
   let missing = 0
   let worst = 0
+  let t_last = -1
   let k = 1
   while k <= count
     let t_strobe = -1
-    if k < 3
-      let t_strobe = t_valid - (3 - k) * frame
+    if k - 1 < first
+      let t_strobe = t_valid - (first - k + 1) * frame
     else
-      let fall = k - 2
+      let fall = k - first
       meas tran t_strobe when v(valid)=$&half fall=$&fall
     end
+    let t_last = t_strobe
     let vout_fast_at = 1e9
     let vout_slow_at = 1e9
     let vg_fast_at = 1e9
@@ -293,7 +302,7 @@ else
 
   * Edges of the bottom-plate gap after phase 1 of the last frame, at
   * mid-swing, from the summing side's opening
-  let t_search = t_valid + 4 * frame - 4.8u
+  let t_search = t_last - 4.8u
   foreach edge fast slow
     let t_scm = -1
     let t_a1g = -1
@@ -307,7 +316,7 @@ else
     meas tran t_free_b when v(free_b_{$edge})=$&half_a fall=1 td=$&t_search
     meas tran t_a3g when v(a3g_{$edge})=$&half_a fall=1 td=$&t_search
     meas tran t_a4g when v(a4g_{$edge})=$&half_a fall=1 td=$&t_search
-    if t_scm < 0 or t_a1g < 0 or t_a2g < 0 or t_free_b < 0 or t_a3g < 0 or t_a4g < 0
+    if t_last < 0 or t_scm < 0 or t_a1g < 0 or t_a2g < 0 or t_free_b < 0 or t_a3g < 0 or t_a4g < 0
       echo "core: an edge of the $edge gap is missing"
     else
       let scm_ns = 1e9 * (t_scm - t_search)
