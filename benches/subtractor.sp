@@ -11,6 +11,11 @@ Subtractor error with VGS1 = VGS2 stepped from 0.4 to 1.0 V
 * this bench's error by 0.8 mV at tt, the extract benches' VT by 0.3 mV.
 .option chgtol=1e-14
 
+* Merge breakpoints under 0.3 ns, as in the extract benches. The step
+* ceiling stays at 50 ns, because their 200 ns moved the first level by
+* 0.6 mV at tt.
+.option minbreak=0.3n
+
 * Timing: the SC network starts its first calibration frame 14 cycles after
 * en, at 9.75 us, and the phase 6 strobe of that frame comes at 15.25 us.
 * Each level is held for one frame and changes 100 ns into the gap that
