@@ -2035,3 +2035,287 @@ edge_spacing_min_ns  4.55        4.64        4.55        4.64
 
 Every row of the two benches was met at tt. They were not run at ss_cold
 and ff_hot with the change.
+
+Subtractor benches' points
+--------------------------
+
+Both subtractor benches were run again to cut their time points. The core
+bench (benches/core.sp, row ``core_subtractor_error``) needed a mend first,
+and no change to its points was kept. The whole-chain bench
+(benches/subtractor.sp, row ``subtractor_error``) now merges breakpoints
+under 0.3 ns. The errors below are ``vout - vg`` at each level in mV, as the
+posts print them.
+
+Core bench strobes after ready moved
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The core bench's post failed at every corner once the sequencer raised valid
+from the second calibration frame (see "Ready one frame earlier"). The deck
+took the first fall of valid as CAL3's and strobed CAL1 two frames before
+it, so strobe 1 came at 7.25 us, in the reset before CAL1, with an error of
+200.6 mV. ``signoff sim signoff/vtmon_core.toml subtractor --corner tt
+--samples 0`` on commit 3a80eb9, with the sign-off's options and no other
+change, failed with "strobe 1 came -0.999 frames after CAL1's, not 0"
+(12,265 time points). The same failure seen with ``minbreak`` therefore did
+not come from that option. The deck now rounds the time of valid's first
+fall to whole frames from CAL1's nominal start, strobes the frames before it
+at the same instant whole frames earlier and every later frame at its own
+fall of valid, and takes the gap edges before the last strobe. The post
+still requires each strobe within 0.01 frames of its own frame, so a strobe
+in the wrong frame still fails.
+
+``signoff sim signoff/vtmon_core.toml subtractor --corner tt,ss_cold,ff_hot
+-j 2 --samples 0`` on the mended deck (commit fb5fc9b) met the row at every
+corner. Its ranges and error_mv match those recorded for commit aa7aba9
+(see "Core bench on the core alone") at all three corners, with 13 more time
+points at each, because only the strobes moved.
+
+=======  ========  ========  ========  ========  ========  ========
+level    tt, 3 ns  tt, 10    ss_cold,  ss_cold,  ff_hot,   ff_hot,
+         edges     ns edges  3 ns      10 ns     3 ns      10 ns
+=======  ========  ========  ========  ========  ========  ========
+0.4 V    -0.199    +2.282    -0.200    +1.887    -0.591    +2.552
+0.5 V    -0.934    +1.711    -0.574    +1.613    -0.744    +2.260
+0.6 V    -0.803    +1.918    -0.572    +1.439    -1.171    +2.030
+0.7 V    -0.764    +1.873    -0.795    +0.981    -1.657    +1.659
+0.8 V    -1.017    +1.575    -0.735    +0.918    -1.912    +1.331
+0.9 V    -1.635    +0.780    -0.821    +0.654    -1.659    +1.477
+1.0 V    -1.373    +0.907    -0.853    +0.422    -1.794    +1.148
+points   12,265              12,169              12,554
+=======  ========  ========  ========  ========  ========  ========
+
+The runs took 28.3, 27.1 and 28.8 s of analysis, and the least gap step was
+3.09 to 3.10 ns against the 3.17 ns slot.
+
+``signoff run signoff/vtmon_core.toml -j 2`` on commit 8f84bd3, whose core
+bench is that of commit fb5fc9b, ended SIGNOFF PASS (DRC, LVS, extraction,
+the lock, the row at the three corners and the planted array fault). Its
+runs gave the same levels and time points, the row 2.5515 mV at ff_hot, in
+31.1, 30.2 and 31.1 s of analysis.
+
+Core bench changes tried
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each change ran on the mended deck. The rows marked ``signoff sim`` ran as
+development copies of benches/core.sp through ``signoff sim
+signoff/vtmon_core.toml subtractor --samples 0``. The rows marked "direct"
+ran the run folder's deck of the mended run at tt with ngspice alone, which
+also wrote the time vector. "Moved" is the largest change of any level and
+edge setting against the mended deck at the same corner.
+
+=============================================  ===========  ==========================  ========  =================
+change                                         run          time points                 moved     gap steps, ns
+=============================================  ===========  ==========================  ========  =================
+none (mended deck)                             signoff sim  12,265, 12,169, 12,554      0         3.23, 3.10, 3.18
+minbreak 0.3 ns, ceiling 200 ns                signoff sim  9,364, 9,194, 9,592         2.342     2.78 to 3.48
+minbreak 0.3 ns, ceiling 50 ns (tt, ff_hot)    signoff sim  9,546, 9,789                2.331     2.83 to 3.48
+same with 0.4 ns tap bridges (tt, ff_hot)      signoff sim  9,508, 9,611                2.049     2.87 to 3.50
+ceiling 200 ns, minbreak 2.5 ps                direct       11,987                      0.094     as mended
+same with 10 ns clock edges                    direct       11,860                      0.913     3.15, 3.10, 3.17
+0.1 ns tap bridges                             direct       12,326                      0.183     3.23, 3.19, 3.09
+clock as a repeating PWL                       direct       12,306                      0.046     as mended
+=============================================  ===========  ==========================  ========  =================
+
+The time points are given at tt, ss_cold and ff_hot, or at the corners
+named. The gap steps are the summing side to the vg side of C1 and C2, then
+to the reset, then to the vg side of C3 and C4, with the 3 ns edges at tt,
+or their range over the corners run.
+
+The levels at tt, and at ff_hot for the runs through ``signoff sim``, were:
+
+==========================  ======  ======  ======  ======  ======  ======  ======
+tt, 3 ns edges              0.4 V   0.5 V   0.6 V   0.7 V   0.8 V   0.9 V   1.0 V
+==========================  ======  ======  ======  ======  ======  ======  ======
+none                        -0.199  -0.934  -0.803  -0.764  -1.017  -1.635  -1.373
+minbreak 0.3 ns, 200 ns     -0.656  -0.874  -0.926  -0.875  -1.330  -1.780  -1.695
+minbreak 0.3 ns, 50 ns      -0.665  -0.931  -0.914  -0.887  -1.309  -1.756  -1.626
+0.4 ns tap bridges          -0.422  -0.811  -0.915  -0.896  -1.052  -1.759  -1.992
+ceiling 200 ns              -0.210  -0.875  -0.814  -0.788  -1.057  -1.674  -1.467
+10 ns clock edges           -0.063  -0.744  -0.817  -0.685  -1.282  -1.608  -2.246
+0.1 ns tap bridges          -0.374  -0.944  -0.811  -0.770  -1.042  -1.552  -1.354
+repeating PWL clock         -0.198  -0.980  -0.784  -0.764  -1.017  -1.635  -1.373
+==========================  ======  ======  ======  ======  ======  ======  ======
+
+==========================  ======  ======  ======  ======  ======  ======  ======
+tt, 10 ns edges             0.4 V   0.5 V   0.6 V   0.7 V   0.8 V   0.9 V   1.0 V
+==========================  ======  ======  ======  ======  ======  ======  ======
+none                        +2.282  +1.711  +1.918  +1.873  +1.575  +0.780  +0.907
+minbreak 0.3 ns, 200 ns     +2.483  +2.030  +1.983  +1.982  +1.471  +0.884  +0.853
+minbreak 0.3 ns, 50 ns      +2.474  +1.973  +2.018  +1.972  +1.496  +0.911  +0.922
+0.4 ns tap bridges          +2.546  +2.102  +2.030  +2.012  +1.784  +0.894  +0.485
+ceiling 200 ns              +2.265  +1.768  +1.882  +1.853  +1.532  +0.739  +0.813
+10 ns clock edges           +2.453  +1.923  +1.911  +1.986  +1.301  +0.840  -0.006
+0.1 ns tap bridges          +2.099  +1.708  +1.916  +1.887  +1.556  +0.883  +0.938
+repeating PWL clock         +2.283  +1.672  +1.933  +1.873  +1.575  +0.780  +0.907
+==========================  ======  ======  ======  ======  ======  ======  ======
+
+==========================  ======  ======  ======  ======  ======  ======  ======
+ff_hot, 3 ns edges          0.4 V   0.5 V   0.6 V   0.7 V   0.8 V   0.9 V   1.0 V
+==========================  ======  ======  ======  ======  ======  ======  ======
+none                        -0.591  -0.744  -1.171  -1.657  -1.912  -1.659  -1.794
+minbreak 0.3 ns, 200 ns     -0.684  -0.835  -1.234  -1.728  -1.720  -1.871  -2.056
+minbreak 0.3 ns, 50 ns      -0.697  -0.829  -1.254  -1.733  -1.712  -1.832  -1.979
+0.4 ns tap bridges          -0.707  -0.855  -1.268  -1.802  -2.203  -1.981  -2.015
+==========================  ======  ======  ======  ======  ======  ======  ======
+
+==========================  ======  ======  ======  ======  ======  ======  ======
+ff_hot, 10 ns edges         0.4 V   0.5 V   0.6 V   0.7 V   0.8 V   0.9 V   1.0 V
+==========================  ======  ======  ======  ======  ======  ======  ======
+none                        +2.552  +2.260  +2.030  +1.659  +1.331  +1.477  +1.148
+minbreak 0.3 ns, 200 ns     +4.894  +2.933  +2.162  +1.760  +1.796  +1.554  +1.207
+minbreak 0.3 ns, 50 ns      +4.883  +2.939  +2.155  +1.757  +1.804  +1.594  +1.286
+0.4 ns tap bridges          +4.601  +2.870  +2.198  +1.774  +1.355  +1.493  +1.292
+==========================  ======  ======  ======  ======  ======  ======  ======
+
+``minbreak`` 0.3 ns took a quarter of the points out and moved the line
+edges. With the 200 ns ceiling the post failed at every corner ("vg side of
+C1 and C2 to the reset took 3.48 ns against the 3.17 ns slot" at tt, 0.25 ns
+allowed), and the 0.4 V level with 10 ns edges at ff_hot read 4.89 mV
+against the 4 mV row. ngspice's transient loop drops a breakpoint, and does
+not cut the step for an event, within ``minbreak`` of the last time point.
+The 10 ns lines start their turn-off ramps 0.25 ns after the sequencer's
+edge, which itself comes 10 ps after the time point where its tap crossed,
+so those ramps can start a step late. The tap bridges' 10 ps edges lose
+their ends as well, so a tap can reach the RTL up to a tenth of the previous
+step late. With 0.4 ns tap bridges the post passed at tt but failed at
+ff_hot, and the levels still moved by up to 2 mV.
+
+In the direct run of the mended deck a frame took 1,615 points at tt, about
+115 at each of the twelve clock edges at which SC lines switch (about 30 ns
+of line edges each) and 18 at each of the other twelve. 20 of the run's 197
+clock edges, all rising, had no time point at the end of their 1 ns ramp.
+The pulse source did not set that breakpoint, the step after the edge's
+start was a tenth of the step before it, and the RTL saw the edge 4.5 ns
+late. With the 200 ns ceiling the same edges came 4.6 to 17.7 ns late, so
+the ceiling stays at 50 ns. 10 ns clock edges at the same mid-swing times
+moved a level by 0.91 mV. A PWL clock repeating every 500 ns kept the levels
+within 0.05 mV but still lost 13 edge ends and took 41 more points. A clock
+from a ring of one XSPICE gate through a ``dac_bridge``, which would set
+both breakpoints of every edge, was dropped. With a NOR gate the run stopped
+in the event-driven operating point ("Too many iteration passes"), and with
+a NAND gate and an inverting bridge its operating point failed and valid
+never fell. Neither was traced further, nor was the cause of the lost
+breakpoints in the pulse source.
+
+The 200 ns ceiling, run with ``minbreak`` at 2.5 ps (below every breakpoint
+pair of this deck), kept every level within 0.1 mV at tt but took out only
+2.3% of the points and made the late clock edges later, so it was not kept.
+The core bench keeps its 12,265, 12,169 and 12,554 points.
+
+Subtractor bench with merged breakpoints
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole-chain bench now sets ``minbreak`` 0.3 ns, as the extract benches
+do, and keeps its 50 ns step ceiling and its ``chgtol`` of 1e-14. Each run
+below is ``signoff sim signoff/vtmon.toml subtractor --samples 0``, the
+corners as named, on the unchanged sequencer and the extracted core. The
+first column is the deck of commit 3a80eb9, the second a development copy of
+it with ``minbreak`` 0.3 ns and the extract benches' 200 ns ceiling, and the
+third the deck of commit 8f84bd3 (``minbreak`` 0.3 ns alone; its runs were
+of the same deck before a comment was reworded).
+
+===========  ===========  =============  ==============
+level        3a80eb9      with 200 ns    8f84bd3
+===========  ===========  =============  ==============
+**tt**
+0.4 V        +0.312       -0.303         +0.300
+0.5 V        -0.037       -0.267         -0.173
+0.6 V        +0.065       -0.055         -0.075
+0.7 V        -0.024       +0.029         +0.025
+0.8 V        -0.101       -0.185         -0.191
+0.9 V        -0.374       -0.512         -0.407
+1.0 V        -0.621       -0.587         -0.721
+points       19,902       17,199         17,409
+analysis     154.0 s      165.4 s        165.4 s
+**ss_cold**
+0.4 V        +0.340       +0.387         +0.378
+0.5 V        +0.294       +0.308         +0.310
+0.6 V        +0.307       +0.372         +0.326
+0.7 V        +0.180       +0.276         +0.245
+0.8 V        +0.010       +0.121         +0.113
+0.9 V        -0.056       +0.212         +0.106
+1.0 V        -0.102       -0.059         -0.091
+points       19,681       17,532         17,751
+analysis     150.6 s      152.5 s        162.4 s
+**ff_hot**
+0.4 V        -0.105       -0.019         -0.146
+0.5 V        -0.412       -0.322         -0.357
+0.6 V        -0.748       -0.675         -0.721
+0.7 V        -1.061       -1.065         -1.068
+0.8 V        -1.933       -1.704         -1.760
+0.9 V        -2.323       -1.945         -1.987
+1.0 V        -2.183       -2.194         -2.148
+points       20,295       17,136         17,296
+analysis     160.5 s      167.4 s        178.3 s
+===========  ===========  =============  ==============
+
+The deck of commit 3a80eb9 ran at tt on that commit and at ss_cold and
+ff_hot on commit fb5fc9b, which changed only the core bench. Its points and
+error_mv are those recorded for commit eca6391 (see "Ready one frame
+earlier"). The runs shared the machine with two to six runs of other work,
+so the seconds compare loosely.
+
+The 200 ns ceiling moved the 0.4 V level at tt by 0.62 mV, and it was
+dropped. ``minbreak`` alone took out 12.5%, 9.8% and 14.8% of the points
+(7,422 of 59,878 over the three corners), and the row stays met with 0.721,
+0.378 and 2.148 mV. Five levels moved by more than 0.1 mV: 0.5 and 0.6 V at
+tt by 0.14 mV, 0.8 V at ss_cold and ff_hot by 0.103 and 0.17 mV, and 0.9 V
+at ss_cold and ff_hot by 0.16 and 0.34 mV. The others moved by at most 0.100
+mV (1.0 V at tt). The merged breakpoints are those of the line bridges' 200
+ps edges and of the tap crossings, so the sequencer's lines reach the
+drivers at slightly different time points.
+
+To judge these moves, the run folders of the 3a80eb9 deck at ss_cold and
+ff_hot ran again with ngspice alone and ``chgtol`` 1e-15 (development
+copies, read by tools/subtractor_post.tcl):
+
+=======  =================  =================  =================
+level    ss_cold, 1e-15     3a80eb9            8f84bd3
+=======  =================  =================  =================
+0.4 V    +1.501             +0.340             +0.378
+0.5 V    +0.990             +0.294             +0.310
+0.6 V    +0.386             +0.307             +0.326
+0.7 V    -0.020             +0.180             +0.245
+0.8 V    -0.634             +0.010             +0.113
+0.9 V    -1.179             -0.056             +0.106
+1.0 V    -1.596             -0.102             -0.091
+=======  =================  =================  =================
+
+=======  =================  =================  =================
+level    ff_hot, 1e-15      3a80eb9            8f84bd3
+=======  =================  =================  =================
+0.4 V    -0.363             -0.105             -0.146
+0.5 V    -0.606             -0.412             -0.357
+0.6 V    -0.568             -0.748             -0.721
+0.7 V    -0.609             -1.061             -1.068
+0.8 V    -0.885             -1.933             -1.760
+0.9 V    -1.393             -2.323             -1.987
+1.0 V    -1.947             -2.183             -2.148
+=======  =================  =================  =================
+
+The runs with 1e-15 took 33,084 and 32,078 time points (271.9 and 273.8 s)
+and gave an error_mv of 1.596 and 1.947 mV. Both decks therefore miss the
+tighter tolerance by up to 1.5 mV at ss_cold (1.0 V) and 1.05 mV at ff_hot
+(0.8 V), far more than the 0.3 mV estimated at tt in "Charge tolerance and
+the line buffers". The moves from the merged breakpoints (0.34 mV at most)
+lie well inside that, and at ff_hot the new deck comes closer to the 1e-15
+run at five of the seven levels. At ss_cold the row reads 0.340 mV (0.378 mV
+with the new deck) where the tighter tolerance gives 1.596 mV, so the row's
+4 mV still holds, but with less margin than the sign-off's figure shows. The
+tt corner was not run with 1e-15.
+
+Points after the changes
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+=========================  ==========  ==========  ==========
+time points                tt          ss_cold     ff_hot
+=========================  ==========  ==========  ==========
+core bench, before         12,265      12,169      12,554
+core bench, after          12,265      12,169      12,554
+whole chain, before        19,902      19,681      20,295
+whole chain, after         17,409      17,751      17,296
+=========================  ==========  ==========  ==========
+
+The two benches come to 89,444 points at the three corners, against 96,866
+before. The core bench's "before" is the mended deck, because the deck
+before it no longer passed.

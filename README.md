@@ -42,10 +42,10 @@ and run as an extracted netlist; every other block is simulated from its
 schematic. The figures below were printed by `signoff sim`, the worst of
 tt, ss_cold and ff_hot unless a corner is named, on the extracted core where
 the row runs through it. The whole-circuit rows (extraction errors, ready,
-supply current, DUT node range and edge spacing) and the subtractor row come
-from commit 5643aae, the amplifier and driver rows from commit f166ee7 and
-the others from commit 72fcd6e. The core, drivers and slot taps are the same
-in all three. `signoff/pending` lists every row that
+supply current, DUT node range and edge spacing) come from commit 5643aae,
+the subtractor row from commit 8f84bd3, the amplifier and driver rows from
+commit f166ee7 and the others from commit 72fcd6e. The core, drivers and
+slot taps are the same in all of them. `signoff/pending` lists every row that
 is not met yet, with its reason, and the design notes explain each.
 
 | row | limit | figure | status |
@@ -55,8 +55,8 @@ is not met yet, with its reason, and the design notes explain each.
 | extraction error, long DUT 2/1 um | 10 mV | 0.57 mV (ss_cold, extracted core) | met |
 | extraction error, short DUT 0.3/0.13 um | 10 mV | 1.49 mV (ff_hot, extracted core) | met |
 | extraction error, 16 mismatch samples of the product DUT at tt | 10 mV | 0.42 mV (sample 11, extracted core) | met |
-| subtractor error, VGS1 = VGS2 from 0.4 to 1.0 V | 4 mV | 2.32 mV (ff_hot), 0.62 mV (tt), extracted core | met |
-| subtractor error of `sc_core` alone, 3 ns and 10 ns turn-off edges | 4 mV | 2.55 mV (ff_hot, extracted core; `signoff run signoff/vtmon_core.toml` at commit aa7aba9) | met |
+| subtractor error, VGS1 = VGS2 from 0.4 to 1.0 V | 4 mV | 2.15 mV (ff_hot), 0.72 mV (tt), extracted core | met |
+| subtractor error of `sc_core` alone, 3 ns and 10 ns turn-off edges | 4 mV | 2.55 mV (ff_hot, extracted core; `signoff run signoff/vtmon_core.toml` at commit 8f84bd3) | met |
 | copier ratio error | 2000 ppm | 31.8 ppm (tt) | met |
 | amplifier phase margin, transfer configuration | 55 deg min | 86.8 deg (ff_hot, extracted core) | met |
 | amplifier start-up error | 5 mV | 0.63 mV (ff_hot, extracted core) | met |
