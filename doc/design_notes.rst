@@ -2265,9 +2265,21 @@ mV (1.0 V at tt). The merged breakpoints are those of the line bridges' 200
 ps edges and of the tap crossings, so the sequencer's lines reach the
 drivers at slightly different time points.
 
-To judge these moves, the run folders of the 3a80eb9 deck at ss_cold and
-ff_hot ran again with ngspice alone and ``chgtol`` 1e-15 (development
-copies, read by tools/subtractor_post.tcl):
+To judge these moves, the run folders of the 3a80eb9 deck ran again with
+ngspice alone and ``chgtol`` 1e-15 (development copies, read by
+tools/subtractor_post.tcl):
+
+=======  =================  =================  =================
+level    tt, 1e-15          3a80eb9            8f84bd3
+=======  =================  =================  =================
+0.4 V    +0.503             +0.312             +0.300
+0.5 V    +0.519             -0.037             -0.173
+0.6 V    +0.142             +0.065             -0.075
+0.7 V    -0.349             -0.024             +0.025
+0.8 V    -0.500             -0.101             -0.191
+0.9 V    -0.792             -0.374             -0.407
+1.0 V    -0.950             -0.621             -0.721
+=======  =================  =================  =================
 
 =======  =================  =================  =================
 level    ss_cold, 1e-15     3a80eb9            8f84bd3
@@ -2293,16 +2305,17 @@ level    ff_hot, 1e-15      3a80eb9            8f84bd3
 1.0 V    -1.947             -2.183             -2.148
 =======  =================  =================  =================
 
-The runs with 1e-15 took 33,084 and 32,078 time points (271.9 and 273.8 s)
-and gave an error_mv of 1.596 and 1.947 mV. Both decks therefore miss the
-tighter tolerance by up to 1.5 mV at ss_cold (1.0 V) and 1.05 mV at ff_hot
-(0.8 V), far more than the 0.3 mV estimated at tt in "Charge tolerance and
-the line buffers". The moves from the merged breakpoints (0.34 mV at most)
-lie well inside that, and at ff_hot the new deck comes closer to the 1e-15
-run at five of the seven levels. At ss_cold the row reads 0.340 mV (0.378 mV
-with the new deck) where the tighter tolerance gives 1.596 mV, so the row's
-4 mV still holds, but with less margin than the sign-off's figure shows. The
-tt corner was not run with 1e-15.
+The runs with 1e-15 took 32,034, 33,084 and 32,078 time points (277.9, 271.9
+and 273.8 s) and gave an error_mv of 0.950, 1.596 and 1.947 mV at tt,
+ss_cold and ff_hot. Both decks therefore miss the tighter tolerance by up to
+0.56 and 0.69 mV at tt (0.5 V), 1.5 mV at ss_cold (1.0 V) and 1.05 mV at
+ff_hot (0.8 V), far more than the 0.3 mV estimated at tt in "Charge
+tolerance and the line buffers". The moves from the merged breakpoints (0.34
+mV at most) lie inside that. The new deck comes closer to the 1e-15 runs at
+three of the seven levels at tt and five at ff_hot. At ss_cold the row reads
+0.340 mV (0.378 mV with the new deck) where the tighter tolerance gives
+1.596 mV, so the row's 4 mV still holds, but with less margin than the
+sign-off's figure shows.
 
 Points after the changes
 ~~~~~~~~~~~~~~~~~~~~~~~~
