@@ -10,6 +10,9 @@ Copier ratio over one rotation, product DUT 0.5/0.35 um
 
 .option xtrtol=7
 
+* Merge breakpoints less than 0.3 ns apart, as the extract benches do
+.option minbreak=0.3n
+
 * Timing: supplies, enable and the end of the second calibration frame
 .param t_vdda=0.2u t_vddl=1.2u t_ramp=0.5u t_en=2.1u t_stop=22u
 
@@ -17,9 +20,9 @@ Copier ratio over one rotation, product DUT 0.5/0.35 um
 vvdda vdda 0 pwl(0 0 {t_vdda} 0 {t_vdda + t_ramp} {vdd})
 vvddl vddl 0 pwl(0 0 {t_vddl} 0 {t_vddl + t_ramp} {vddl})
 
-* Set a time point every 5 ns through both supply ramps, as the extract benches
-* do. With the sign-off's charge tolerance the ramp stopped with "timestep too
-* small" at iref at ff_hot and at the ff_wcs crossing.
+* Set time points through both supply ramps, as the extract benches do. With
+* the sign-off's charge tolerance the ramp stopped with "timestep too small" at
+* iref at ff_hot and at the ff_wcs crossing.
 .include step.inc
 rstep step 0 1meg
 
@@ -87,7 +90,7 @@ xcw_vcas vcas 0 cparasitic c=50f
 xcw_iref iref 0 cparasitic c=40f
 xcw_vcm vcm 0 cparasitic c=40f
 
-.tran 5n {t_stop} 0 50n uic
+.tran 5n {t_stop} 0 200n uic
 .control
 set num_threads=1
 set numdgt=10

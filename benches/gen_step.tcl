@@ -7,17 +7,23 @@ if {[llength $argv] > 0} {
     set folder [file normalize [lindex $argv 0]]
 }
 
-# Write a PWL source that toggles between 0 and 1 every spacing_ps for count
-# vertices, starting at delay, so that ngspice sets a breakpoint at each
-# vertex and never steps across one
-proc step_source {name node spacing_ps count delay} {
+# Write a PWL source that toggles between 0 and 1 at each vertex, starting at
+# delay, so that ngspice sets a breakpoint at each vertex and never steps
+# across one. Each segment is a spacing in ps and a count of vertices.
+proc step_source {name node segments delay} {
     set words {0 0}
-    for {set k 1} {$k <= $count} {incr k} {
-        set time [expr {$k * $spacing_ps}]
-        if {$time % 1000 == 0} {
-            lappend words "[expr {$time / 1000}]n" [expr {$k % 2}]
-        } else {
-            lappend words "${time}p" [expr {$k % 2}]
+    set time 0
+    set k 0
+    foreach segment $segments {
+        lassign $segment spacing_ps count
+        for {set n 0} {$n < $count} {incr n} {
+            incr time $spacing_ps
+            incr k
+            if {$time % 1000 == 0} {
+                lappend words "[expr {$time / 1000}]n" [expr {$k % 2}]
+            } else {
+                lappend words "${time}p" [expr {$k % 2}]
+            }
         }
     }
     set lines {}
@@ -44,12 +50,13 @@ proc write_include {path title body} {
     puts "gen_step: wrote [file tail $path]"
 }
 
-# Supply ramps: one vertex every 5 ns over the 1.5 us from the start of the
-# vdda ramp to the end of the vddl ramp
+# Supply ramps: one vertex every 10 ns over the first 400 ns of the vdda ramp,
+# where the drivers' latches and the keeper resolve, then one every 40 ns to
+# 20 ns before the end of the vddl ramp
 write_include [file join $folder step.inc] "Supply-ramp step source" \
-    [step_source vstep step 5000 300 "{t_vdda}"]
+    [step_source vstep step {{10000 40} {40000 27}} "{t_vdda}"]
 
 # Drivers bench: one vertex every 100 ps over 20 ns from each input edge
 write_include [file join $folder edge_marks.inc] "Edge-window step sources of the drivers bench" \
-    [join [list [step_source vmark_on mark_on 100 200 20n] \
-               [step_source vmark_off mark_off 100 200 1u]] "\n"]
+    [join [list [step_source vmark_on mark_on {{100 200}} 20n] \
+               [step_source vmark_off mark_off {{100 200}} 1u]] "\n"]

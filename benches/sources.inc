@@ -4,11 +4,13 @@
 vvdda vdda 0 pwl(0 0 {t_vdda} 0 {t_vdda + t_ramp} {vdd})
 vvddl vddl 0 pwl(0 0 {t_vddl} 0 {t_vddl + t_ramp} {vddl})
 
-* Set a time point every 5 ns through both supply ramps
+* Set a time point every 10 ns through the first 400 ns of the vdda ramp and
+* every 40 ns after it, to the end of the vddl ramp
 * Without these vertices the solver took long steps while the drivers' latches
 * and the keeper resolved, and two of the 25 extraction runs stopped with
-* "timestep too small" at iref. The source sits on its own node. A PWL sets
-* one breakpoint each 5 ns, where a pulse train set four.
+* "timestep too small" at iref. The source sits on its own node. Each vertex
+* costs about four points, so the vertices are dense only where the runs
+* stopped.
 .include step.inc
 rstep step 0 1meg
 

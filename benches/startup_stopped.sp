@@ -12,6 +12,9 @@ Start-up with the clock stopped, registers waking in a random state
 
 .option xtrtol=7
 
+* Merge breakpoints less than 0.3 ns apart, as the extract benches do
+.option minbreak=0.3n
+
 * Timing: supplies, then en rises with clk held low, and the run ends 2 us later
 .param t_vdda=0.2u t_vddl=1.2u t_ramp=0.5u t_en=2.1u t_end=4.1u
 
@@ -19,7 +22,7 @@ Start-up with the clock stopped, registers waking in a random state
 vvdda vdda 0 pwl(0 0 {t_vdda} 0 {t_vdda + t_ramp} {vdd})
 vvddl vddl 0 pwl(0 0 {t_vddl} 0 {t_vddl + t_ramp} {vddl})
 
-* Set a time point every 5 ns through both supply ramps, as the extract benches do
+* Set time points through both supply ramps, as the extract benches do
 .include step.inc
 rstep step 0 1meg
 
@@ -49,7 +52,7 @@ cready ready 0 10f
 * The IP
 xip vdda vddl 0 iref vcm clk en vout valid ready vtmon dut_w={dut_w} dut_l={dut_l}
 
-.tran 5n {t_end} 0 50n uic
+.tran 5n {t_end} 0 200n uic
 .control
 set num_threads=1
 save v(xip.vg) v(en) v(vddl) v(vdda) v(vout) v(iref)
