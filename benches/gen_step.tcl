@@ -51,10 +51,9 @@ proc write_include {path title body} {
 }
 
 # Supply ramps: one vertex every 10 ns over the first 400 ns of the vdda ramp,
-# where the drivers' latches and the keeper resolve, then one every 40 ns to
-# 20 ns before the end of the vddl ramp
+# where the drivers' latches and the keeper resolve. The vddl ramp needs none.
 write_include [file join $folder step.inc] "Supply-ramp step source" \
-    [step_source vstep step {{10000 40} {40000 27}} "{t_vdda}"]
+    [step_source vstep step {{10000 40}} "{t_vdda}"]
 
 # Drivers bench: one vertex every 100 ps over 20 ns from each input edge
 write_include [file join $folder edge_marks.inc] "Edge-window step sources of the drivers bench" \

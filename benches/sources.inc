@@ -4,13 +4,12 @@
 vvdda vdda 0 pwl(0 0 {t_vdda} 0 {t_vdda + t_ramp} {vdd})
 vvddl vddl 0 pwl(0 0 {t_vddl} 0 {t_vddl + t_ramp} {vddl})
 
-* Set a time point every 10 ns through the first 400 ns of the vdda ramp and
-* every 40 ns after it, to the end of the vddl ramp
+* Set a time point every 10 ns through the first 400 ns of the vdda ramp
 * Without these vertices the solver took long steps while the drivers' latches
 * and the keeper resolved, and two of the 25 extraction runs stopped with
 * "timestep too small" at iref. The source sits on its own node. Each vertex
-* costs about four points, so the vertices are dense only where the runs
-* stopped.
+* costs about four points, so the vertices cover only the stretch where the
+* runs stopped.
 .include step.inc
 rstep step 0 1meg
 

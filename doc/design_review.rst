@@ -198,8 +198,8 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
      - The product run ends two frames after ready and the check geometries
        one, the routing lines have plain level shifters (``lsh``), the supply
        ramps take their time points from a PWL with vertices 10 ns apart where
-       the latches resolve and 40 ns apart after that, and the design notes
-       hold the time table per stretch and block.
+       the latches resolve, and the design notes hold the time table per
+       stretch and block.
      - extract_product prints ``time_points`` and its analysis time. A
        charge tolerance of 1e-13 (the extracted VT moved by at most 0.31 mV)
        and the switch lines without kit buffers took extract_product at tt
