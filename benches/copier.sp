@@ -20,7 +20,7 @@ Copier ratio over one rotation, product DUT 0.5/0.35 um
 vvdda vdda 0 pwl(0 0 {t_vdda} 0 {t_vdda + t_ramp} {vdd})
 vvddl vddl 0 pwl(0 0 {t_vddl} 0 {t_vddl + t_ramp} {vddl})
 
-* Set time points through both supply ramps, as the extract benches do. With
+* Set time points through the vdda ramp, as the extract benches do. With
 * the sign-off's charge tolerance the ramp stopped with "timestep too small" at
 * iref at ff_hot and at the ff_wcs crossing.
 .include step.inc

@@ -22,7 +22,7 @@ Start-up with the clock stopped, registers waking in a random state
 vvdda vdda 0 pwl(0 0 {t_vdda} 0 {t_vdda + t_ramp} {vdd})
 vvddl vddl 0 pwl(0 0 {t_vddl} 0 {t_vddl + t_ramp} {vddl})
 
-* Set time points through both supply ramps, as the extract benches do
+* Set time points through the vdda ramp, as the extract benches do
 .include step.inc
 rstep step 0 1meg
 

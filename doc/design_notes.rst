@@ -2041,11 +2041,11 @@ Supply ramps and the block benches' points
 
 The step source of the supply ramps (see "Convergence in the supply ramp")
 now has its vertices 10 ns apart over the first 400 ns of the vdda ramp (0.2
-to 0.6 us) and 40 ns apart from there to 1.68 us, 67 vertices in place of
-300. Every vertex sets a breakpoint, after which the step starts again at a
-tenth of the last one, so a vertex costs three to five points whatever its
-spacing. The 5 ns source took about 900 points from 0 to 1.7 us, and the
-ramps now take about 370.
+to 0.6 us), 40 vertices in place of 300, and none in the vddl ramp. Every
+vertex sets a breakpoint, after which the step starts again at a tenth of
+the last one, so a vertex costs three to five points whatever its spacing.
+The 5 ns source took about 900 points from 0 to 1.7 us, and the ramps now
+take about 270.
 
 Each variant was tried in development copies of the three extract benches,
 kept outside the repository, that end at 2.2 us (after the enable edge) and
@@ -2055,23 +2055,24 @@ includes the crossings' configuration, first ``--corner tt,ss_cold,ff_hot
 --samples 0 -j 2`` on the product, long and short copies, then ``--corner tt
 --samples 16 -j 2`` on the product copy, which are the 25 runs of CI.
 
-===========================================  ========  ================  ===========
-step source                                  vertices  points to 1.7 us  runs through
-===========================================  ========  ================  ===========
-5 ns throughout (before), product copy only  300       894 to 907        3 of 3
-10 ns throughout                             150       688 to 701        25 of 25
-20 ns throughout                             75        393 to 410        24 of 25
-10 ns to 0.6 us, 20 ns after                 95        458 to 477        25 of 25
-10 ns to 0.6 us, 40 ns after (kept)          67        363 to 382        25 of 25
-===========================================  ========  ================  ===========
+===============================================  ========  ================  ===========
+step source                                      vertices  points to 1.7 us  runs through
+===============================================  ========  ================  ===========
+5 ns throughout (before), product copy only      300       894 to 907        3 of 3
+10 ns throughout                                 150       688 to 701        25 of 25
+20 ns throughout                                 75        393 to 410        24 of 25
+10 ns to 0.6 us, 20 ns after                     95        458 to 477        25 of 25
+10 ns to 0.6 us, 40 ns to 1.68 us                67        363 to 382        25 of 25
+10 ns to 0.6 us, none after (kept)               40        266 to 278        25 of 25
+===============================================  ========  ================  ===========
 
-The kept source also went through at the six crossing corners of the
+The last two also went through at the six crossing corners of the
 crossings' configuration (``--corner ss_cold_high,ss_hot,ff_hot_low,ss_bcs,
-ff_wcs,ss_cold_split``) in all three copies, with 364 to 378 points to 1.7 us.
-The lowest DUT node of every copy is the first step off 0 V at 50 ps, as
-before (+0.218 to +0.270 mV), except in the long DUT's copies at ff_hot,
-ff_hot_low and ff_wcs, where it comes at the end of the copy after en rose
-(+0.105 to +0.140 mV).
+ff_wcs,ss_cold_split``) in all three copies, the kept one with 267 to 277
+points to 1.7 us. In every copy of the kept source the lowest DUT node is
+the first step off 0 V at 50 ps, as before (+0.218 to +0.270 mV), except in
+the long DUT's copies at ff_hot, ff_hot_low and ff_wcs, where it comes at
+the end of the copy after en rose (+0.102 to +0.136 mV).
 
 Ramp stop with 20 ns vertices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2080,64 +2081,69 @@ With a vertex every 20 ns, the 15th mismatch sample of the product copy at
 tt stopped at 0.370 us with "timestep too small" at node vcm, while vdda was
 at 1.12 V. The stops of the first sign-off run (0.32 and 0.36 us) and of the
 copier bench (0.31 us) lie in the same stretch, where the drivers' latches
-and the keeper resolve. No copy stopped in the vddl ramp at 20 or 40 ns. The
-fix keeps a vertex every 10 ns over the first 400 ns of the vdda ramp and
-spaces them 40 ns apart after it.
+and the keeper resolve. No copy stopped in the vddl ramp, with vertices 20 or
+40 ns apart or with none. The fix keeps a vertex every 10 ns over the first
+400 ns of the vdda ramp and drops the rest.
 
 Whole runs
 ~~~~~~~~~~
 
 ``signoff sim signoff/vtmon.toml extract_product copier startup_stopped
---corner tt,ss_cold,ff_hot --samples 0 -j 2`` ran on commit 3a80eb9 (before)
-and on commit 4c4b086 (after: the kept step source, and minbreak 0.3 ns and
-a 200 ns step ceiling in the copier and start-up benches), one after the
-other. The machine was more loaded during the later run, so its seconds do
-not compare.
+--corner tt,ss_cold,ff_hot --samples 0 -j 2`` ran three times, one run after
+the other: on commit 3a80eb9 (before), on commit 4c4b086 (vertices 10 ns
+apart to 0.6 us and 40 ns apart to 1.68 us) and on commit ed34fd1 (the kept
+source). The two later commits also set minbreak 0.3 ns and a 200 ns step
+ceiling in the copier and start-up benches. The machine was more loaded
+during the later runs, so their seconds do not compare.
 
-==================  ==========  ==========  ==========  ==========  ==========  ==========
-extract_product     tt before   tt after    ss_cold     ss_cold     ff_hot      ff_hot
-                                            before      after       before      after
-==================  ==========  ==========  ==========  ==========  ==========  ==========
-time_points         9,175       8,640       9,066       8,530       8,251       7,720
-analysis_s          207.6       238.6       212.2       228.3       213.9       222.5
-vt_ext_mv           282.785     282.785     377.286     377.286     177.500     177.500
-error_mv            0.300       0.300       0.068       0.068       0.826       0.826
-dut_min_v           +0.249 mV   +0.249 mV   +0.232 mV   +0.232 mV   +0.267 mV   +0.267 mV
-dut_max_v           0.617 V     0.617 V     0.682 V     0.682 V     0.536 V     0.536 V
-ready_cycles        38.303      38.303      38.303      38.303      38.303      38.303
-ready_error_mv      0.395       0.395       0.315       0.315       0.219       0.219
-supply_ua           117.46      117.46      95.12       95.12       151.69      151.69
-==================  ==========  ==========  ==========  ==========  ==========  ==========
+================  ======  ==========  =========  ========  =========  =========  ============  ==============  =========
+extract_product   points  analysis_s  vt_ext_mv  error_mv  dut_min_v  dut_max_v  ready_cycles  ready_error_mv  supply_ua
+================  ======  ==========  =========  ========  =========  =========  ============  ==============  =========
+tt, before        9,175   207.6       282.785    0.300     +0.249 mV  0.617 V    38.303        0.395           117.46
+tt, 4c4b086       8,640   238.6       282.785    0.300     +0.249 mV  0.617 V    38.303        0.395           117.46
+tt, ed34fd1       8,538   219.3       282.785    0.300     +0.249 mV  0.617 V    38.303        0.395           117.46
+ss_cold, before   9,066   212.2       377.286    0.068     +0.232 mV  0.682 V    38.303        0.315           95.12
+ss_cold, 4c4b086  8,530   228.3       377.286    0.068     +0.232 mV  0.682 V    38.303        0.315           95.12
+ss_cold, ed34fd1  8,428   215.8       377.286    0.068     +0.232 mV  0.682 V    38.303        0.315           95.12
+ff_hot, before    8,251   213.9       177.500    0.826     +0.267 mV  0.536 V    38.303        0.219           151.69
+ff_hot, 4c4b086   7,720   222.5       177.500    0.826     +0.267 mV  0.536 V    38.303        0.219           151.69
+ff_hot, ed34fd1   7,621   226.1       177.500    0.826     +0.267 mV  0.536 V    38.303        0.219           151.69
+================  ======  ==========  =========  ========  =========  =========  ============  ==============  =========
 
-Every figure is unchanged to the digits printed, because the frames start
-long after the ramps. Each whole extract run loses 531 to 536 points, about
-13,400 over the 25 runs of CI. The check geometries were run whole only as
-development copies to 2.2 us (above).
+Every figure of extract_product is unchanged to the digits printed (vt_ext_mv
+to 0.001 mV at each corner), because the frames start long after the ramps. With the kept source each whole run has 630 to
+638 fewer points. The check geometries and the mismatch samples were run
+only as the copies to 2.2 us, which lose about 630 points each as well, so
+the 25 extract runs of CI lose about 15,900.
 
 The copier and start-up benches took the 0.3 ns minbreak and the 200 ns
 ceiling of the extract benches (see "Points a frame") together with the new
 step source. Their ceiling had been 50 ns.
 
-==========================  ==========  ==========  ==========  ==========  ==========  ==========
-block bench                 tt before   tt after    ss_cold     ss_cold     ff_hot      ff_hot
-                                                    before      after       before      after
-==========================  ==========  ==========  ==========  ==========  ==========  ==========
-copier time_points          6,030       4,660       6,177       4,462       5,895       4,302
-copier analysis_s           92.2        101.2       107.9       88.7        100.8       107.2
-ratio_ppm                   14.25       13.91       2.73        2.78        18.51       21.76
-refresh_residual_ppm        44.7        35.3        88.9        76.2        23.6        16.9
-startup_stopped points      1,435       399         1,456       408         1,440       391
-startup_stopped analysis_s  15.3        5.9         18.5        7.2         17.7        8.0
-dut_min_v                   +0.249 mV   +0.249 mV   +0.232 mV   +0.232 mV   +0.267 mV   +0.267 mV
-dut_max_v                   0.421 V     0.413 V     0.514 V     0.511 V     0.297 V     0.292 V
-==========================  ==========  ==========  ==========  ==========  ==========  ==========
+================  =============  ==========  =========  ============  ==============  ==========  =========  =========
+corner, run       copier points  analysis_s  ratio_ppm  residual_ppm  startup points  analysis_s  dut_min_v  dut_max_v
+================  =============  ==========  =========  ============  ==============  ==========  =========  =========
+tt, before        6,030          92.2        14.25      44.7          1,435           15.3        +0.249 mV  0.421 V
+tt, 4c4b086       4,660          101.2       13.91      35.3          399             5.9         +0.249 mV  0.413 V
+tt, ed34fd1       4,557          91.2        13.92      35.3          281             5.3         +0.249 mV  0.413 V
+ss_cold, before   6,177          107.9       2.73       88.9          1,456           18.5        +0.232 mV  0.514 V
+ss_cold, 4c4b086  4,462          88.7        2.78       76.2          408             7.2         +0.232 mV  0.511 V
+ss_cold, ed34fd1  4,360          102.0       2.80       76.2          292             6.2         +0.232 mV  0.511 V
+ff_hot, before    5,895          100.8       18.51      23.6          1,440           17.7        +0.267 mV  0.297 V
+ff_hot, 4c4b086   4,302          107.2       21.76      16.9          391             8.0         +0.267 mV  0.292 V
+ff_hot, ed34fd1   4,203          111.6       21.73      16.9          275             4.9         +0.267 mV  0.292 V
+================  =============  ==========  =========  ============  ==============  ==========  =========  =========
 
 The copier's ratio moved by at most 3.3 ppm against its 2000 ppm row, and
-every row of the three benches was met. At commit 4c4b086 the copier also
-went through the ramps at the ff_wcs crossing, where it had stopped before
-its step source, and at ss_cold_high (``signoff sim`` of the scratch
-configuration, ``--corner ff_wcs,ss_cold_high``), with 4,707 and 4,860 points
-and ratios of 29.45 and 24.82 ppm. The copier saves about 4,700 points
-over its three corners and startup_stopped about 3,100, so CI loses about
-21,000 points in all. The share of the copier's saving that comes from the
-step source alone and from the two options was not run apart.
+every row of the three benches was met. With the kept source the copier has
+about 5,000 fewer points over its three corners and startup_stopped about
+3,500, so CI loses about 24,000 points in all. The share of the copier's
+saving that comes from the step source and from the two options was not run
+apart.
+
+The copier also went through the ramps at the ff_wcs crossing, where it had
+stopped before it had a step source, and at ss_cold_high (``signoff sim`` of
+the scratch configuration, ``--corner ff_wcs,ss_cold_high --samples 0 -j
+2``). It took 4,707 and 4,860 points at commit 4c4b086 and 4,609 and 4,758
+at commit ed34fd1, with ratios of 29.45 and 24.82 ppm, then 29.47 and 24.89
+ppm.
