@@ -1946,8 +1946,10 @@ same, clock edges 5 ns                    283.067, 10,737                       
 ========================================  ==================  ==================  ==================
 
 Only minbreak 0.3 ns with the 200 ns ceiling kept the extracted VT within
-0.1 mV at the three corners (-0.001, +0.077 and +0.090 mV), and it is now in
-benches/extract_body.inc, so the long and short DUTs take it too. The 5 ns
+0.1 mV at the three corners (-0.001, +0.077 and +0.090 mV), and it went into
+benches/extract_body.inc, so the long and short DUTs take it too. The
+ceiling was later set back to 50 ns (see "Step ceiling and the reference
+sweep"). The 5 ns
 clock edges moved the VT by +0.28 mV at tt and +0.75 mV at ff_hot and gave
 ff_hot more points, and were dropped. The cause of that move was not traced.
 The two settings of the kept change were not run apart.
@@ -2444,3 +2446,175 @@ the scratch configuration, ``--corner ff_wcs,ss_cold_high --samples 0 -j
 2``). It took 4,707 and 4,860 points at commit 4c4b086 and 4,609 and 4,758
 at commit ed34fd1, with ratios of 29.45 and 24.82 ppm, then 29.47 and 24.89
 ppm.
+
+Time points of the whole sign-off
+---------------------------------
+
+``make timepoints`` (``tools/timepoints.tcl``) reads the ``run.log`` beside
+every ``run.sp`` under the folders of the last ``signoff run`` of both
+configurations and prints bench, runs, time points, frequency points and
+analysis seconds with their sums. A log with no ``time_points`` (or, for the
+AC run of amp_loop, ``frequency_points``) or no "Total analysis time" fails
+it, as does a garbled figure. Fault runs are counted under "BENCH, fault
+NAME". ``make test`` runs it after the sign-off, so CI prints the table.
+
+Before: ``signoff run`` of both configurations at commit 7afee27, the first
+commit at which every bench prints its points, on 8 cores:
+
+======================================  ====  ===========  ==========
+bench                                   runs  time points  analysis s
+======================================  ====  ===========  ==========
+amp_loop                                3     0            21.7
+amp_startup                             3     9,957
+amp_startup, fault startup_cap_missing  3     9,954
+copier                                  3     19,507       404.9
+drivers                                 3     120,060      42.9
+extract_long                            3     31,868       710.7
+extract_product                         19    235,770      5,662.5
+extract_short                           3     31,936       715.9
+startup_stopped                         3     17,406       156.8
+subtractor (vtmon)                      3     81,446       706.8
+subtractor (vtmon_core, whole chain)    3     81,445       720.2
+all                                     49    639,349      9,142.4
+======================================  ====  ===========  ==========
+
+amp_loop is an AC run with 1,686 frequency points, and the 21.7 s are the
+three amplifier benches' together. The sum is above the "about 500,000" of
+the whole runs and the subtractor
+bench alone, because the drivers bench, whose 10 ps step ceiling gave 40,020
+points a run, had not been counted.
+
+After: the clean-clone CI run of commit d3f1c1c on 8 cores (``CI=true bash
+.ci/run`` with an empty HOME), whose ``make timepoints`` printed:
+
+==========  ======================================  ====  ===========  ===========  ==========
+config      bench                                   runs  time points  freq points  analysis s
+==========  ======================================  ====  ===========  ===========  ==========
+vtmon       amp_loop                                3     0            1,686        5.2
+vtmon       amp_startup                             3     701          0            0.7
+vtmon       amp_startup, fault startup_cap_missing  3     575          0            0.5
+vtmon       copier                                  3     13,120       0            243.5
+vtmon       drivers                                 3     6,573        0            2.2
+vtmon       extract_long                            3     21,199       0            513.1
+vtmon       extract_product                         19    169,240      0            3,754.7
+vtmon       extract_short                           3     21,174       0            513.5
+vtmon       startup_stopped                         3     848          0            11.3
+vtmon       subtractor                              3     50,386       0            483.0
+vtmon_core  subtractor                              3     36,988       0            113.6
+all                                                 49    320,804      1,686        5,641.4
+==========  ======================================  ====  ===========  ===========  ==========
+
+Where the points went:
+
+- drivers: a 50 ps resolution with a 5 ns ceiling and breakpoints every
+  100 ps for 20 ns after each input edge (``benches/edge_marks.inc``,
+  generated by ``benches/gen_step.tcl``; ``make check-levels`` checks that
+  it matches its generator), in place of a 10 ps ceiling throughout. The
+  edges came within 0.01 ns of a 10 ps run.
+- amp_startup: stepped by its truncation error under a 100 ns ceiling, in
+  place of the 5 ns print step that bounded it before; ``error_mv`` is
+  unchanged to the digits printed (0.5715, 0.4744 and 0.6299 mV) and the
+  planted fault still fails the row in its patched copy (45.96, 520.6 and
+  130.6 mV).
+- vtmon_core: the bench of the core alone (see "Core bench on the core
+  alone"), 36,988 points against 81,445.
+- subtractor (vtmon): levels from the first calibration frame and ready one
+  frame earlier (see "Subtractor bench from the first calibration frame" and
+  "Ready one frame earlier"), then the breakpoint merge (see "Subtractor
+  bench with merged breakpoints").
+- The extract benches: ready one frame earlier, the breakpoint merge (see
+  "Points a frame"; its 200 ns ceiling was taken out again, see below) and
+  the thinner step source of the supply ramps (see "Supply ramps and the
+  block benches' points").
+- copier and startup_stopped: the routing lines through the plain drivers
+  alone (``routing_drivers``; the SC lines' drivers are not in the copier
+  bench), the breakpoint merge, a 200 ns ceiling and the thinner step
+  source.
+
+The points fell by 50% and the analysis seconds by 38%: a point of the
+whole circuit now costs more, because the points taken out were mostly the
+cheap ones between edges.
+
+Step ceiling and the reference sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+"Points a frame" kept a 200 ns step ceiling with ``minbreak`` 0.3 ns in
+benches/extract_body.inc. In its own runs (commit ffc8831 against 8b3d106)
+the extracted VT moved by -0.001, +0.077 and +0.090 mV, but ``error_mv``
+moved by +0.180, +0.045 and +0.108 mV at tt, ss_cold and ff_hot: the
+regression reference, read from the reference sweep at the end of the same
+transient, rose by 0.18 mV at tt and 0.20 mV at ff_hot, because the sweep's
+VGS at ID followed the longer steps. The ceiling went back to 50 ns (commit
+4be9cd0) with ``minbreak`` kept. In the CI run of commit d3f1c1c the
+references are again those of commit 8b3d106 to 0.001 mV (282.906, 377.188
+and 178.128 mV for the product DUT).
+
+Figures of the locked rows before and after
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted VT in mV from ``signoff run`` at commit 7afee27 (before) and
+from the CI run of commit d3f1c1c (after), with the same references:
+
+=========  ========  ========  ========  ========  ========  ========
+DUT        tt        tt        ss_cold   ss_cold   ff_hot    ff_hot
+           before    after     before    after     before    after
+=========  ========  ========  ========  ========  ========  ========
+product    282.786   282.772   377.210   377.341   177.410   177.427
+long       213.804   213.790   295.545   295.666   121.724   121.654
+short      423.168   423.146   518.302   518.438   316.497   316.555
+=========  ========  ========  ========  ========  ========  ========
+
+At tt and ff_hot every move is within 0.07 mV. At ss_cold all three DUTs
+moved by +0.12 to +0.14 mV, so ``error_mv`` went from 0.022 to 0.153 mV
+(product), 0.571 to 0.692 mV (long) and 1.036 to 0.900 mV (short).
+A development copy of commit d3f1c1c without the ``.option minbreak=0.3n``
+line of benches/extract_body.inc, run alone through ``signoff sim
+signoff/vtmon.toml extract_product --corner ss_cold --samples 0`` after the
+CI runs, gave 377.210 mV (``error_mv`` 0.022, 9,890 points against 8,865),
+exactly the figure before. The move at ss_cold therefore comes from the
+breakpoint merge, which places the steps through the line edges differently
+(see "Line edges moved by merged breakpoints"), and not from the circuit.
+With the 200 ns ceiling it had been +0.077 mV. It is 0.03 mV beyond the
+0.1 mV that the merge was meant to keep to, at one corner, against a 10 mV
+row, and taking the merge out would add about 1,000 points to each of the 25
+extract runs, so it stays. The long and short DUTs were not run without it.
+
+The other rows, after (CI run of commit d3f1c1c) against the runs named:
+the worst mismatch sample is still sample 11, 0.411 mV against 0.415 mV
+(see "Ready one frame earlier"); ``ready_error`` 0.164 mV at tt against
+0.199 mV; supply current 117.45 uA at tt, as before; the DUT node from
++0.050 mV to 0.787 V, as before; the subtractor 0.659, 0.375 and 2.206 mV
+at tt, ss_cold and ff_hot against 0.721, 0.378 and 2.148 mV at commit
+8f84bd3 (see "Subtractor bench with merged breakpoints"); the drawn core
+alone 2.282, 1.887 and 2.552 mV, as in "Core bench on the core alone"; the
+amplifier rows unchanged; the copier 13.92, 2.80 and 21.73 ppm against
+31.82, 2.87 and 19.08 ppm before the routing lines took the plain drivers
+alone, within its noise of a few tens of ppm against the 2000 ppm row.
+
+The budget
+~~~~~~~~~~
+
+CI's ngspice runs take 320,804 time points, 7% above the 300,000 aimed at.
+Three changes aimed at the points of the whole runs were recorded, each
+with the extracted VT against the deck before it: the breakpoint merge
+("Points a frame"), the 200 ns ceiling (taken out again, above) and the
+thinner supply-ramp source ("Supply ramps and the block benches' points").
+Ready one frame earlier and the subtractor bench's start (above) took out
+frames. What is left is mostly the line and clock edges of each frame,
+which the extracted VT follows to a few tenths of a mV: every change tried
+that moved an edge's timing or shape moved it by 0.28 to 0.75 mV. The
+budget stays in ``signoff/pending`` as ``time_point_budget`` with its best
+figure. The mismatch samples, corners and strobes are all kept.
+
+Sign-off run time on two cores
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A clean-clone CI run of commit d3f1c1c pinned to two cores (``taskset -c
+0,1 bash .ci/run`` with an empty HOME and nothing else running) was green
+in 59 min 48 s of wall time and 118.5 CPU-minutes, with the same 320,804
+time points and 7,231.2 s of analysis, against 5,641.4 s in the 8-core run
+of the same commit, which took 12 min 29 s and 93.3 CPU-minutes. The
+analysis seconds of one run are not comparable across machines and loads;
+the time points are. The two-core run is 15 minutes inside the 75 aimed at
+and 30 inside CI's 90, which is the room for the model, logic and flow
+benches.

@@ -118,7 +118,10 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
        and 12,552 points at tt in ``signoff sim`` after the charge tolerance
        and the line buffers changed (715.0 s and 21,292 points in the CI run
        of commit f29f3b1), within the 400 s budget and the 300 s aimed at.
-       CI's CPU time is printed by .ci/run and recorded in the design notes.
+       In the clean-clone CI run of commit d3f1c1c it took 8,977 points and
+       207.8 s at tt. CI's CPU time is printed by .ci/run, and ``make
+       timepoints`` prints every run's points (design notes, "Time points of
+       the whole sign-off").
    * - DR11
      - A fully driven HV switch at vdda = 3.6 V sees 3.6 V from gate to
        source, 9% above the process specification.
@@ -205,7 +208,11 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
        and the switch lines without kit buffers took extract_product at tt
        from 21,292 to 12,552 time points (715 s in the CI run of f29f3b1, 289 s
        in a development run). CI prints its CPU time, and the design notes
-       record it.
+       record it. After the breakpoint merge, the thinner ramp source, ready
+       one frame earlier and the core bench on the core alone, CI's ngspice
+       runs took 320,804 time points (639,349 at commit 7afee27) and
+       a clean-clone CI run pinned to two cores took 59 min 48 s (design notes, "Time points of the whole sign-off"). The
+       300,000-point budget stays pending (``time_point_budget``).
    * - DR15
      - Plain level shifters on 24 routing lines save at most 216 of about 795
        devices, so the first revised budget of 300 s cannot be met by them

@@ -39,42 +39,46 @@ configurations):
 
 The subtracting amplifier, its switches and capacitors (`sc_core`) are drawn
 and run as an extracted netlist; every other block is simulated from its
-schematic. The figures below were printed by `signoff sim`, the worst of
-tt, ss_cold and ff_hot unless a corner is named, on the extracted core where
-the row runs through it. The whole-circuit rows (extraction errors, ready,
-supply current, DUT node range and edge spacing) come from commit 5643aae,
-the subtractor row from commit 8f84bd3, the amplifier and driver rows from
-commit f166ee7 and the others from commit 72fcd6e. The core, drivers and
-slot taps are the same in all of them. `signoff/pending` lists every row that
-is not met yet, with its reason, and the design notes explain each.
+schematic. The figures below were printed by the clean-clone CI run of
+commit d3f1c1c (`signoff run` of both configurations), the worst of tt,
+ss_cold and ff_hot unless a corner is named, on the extracted core where the
+row runs through it. The driver edge at the ss_hot crossing comes from
+`make crossings` and the extraction floor from `make floor`.
+`signoff/pending` lists every row that is not met yet, with its reason, and
+the design notes explain each.
 
 | row | limit | figure | status |
 |---|---|---|---|
-| function_tt, product DUT at tt | 10 mV | 0.12 mV (extracted core) | met |
-| extraction error, product DUT 0.5/0.35 um | 10 mV | 0.72 mV (ff_hot, extracted core) | met |
-| extraction error, long DUT 2/1 um | 10 mV | 0.57 mV (ss_cold, extracted core) | met |
-| extraction error, short DUT 0.3/0.13 um | 10 mV | 1.49 mV (ff_hot, extracted core) | met |
-| extraction error, 16 mismatch samples of the product DUT at tt | 10 mV | 0.42 mV (sample 11, extracted core) | met |
-| subtractor error, VGS1 = VGS2 from 0.4 to 1.0 V | 4 mV | 2.15 mV (ff_hot), 0.72 mV (tt), extracted core | met |
-| subtractor error of `sc_core` alone, 3 ns and 10 ns turn-off edges | 4 mV | 2.55 mV (ff_hot, extracted core; `signoff run signoff/vtmon_core.toml` at commit 8f84bd3) | met |
-| copier ratio error | 2000 ppm | 31.8 ppm (tt) | met |
+| function_tt, product DUT at tt | 10 mV | 0.13 mV (extracted core) | met |
+| extraction error, product DUT 0.5/0.35 um | 10 mV | 0.70 mV (ff_hot, extracted core) | met |
+| extraction error, long DUT 2/1 um | 10 mV | 0.69 mV (ss_cold, extracted core) | met |
+| extraction error, short DUT 0.3/0.13 um | 10 mV | 1.42 mV (ff_hot, extracted core) | met |
+| extraction error, 16 mismatch samples of the product DUT at tt | 10 mV | 0.41 mV (sample 11, extracted core) | met |
+| subtractor error, VGS1 = VGS2 from 0.4 to 1.0 V | 4 mV | 2.21 mV (ff_hot), 0.66 mV (tt), extracted core | met |
+| subtractor error of `sc_core` alone, 3 ns and 10 ns turn-off edges | 4 mV | 2.55 mV (ff_hot, extracted core; `signoff run signoff/vtmon_core.toml`, SIGNOFF PASS) | met |
+| copier ratio error | 2000 ppm | 21.7 ppm (ff_hot) | met |
 | amplifier phase margin, transfer configuration | 55 deg min | 86.8 deg (ff_hot, extracted core) | met |
 | amplifier start-up error | 5 mV | 0.63 mV (ff_hot, extracted core) | met |
 | cycles from en to ready | 128 | 38.3 | met |
-| output change after ready, at the sampler | 2 mV | 0.20 mV (tt) | met |
+| output change after ready, at the sampler | 2 mV | 0.16 mV (tt) | met |
 | supply current at tt | 500 uA | 117 uA | met |
 | DUT node, highest | 1.2 V | 0.79 V (short DUT, ss_cold) | met |
 | DUT node, lowest | 0 V | +0.050 mV (long DUT, ff_hot) | met |
-| start-up with clk stopped, DUT node | 0 to 1.2 V | 0.23 mV to 0.52 V (ss_cold) | met |
+| start-up with clk stopped, DUT node | 0 to 1.2 V | 0.23 mV to 0.51 V (ss_cold) | met |
 | phase driver turn-off edges | 3 to 10 ns | 5.2 to 7.0 ns (8.97 ns at the ss_hot crossing) | met |
-| least spacing of ordered switch edges | 2 ns (architecture) | 3.16 ns (short DUT, ff_hot) | met |
+| least spacing of ordered switch edges | 2 ns (architecture) | 3.37 ns (short DUT, ff_hot) | met |
 | extraction floor, worst geometry and corner | 5 mV budget | -2.99 mV (short DUT, ff_hot), from `make floor` | within budget |
 
 The mismatch row (16 samples of extract_product at tt) runs only in the
-whole sign-off. A clean-clone CI run takes about 25 minutes and 163
-CPU-minutes on 8 cores. `signoff run` writes the full table of rows,
-figures and corners to `build/signoff/vtmon/spec/table.md`, and
-`build/signoff/vtmon_core/` holds the drawn core's DRC, LVS and its row,
+whole sign-off. A clean-clone CI run of commit d3f1c1c took 12 min 29 s
+and 93 CPU-minutes on 8 cores, and 59 min 48 s pinned to two cores
+(`taskset -c 0,1 bash .ci/run`).
+`make timepoints`, which `make test` runs last, prints the time points and
+analysis seconds of every ngspice run of the last `signoff run`; CI's runs
+take 320,804 time points, above the 300,000 that the project aims at
+(`time_point_budget` in `signoff/pending`). `signoff run` writes the full
+table of rows, figures and corners to `build/signoff/vtmon/spec/table.md`,
+and `build/signoff/vtmon_core/` holds the drawn core's DRC, LVS and its row,
 which runs on a bench of the core alone (`benches/core.sp`) and ends
 `SIGNOFF PASS`.
 `make crossings` runs the block benches at the range crossings and writes
@@ -103,7 +107,7 @@ its table into the design notes.
 | `spice/` | the SPICE levels above the leaves (`sequencer.spice` and `drivers.spice` are generated by `spice/gen_levels.tcl`) |
 | `rtl/` | the sequencer |
 | `layout/` | the drawn core's KLayout script and the script of its picture |
-| `benches/` | one ngspice deck per bench |
+| `benches/` | one ngspice deck per bench, and their includes (`step.inc` and `edge_marks.inc` are generated by `benches/gen_step.tcl`) |
 | `tools/` | the reference regression and the measurements (Tcl) |
 | `tests/` | tests of the tools, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`vtmon.toml`, `vtmon_core.toml`), the locked limits and the pending list |
