@@ -137,6 +137,9 @@ let t6_db = db(t6)
 let t3_deg = 180 / pi * cph(t3)
 let t6_deg = 180 / pi * cph(t6)
 
+* Keep the loop gain for the datasheet's plot
+wrdata loop_gain.txt t3_db t3_deg t6_db t6_deg
+
 * Preset the crossings so that a failed meas stays visible
 let fu3 = -1
 let fu6 = -1

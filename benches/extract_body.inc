@@ -214,4 +214,7 @@ meas tran iref_max_v max v(iref) from=0 to=$&t_disable
 let sweep_start_s = t_disable + 2u
 echo "sweep_start_s = $&sweep_start_s"
 wrdata sweep.txt v(xip.vg) i(vsweepmeter)
+
+* Keep the output, valid and ready for the datasheet's start-up plot
+wrdata startup.txt v(vout) v(held) v(valid) v(ready) v(en)
 .endc

@@ -35,8 +35,8 @@ C {iopin.sym} -600 -680 0 0 {name=p27 lab=a4g}
 C {iopin.sym} -600 -640 0 0 {name=p28 lab=a4g_b}
 C {iopin.sym} -600 -600 0 0 {name=p29 lab=a4o}
 C {iopin.sym} -600 -560 0 0 {name=p30 lab=a4o_b}
-T {Amplifier} -400 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Mb1
+T {Amplifier} -40 -680 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 300 0 0 {name=Mb1
 l=4u
 w=10u
 ng=1
@@ -44,13 +44,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vbn}
-C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vbn}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {Mb1 10u/4u: reference diode, Ib = 5 uA at tt; L = 4u, so
-the vbn mirrors match at unequal VDS} -60 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=Mb2
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 140 0 0 {name=Mb2
 l=4u
 w=40u
 ng=4
@@ -58,12 +52,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=vbp}
-C {lab_pin.sym} 420 30 0 1 {name=l6 lab=degen}
-C {lab_pin.sym} 380 0 0 0 {name=l7 lab=vbn}
-C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-T {Mb2 40u/4u: 4 x Mb1: the VGS difference across Rb sets Ib} 340 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -300 0 0 {name=Mb3
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -460 0 0 {name=Mb3
 l=2u
 w=5u
 ng=1
@@ -71,13 +60,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -330 0 1 {name=l9 lab=vdda}
-C {lab_pin.sym} 420 -270 0 1 {name=l10 lab=vbp}
-C {lab_pin.sym} 380 -300 0 0 {name=l11 lab=vbp}
-C {lab_pin.sym} 420 -300 0 1 {name=l12 lab=vdda}
-T {Mb3 5u/2u: reference PMOS diode, gm/ID near 5
-for mirror matching, sets vbp} 340 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=Mb4
+C {sg13g2_pr/sg13_hv_pmos.sym} 160 -460 0 0 {name=Mb4
 l=2u
 w=5u
 ng=1
@@ -85,12 +68,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -330 0 1 {name=l13 lab=vdda}
-C {lab_pin.sym} 20 -270 0 1 {name=l14 lab=vbn}
-C {lab_pin.sym} -20 -300 0 0 {name=l15 lab=vbp}
-C {lab_pin.sym} 20 -300 0 1 {name=l16 lab=vdda}
-T {Mb4 5u/2u: mirrors Ib into Mb1} -60 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=Ms
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 -460 0 0 {name=Ms
 l=2u
 w=1u
 ng=1
@@ -98,13 +76,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -330 0 1 {name=l17 lab=vdda}
-C {lab_pin.sym} 820 -270 0 1 {name=l18 lab=vbn}
-C {lab_pin.sym} 780 -300 0 0 {name=l19 lab=start}
-C {lab_pin.sym} 820 -300 0 1 {name=l20 lab=vdda}
-T {Ms 1u/2u: start-up injector into vbn while start is low,
-long L limits the kick to about 1.5 uA} 740 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=Msd
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 -460 0 0 {name=Msd
 l=2u
 w=1u
 ng=1
@@ -112,13 +84,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 820 -30 0 1 {name=l21 lab=vdda}
-C {lab_pin.sym} 820 30 0 1 {name=l22 lab=start}
-C {lab_pin.sym} 780 0 0 0 {name=l23 lab=vbp}
-C {lab_pin.sym} 820 0 0 1 {name=l24 lab=vdda}
-T {Msd 1u/2u: pulls start to vdda once Ib flows, then
-carries no current (Ms off, no static path)} 740 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=Mvc
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -460 0 0 {name=Mvc
 l=5u
 w=1u
 ng=1
@@ -126,13 +92,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -330 0 1 {name=l25 lab=vdda}
-C {lab_pin.sym} 1220 -270 0 1 {name=l26 lab=vcas}
-C {lab_pin.sym} 1180 -300 0 0 {name=l27 lab=vcas}
-C {lab_pin.sym} 1220 -300 0 1 {name=l28 lab=vdda}
-T {Mvc 1u/5u: vcas branch: diode for the copier cascode
-gates at 2 uA, keeps both copier devices saturated at every corner} 1140 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=Mvn
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 300 0 0 {name=Mvn
 l=4u
 w=4u
 ng=1
@@ -140,12 +100,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -30 0 1 {name=l29 lab=vcas}
-C {lab_pin.sym} 1220 30 0 1 {name=l30 lab=vss}
-C {lab_pin.sym} 1180 0 0 0 {name=l31 lab=vbn}
-C {lab_pin.sym} 1220 0 0 1 {name=l32 lab=vss}
-T {Mvn 4u/4u: vcas branch: 0.4 x Mb1 sinks 2 uA} 1140 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -300 0 0 {name=Mpab
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 -460 0 0 {name=Mpab
 l=2u
 w=5u
 ng=1
@@ -153,12 +108,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 -330 0 1 {name=l33 lab=vdda}
-C {lab_pin.sym} 1620 -270 0 1 {name=l34 lab=ctrl_n}
-C {lab_pin.sym} 1580 -300 0 0 {name=l35 lab=vbp}
-C {lab_pin.sym} 1620 -300 0 1 {name=l36 lab=vdda}
-T {Mpab 5u/2u: feeds Ib into the NMOS stack} 1540 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=Mdn2
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 140 0 0 {name=Mdn2
 l=1u
 w=4u
 ng=1
@@ -166,12 +116,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 -30 0 1 {name=l37 lab=ctrl_n}
-C {lab_pin.sym} 1620 30 0 1 {name=l38 lab=stack_n}
-C {lab_pin.sym} 1580 0 0 0 {name=l39 lab=ctrl_n}
-C {lab_pin.sym} 1620 0 0 1 {name=l40 lab=vss}
-T {Mdn2 4u/1u: replica of Mcn at the same current} 1540 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 300 0 0 {name=Mdn1
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 300 0 0 {name=Mdn1
 l=2u
 w=10u
 ng=1
@@ -179,13 +124,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 270 0 1 {name=l41 lab=stack_n}
-C {lab_pin.sym} 1620 330 0 1 {name=l42 lab=vss}
-C {lab_pin.sym} 1580 300 0 0 {name=l43 lab=stack_n}
-C {lab_pin.sym} 1620 300 0 1 {name=l44 lab=vss}
-T {Mdn1 10u/2u: 1/8 replica of Mno: 40 uA quiescent output
-current through the translinear loop} 1540 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -300 0 0 {name=Mdp1
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -460 0 0 {name=Mdp1
 l=1u
 w=12.5u
 ng=1
@@ -193,12 +132,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 -330 0 1 {name=l45 lab=vdda}
-C {lab_pin.sym} 2020 -270 0 1 {name=l46 lab=stack_p}
-C {lab_pin.sym} 1980 -300 0 0 {name=l47 lab=stack_p}
-C {lab_pin.sym} 2020 -300 0 1 {name=l48 lab=vdda}
-T {Mdp1 12.5u/1u: 1/8 replica of Mpo} 1940 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=Mdp2
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -300 0 0 {name=Mdp2
 l=1u
 w=10u
 ng=1
@@ -206,12 +140,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 -30 0 1 {name=l49 lab=stack_p}
-C {lab_pin.sym} 2020 30 0 1 {name=l50 lab=ctrl_p}
-C {lab_pin.sym} 1980 0 0 0 {name=l51 lab=ctrl_p}
-C {lab_pin.sym} 2020 0 0 1 {name=l52 lab=vdda}
-T {Mdp2 10u/1u: replica of Mcp at the same current} 1940 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=Mnab
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 300 0 0 {name=Mnab
 l=4u
 w=10u
 ng=1
@@ -219,12 +148,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 270 0 1 {name=l53 lab=ctrl_p}
-C {lab_pin.sym} 2020 330 0 1 {name=l54 lab=vss}
-C {lab_pin.sym} 1980 300 0 0 {name=l55 lab=vbn}
-C {lab_pin.sym} 2020 300 0 1 {name=l56 lab=vss}
-T {Mnab 10u/4u: sinks Ib from the PMOS stack} 1940 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -300 0 0 {name=Mt
+C {sg13g2_pr/sg13_hv_pmos.sym} 1320 -460 0 0 {name=Mt
 l=2u
 w=25u
 ng=2
@@ -232,13 +156,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 -330 0 1 {name=l57 lab=vdda}
-C {lab_pin.sym} 2620 -270 0 1 {name=l58 lab=tail}
-C {lab_pin.sym} 2580 -300 0 0 {name=l59 lab=vbp}
-C {lab_pin.sym} 2620 -300 0 1 {name=l60 lab=vdda}
-T {Mt 25u/2u: tail 5 x Ib = 25 uA into Cm: slew
-21 V/us at tt, 15 V/us at ss_cold} 2540 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=M1
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=M1
 l=1u
 w=20u
 ng=2
@@ -246,14 +164,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 -30 0 1 {name=l61 lab=tail}
-C {lab_pin.sym} 2420 30 0 1 {name=l62 lab=load}
-C {lab_pin.sym} 2380 0 0 0 {name=l63 lab=inn}
-C {lab_pin.sym} 2420 0 0 1 {name=l64 lab=vdda}
-T {M1 20u/1u: input pair, body at vdda raises |VT| so the
-drain stays saturated with the input at 0.4 V;
-gm = 100 uS gives GBW 16 MHz with Cm} 2340 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 0 0 0 {name=M2
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -300 0 0 {name=M2
 l=1u
 w=20u
 ng=2
@@ -261,12 +172,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 -30 0 1 {name=l65 lab=tail}
-C {lab_pin.sym} 2820 30 0 1 {name=l66 lab=gate_n}
-C {lab_pin.sym} 2780 0 0 0 {name=l67 lab=inp}
-C {lab_pin.sym} 2820 0 0 1 {name=l68 lab=vdda}
-T {M2 20u/1u: matches M1} 2740 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 600 0 0 {name=Mpd1
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -100 0 0 {name=Mpd1
 l=1u
 w=10u
 ng=1
@@ -274,11 +180,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 570 0 1 {name=l400 lab=load}
-C {lab_pin.sym} 2420 630 0 1 {name=l401 lab=load}
-C {lab_pin.sym} 2380 600 0 0 {name=l402 lab=vdda}
-C {lab_pin.sym} 2420 600 0 1 {name=l403 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 600 0 0 {name=Mpd2
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 60 0 0 {name=Mpd2
 l=1u
 w=10u
 ng=1
@@ -286,13 +188,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 570 0 1 {name=l404 lab=load}
-C {lab_pin.sym} 2820 630 0 1 {name=l405 lab=load}
-C {lab_pin.sym} 2780 600 0 0 {name=l406 lab=vdda}
-C {lab_pin.sym} 2820 600 0 1 {name=l407 lab=vdda}
-T {Mpd1, Mpd2 10u/1u: off end fingers of the interdigitated pair,
-so M1 and M2 see the same neighbours; both ends sit on load} 2340 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 300 0 0 {name=M3
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=M3
 l=4u
 w=10u
 ng=1
@@ -300,12 +196,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 270 0 1 {name=l69 lab=load}
-C {lab_pin.sym} 2420 330 0 1 {name=l70 lab=vss}
-C {lab_pin.sym} 2380 300 0 0 {name=l71 lab=load}
-C {lab_pin.sym} 2420 300 0 1 {name=l72 lab=vss}
-T {M3 10u/4u: mirror load, L = 4u for first-stage gain} 2340 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 300 0 0 {name=M4
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 300 0 0 {name=M4
 l=4u
 w=10u
 ng=1
@@ -313,12 +204,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 270 0 1 {name=l73 lab=gate_n}
-C {lab_pin.sym} 2820 330 0 1 {name=l74 lab=vss}
-C {lab_pin.sym} 2780 300 0 0 {name=l75 lab=load}
-C {lab_pin.sym} 2820 300 0 1 {name=l76 lab=vss}
-T {M4 10u/4u: matches M3} 2740 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -300 0 0 {name=Mtop
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -460 0 0 {name=Mtop
 l=2u
 w=10u
 ng=1
@@ -326,12 +212,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3320 -330 0 1 {name=l77 lab=vdda}
-C {lab_pin.sym} 3320 -270 0 1 {name=l78 lab=gate_p}
-C {lab_pin.sym} 3280 -300 0 0 {name=l79 lab=vbp}
-C {lab_pin.sym} 3320 -300 0 1 {name=l80 lab=vdda}
-T {Mtop 10u/2u: 2 x Ib into gate_p} 3240 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3300 0 0 0 {name=Mcp
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -140 0 0 {name=Mcp
 l=1u
 w=10u
 ng=1
@@ -339,13 +220,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3320 -30 0 1 {name=l81 lab=gate_p}
-C {lab_pin.sym} 3320 30 0 1 {name=l82 lab=gate_n}
-C {lab_pin.sym} 3280 0 0 0 {name=l83 lab=ctrl_p}
-C {lab_pin.sym} 3320 0 0 1 {name=l84 lab=vdda}
-T {Mcp 10u/1u: floating class-AB control, Ib each;
-Mcn and Mcp hold the gate_p to gate_n gap} 3240 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3700 0 0 0 {name=Mcn
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -140 0 0 {name=Mcn
 l=1u
 w=4u
 ng=1
@@ -353,12 +228,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3720 -30 0 1 {name=l85 lab=gate_p}
-C {lab_pin.sym} 3720 30 0 1 {name=l86 lab=gate_n}
-C {lab_pin.sym} 3680 0 0 0 {name=l87 lab=ctrl_n}
-C {lab_pin.sym} 3720 0 0 1 {name=l88 lab=vss}
-T {Mcn 4u/1u: floating class-AB control} 3640 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3300 300 0 0 {name=Mbot
+C {sg13g2_pr/sg13_hv_nmos.sym} 1640 300 0 0 {name=Mbot
 l=4u
 w=20u
 ng=2
@@ -366,13 +236,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3320 270 0 1 {name=l89 lab=gate_n}
-C {lab_pin.sym} 3320 330 0 1 {name=l90 lab=vss}
-C {lab_pin.sym} 3280 300 0 0 {name=l91 lab=vbn}
-C {lab_pin.sym} 3320 300 0 1 {name=l92 lab=vss}
-T {Mbot 20u/4u: 2 x Ib out of gate_n, L as Mb1 so it
-matches Mtop and adds no offset} 3240 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4200 -300 0 0 {name=Mpo
+C {sg13g2_pr/sg13_hv_pmos.sym} 2040 -460 0 0 {name=Mpo
 l=1u
 w=100u
 ng=8
@@ -380,12 +244,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4220 -330 0 1 {name=l93 lab=vdda}
-C {lab_pin.sym} 4220 -270 0 1 {name=l94 lab=ao}
-C {lab_pin.sym} 4180 -300 0 0 {name=l95 lab=gate_p}
-C {lab_pin.sym} 4220 -300 0 1 {name=l96 lab=vdda}
-T {Mpo 100u/1u: output pull-up, 40 uA quiescent at tt} 4140 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4200 300 0 0 {name=Mno
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 300 0 0 {name=Mno
 l=2u
 w=80u
 ng=4
@@ -393,13 +252,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4220 270 0 1 {name=l97 lab=ao}
-C {lab_pin.sym} 4220 330 0 1 {name=l98 lab=vss}
-C {lab_pin.sym} 4180 300 0 0 {name=l99 lab=gate_n}
-C {lab_pin.sym} 4220 300 0 1 {name=l100 lab=vss}
-T {Mno 80u/2u: output pull-down, 40 uA quiescent; L = 2u
-for gain (gate can see the full supply)} 4140 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=Rb
+C {sg13g2_pr/rppd.sym} 20 260 0 0 {name=Rb
 w=1u
 l=80u
 model=rppd
@@ -408,21 +261,14 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 400 270 0 1 {name=l101 lab=degen}
-C {lab_pin.sym} 400 330 0 1 {name=l102 lab=vss}
-T {Rb 1u x 80u: about 21 kohm, sets Ib = 5 uA at tt} 340 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=Cs
+C {sg13g2_pr/cap_cmim.sym} 500 230 0 0 {name=Cs
 model=cap_cmim
 w=8u
 l=8u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 800 270 0 1 {name=l103 lab=start}
-C {lab_pin.sym} 800 330 0 1 {name=l104 lab=vss}
-T {Cs 8u x 8u: 96 fF holds start low during the
-supply ramp} 740 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3900 0 0 0 {name=Rz
+C {sg13g2_pr/rppd.sym} 1920 90 0 0 {name=Rz
 w=1u
 l=20u
 model=rppd
@@ -431,20 +277,217 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 3900 -30 0 1 {name=l105 lab=gate_n}
-C {lab_pin.sym} 3900 30 0 1 {name=l106 lab=comp}
-T {Rz 1u x 20u: nulling resistor, about 5.3 kohm (about 5 / gm2),
-moves the zero past crossover} 3840 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3900 300 0 0 {name=Cm
+C {sg13g2_pr/cap_cmim.sym} 1920 190 0 0 {name=Cm
 model=cap_cmim
 w=26u
 l=26u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 3900 270 0 1 {name=l107 lab=comp}
-C {lab_pin.sym} 3900 330 0 1 {name=l108 lab=ao}
-T {Cm 26u x 26u: Miller capacitor, 1 pF} 3840 345 0 0 0.2 0.2 {}
+N -40 -560 2200 -560 {lab=vdda}
+N -40 420 2200 420 {lab=vss}
+C {lab_pin.sym} -40 -560 0 0 {name=l1 lab=vdda}
+C {lab_pin.sym} -40 420 0 0 {name=l2 lab=vss}
+N 20 -490 20 -560 {lab=vdda}
+N 180 -490 180 -560 {lab=vdda}
+N 340 -490 340 -560 {lab=vdda}
+N 500 -490 500 -560 {lab=vdda}
+N 660 -490 660 -560 {lab=vdda}
+N 860 -490 860 -560 {lab=vdda}
+N 1020 -490 1020 -560 {lab=vdda}
+N 1340 -490 1340 -560 {lab=vdda}
+N 1660 -490 1660 -560 {lab=vdda}
+N 2060 -490 2060 -560 {lab=vdda}
+N 20 290 20 420 {lab=vss}
+N 180 330 180 420 {lab=vss}
+N 500 260 500 420 {lab=vss}
+N 660 330 660 420 {lab=vss}
+N 860 330 860 420 {lab=vss}
+N 1020 330 1020 420 {lab=vss}
+N 1220 330 1220 420 {lab=vss}
+N 1460 330 1460 420 {lab=vss}
+N 1660 330 1660 420 {lab=vss}
+N 2060 330 2060 420 {lab=vss}
+C {lab_pin.sym} 20 -460 0 1 {name=l3 lab=vdda}
+C {lab_pin.sym} 180 -460 0 1 {name=l4 lab=vdda}
+C {lab_pin.sym} 340 -460 0 1 {name=l5 lab=vdda}
+C {lab_pin.sym} 500 -460 0 1 {name=l6 lab=vdda}
+C {lab_pin.sym} 660 -460 0 1 {name=l7 lab=vdda}
+C {lab_pin.sym} 860 -460 0 1 {name=l8 lab=vdda}
+C {lab_pin.sym} 1020 -460 0 1 {name=l9 lab=vdda}
+C {lab_pin.sym} 1020 -300 0 1 {name=l10 lab=vdda}
+C {lab_pin.sym} 1220 -300 0 1 {name=l11 lab=vdda}
+C {lab_pin.sym} 1340 -460 0 1 {name=l12 lab=vdda}
+C {lab_pin.sym} 1460 -300 0 1 {name=l13 lab=vdda}
+C {lab_pin.sym} 1320 -100 0 1 {name=l14 lab=vdda}
+C {lab_pin.sym} 1320 60 0 1 {name=l15 lab=vdda}
+C {lab_pin.sym} 1660 -460 0 1 {name=l16 lab=vdda}
+C {lab_pin.sym} 1660 -140 0 1 {name=l17 lab=vdda}
+C {lab_pin.sym} 2060 -460 0 1 {name=l18 lab=vdda}
+C {lab_pin.sym} 20 140 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 180 300 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} 660 300 0 1 {name=l21 lab=vss}
+C {lab_pin.sym} 860 140 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} 860 300 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 1020 300 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 1220 300 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 1460 300 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 1660 300 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 1820 -140 0 1 {name=l28 lab=vss}
+C {lab_pin.sym} 2060 300 0 1 {name=l29 lab=vss}
+N 20 -430 20 -380 {lab=vbp}
+N 20 -380 20 110 {lab=vbp}
+N -20 -460 -20 -380 {lab=vbp}
+N -20 -380 20 -380 {lab=vbp}
+C {lab_pin.sym} 20 -200 0 1 {name=l30 lab=vbp}
+C {lab_pin.sym} -20 140 0 0 {name=l31 lab=vbn}
+N 20 170 20 230 {lab=degen}
+C {lab_pin.sym} 20 200 0 1 {name=l32 lab=degen}
+C {lab_pin.sym} 140 -460 0 0 {name=l33 lab=vbp}
+N 180 -430 180 -380 {lab=vbn}
+N 180 -380 180 230 {lab=vbn}
+N 180 230 180 270 {lab=vbn}
+N 140 300 140 230 {lab=vbn}
+N 140 230 180 230 {lab=vbn}
+C {lab_pin.sym} 180 0 0 1 {name=l34 lab=vbn}
+N 340 -430 340 -380 {lab=vbn}
+N 340 -380 180 -380 {lab=vbn}
+C {lab_pin.sym} 300 -460 0 0 {name=l35 lab=start}
+C {lab_pin.sym} 460 -460 0 0 {name=l36 lab=vbp}
+N 500 -430 500 200 {lab=start}
+C {lab_pin.sym} 500 -300 0 1 {name=l37 lab=start}
+N 660 -430 660 -380 {lab=vcas}
+N 660 -380 660 270 {lab=vcas}
+N 620 -460 620 -380 {lab=vcas}
+N 620 -380 660 -380 {lab=vcas}
+C {lab_pin.sym} 660 -100 0 1 {name=l38 lab=vcas}
+C {lab_pin.sym} 620 300 0 0 {name=l39 lab=vbn}
+C {lab_pin.sym} 820 -460 0 0 {name=l40 lab=vbp}
+N 860 -430 860 60 {lab=ctrl_n}
+N 860 60 860 110 {lab=ctrl_n}
+N 820 140 820 60 {lab=ctrl_n}
+N 820 60 860 60 {lab=ctrl_n}
+C {lab_pin.sym} 860 -200 0 1 {name=l41 lab=ctrl_n}
+N 860 170 860 220 {lab=stack_n}
+N 860 220 860 270 {lab=stack_n}
+N 820 300 820 220 {lab=stack_n}
+N 820 220 860 220 {lab=stack_n}
+C {lab_pin.sym} 860 195 0 1 {name=l42 lab=stack_n}
+N 1020 -430 1020 -380 {lab=stack_p}
+N 1020 -380 1020 -330 {lab=stack_p}
+N 980 -460 980 -380 {lab=stack_p}
+N 980 -380 1020 -380 {lab=stack_p}
+C {lab_pin.sym} 1020 -410 0 1 {name=l43 lab=stack_p}
+N 1020 -270 1020 -220 {lab=ctrl_p}
+N 1020 -220 1020 270 {lab=ctrl_p}
+N 980 -300 980 -220 {lab=ctrl_p}
+N 980 -220 1020 -220 {lab=ctrl_p}
+C {lab_pin.sym} 1020 0 0 1 {name=l44 lab=ctrl_p}
+C {lab_pin.sym} 980 300 0 0 {name=l45 lab=vbn}
+C {lab_pin.sym} 1300 -460 0 0 {name=l46 lab=vbp}
+N 1340 -430 1340 -380 {lab=tail}
+N 1220 -380 1340 -380 {lab=tail}
+N 1340 -380 1460 -380 {lab=tail}
+N 1220 -380 1220 -330 {lab=tail}
+N 1460 -380 1460 -330 {lab=tail}
+C {lab_pin.sym} 1400 -380 0 1 {name=l47 lab=tail}
+C {lab_pin.sym} 1180 -300 0 0 {name=l48 lab=inn}
+C {lab_pin.sym} 1420 -300 0 0 {name=l49 lab=inp}
+N 1220 -270 1220 -70 {lab=load}
+N 1220 -70 1220 90 {lab=load}
+N 1220 90 1220 220 {lab=load}
+N 1220 220 1220 270 {lab=load}
+N 1180 300 1180 220 {lab=load}
+N 1180 220 1220 220 {lab=load}
+N 1220 220 1420 220 {lab=load}
+N 1420 220 1420 300 {lab=load}
+C {lab_pin.sym} 1220 -180 0 0 {name=l50 lab=load}
+N 1220 -70 1320 -70 {lab=load}
+N 1320 -130 1360 -130 {lab=load}
+N 1360 -130 1360 -70 {lab=load}
+N 1360 -70 1320 -70 {lab=load}
+C {lab_pin.sym} 1280 -100 0 0 {name=l51 lab=vdda}
+N 1220 90 1320 90 {lab=load}
+N 1320 30 1360 30 {lab=load}
+N 1360 30 1360 90 {lab=load}
+N 1360 90 1320 90 {lab=load}
+C {lab_pin.sym} 1280 60 0 0 {name=l52 lab=vdda}
+N 1460 -270 1460 0 {lab=gate_n}
+N 1460 0 1460 270 {lab=gate_n}
+N 1460 0 1660 0 {lab=gate_n}
+C {lab_pin.sym} 1620 -460 0 0 {name=l53 lab=vbp}
+N 1660 -430 1660 -220 {lab=gate_p}
+N 1660 -220 1660 -170 {lab=gate_p}
+N 1660 -220 1820 -220 {lab=gate_p}
+N 1820 -220 1820 -170 {lab=gate_p}
+N 1820 -220 2020 -220 {lab=gate_p}
+N 2020 -220 2020 -460 {lab=gate_p}
+C {lab_pin.sym} 1660 -320 0 1 {name=l54 lab=gate_p}
+C {lab_pin.sym} 1620 -140 0 0 {name=l55 lab=ctrl_p}
+C {lab_pin.sym} 1780 -140 0 0 {name=l56 lab=ctrl_n}
+N 1660 -110 1660 0 {lab=gate_n}
+N 1660 0 1660 270 {lab=gate_n}
+N 1820 -110 1820 0 {lab=gate_n}
+N 1660 0 1820 0 {lab=gate_n}
+N 1820 0 1920 0 {lab=gate_n}
+N 1920 0 1920 60 {lab=gate_n}
+C {lab_pin.sym} 1660 150 0 1 {name=l57 lab=gate_n}
+C {lab_pin.sym} 1620 300 0 0 {name=l58 lab=vbn}
+N 1920 120 1920 160 {lab=comp}
+C {lab_pin.sym} 1920 140 0 1 {name=l59 lab=comp}
+N 1920 220 1920 240 {lab=ao}
+N 1920 240 2060 240 {lab=ao}
+N 2060 -430 2060 0 {lab=ao}
+N 2060 0 2060 240 {lab=ao}
+N 2060 240 2060 270 {lab=ao}
+N 2060 0 2200 0 {lab=ao}
+C {lab_pin.sym} 2200 0 0 1 {name=l60 lab=ao}
+C {lab_pin.sym} 2020 300 0 0 {name=l61 lab=gate_n}
+T {Mb1 10u/4u: reference diode, Ib = 5 uA at tt; L = 4u, so
+the vbn mirrors match at unequal VDS} 3900 -560 0 0 0.2 0.2 {}
+T {Mb2 40u/4u: 4 x Mb1: the VGS difference across Rb sets Ib} 3900 -485 0 0 0.2 0.2 {}
+T {Mb3 5u/2u: reference PMOS diode, gm/ID near 5
+for mirror matching, sets vbp} 3900 -440 0 0 0.2 0.2 {}
+T {Mb4 5u/2u: mirrors Ib into Mb1} 3900 -365 0 0 0.2 0.2 {}
+T {Ms 1u/2u: start-up injector into vbn while start is low,
+long L limits the kick to about 1.5 uA} 3900 -320 0 0 0.2 0.2 {}
+T {Msd 1u/2u: pulls start to vdda once Ib flows, then
+carries no current (Ms off, no static path)} 3900 -245 0 0 0.2 0.2 {}
+T {Mvc 1u/5u: vcas branch: diode for the copier cascode
+gates at 2 uA, keeps both copier devices saturated at every corner} 3900 -170 0 0 0.2 0.2 {}
+T {Mvn 4u/4u: vcas branch: 0.4 x Mb1 sinks 2 uA} 3900 -95 0 0 0.2 0.2 {}
+T {Mpab 5u/2u: feeds Ib into the NMOS stack} 3900 -50 0 0 0.2 0.2 {}
+T {Mdn2 4u/1u: replica of Mcn at the same current} 3900 -5 0 0 0.2 0.2 {}
+T {Mdn1 10u/2u: 1/8 replica of Mno: 40 uA quiescent output
+current through the translinear loop} 3900 40 0 0 0.2 0.2 {}
+T {Mdp1 12.5u/1u: 1/8 replica of Mpo} 3900 115 0 0 0.2 0.2 {}
+T {Mdp2 10u/1u: replica of Mcp at the same current} 3900 160 0 0 0.2 0.2 {}
+T {Mnab 10u/4u: sinks Ib from the PMOS stack} 3900 205 0 0 0.2 0.2 {}
+T {Mt 25u/2u: tail 5 x Ib = 25 uA into Cm: slew
+21 V/us at tt, 15 V/us at ss_cold} 3900 250 0 0 0.2 0.2 {}
+T {M1 20u/1u: input pair, body at vdda raises |VT| so the
+drain stays saturated with the input at 0.4 V;
+gm = 100 uS gives GBW 16 MHz with Cm} 3900 325 0 0 0.2 0.2 {}
+T {M2 20u/1u: matches M1} 3900 430 0 0 0.2 0.2 {}
+T {Mpd1, Mpd2 10u/1u: off end fingers of the interdigitated pair,
+so M1 and M2 see the same neighbours; both ends sit on load} 3900 475 0 0 0.2 0.2 {}
+T {M3 10u/4u: mirror load, L = 4u for first-stage gain} 3900 550 0 0 0.2 0.2 {}
+T {M4 10u/4u: matches M3} 3900 595 0 0 0.2 0.2 {}
+T {Mtop 10u/2u: 2 x Ib into gate_p} 3900 640 0 0 0.2 0.2 {}
+T {Mcp 10u/1u: floating class-AB control, Ib each;
+Mcn and Mcp hold the gate_p to gate_n gap} 3900 685 0 0 0.2 0.2 {}
+T {Mcn 4u/1u: floating class-AB control} 3900 760 0 0 0.2 0.2 {}
+T {Mbot 20u/4u: 2 x Ib out of gate_n, L as Mb1 so it
+matches Mtop and adds no offset} 3900 805 0 0 0.2 0.2 {}
+T {Mpo 100u/1u: output pull-up, 40 uA quiescent at tt} 3900 880 0 0 0.2 0.2 {}
+T {Mno 80u/2u: output pull-down, 40 uA quiescent; L = 2u
+for gain (gate can see the full supply)} 3900 925 0 0 0.2 0.2 {}
+T {Rb 1u x 80u: about 21 kohm, sets Ib = 5 uA at tt} 3900 1000 0 0 0.2 0.2 {}
+T {Cs 8u x 8u: 96 fF holds start low during the
+supply ramp} 3900 1045 0 0 0.2 0.2 {}
+T {Rz 1u x 20u: nulling resistor, about 5.3 kohm (about 5 / gm2),
+moves the zero past crossover} 3900 1120 0 0 0.2 0.2 {}
+T {Cm 26u x 26u: Miller capacitor, 1 pF} 3900 1195 0 0 0.2 0.2 {}
 T {Switches, each with a half-size dummy on its b side} 0 660 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=Msw_rst
 l=0.6u
