@@ -12,7 +12,7 @@ CORE_CONFIG := signoff/vtmon_core.toml
 CORNER ?= tt
 VARIANTS := phase_cycles_2 phase_cycles_4 phase_cycles_4_copier slowed_startup slowed_startup_base
 
-.PHONY: all kit netlists rtl layout layout-png levels check-levels tools-test signoff timepoints test sim floor crossings $(VARIANTS:%=variant-%) clean
+.PHONY: all kit netlists rtl layout layout-png levels check-levels tools-test signoff timepoints test sim floor crossings $(VARIANTS:%=variant-%) doc-tools schematic-png plots plot-runs clean
 
 all: netlists rtl layout
 
@@ -101,6 +101,33 @@ crossings: all
 # Recorded runs of patched copies, outside CI (tools/variant.tcl)
 $(VARIANTS:%=variant-%): variant-%:
 	tclsh tools/variant.tcl $*
+
+# Datasheet pictures, outside CI; the targets install what they draw with
+DOC_PACKAGES := python3-matplotlib librsvg2-bin
+SPEC := build/signoff/vtmon/spec
+STARTUP ?= $(SPEC)/extract_product/tt/startup.txt
+LOOP_GAIN ?= $(SPEC)/amp_loop/tt/loop_gain.txt
+
+doc-tools:
+	@if ! command -v rsvg-convert >/dev/null || ! /usr/bin/python3 -c 'import matplotlib' 2>/dev/null; then \
+		echo "make: installing $(DOC_PACKAGES)"; \
+		DEBIAN_FRONTEND=noninteractive apt-get update -qq && \
+		DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(DOC_PACKAGES) >/dev/null; \
+	fi
+
+schematic-png: kit doc-tools
+	tclsh tools/schematic_png.tcl doc build/schematics
+
+# Plots from the last `signoff run` of the models configuration
+plots: doc-tools
+	/usr/bin/python3 tools/plots.py $(SPEC) doc --startup $(STARTUP) --loop-gain $(LOOP_GAIN)
+
+# The two waveforms alone, from one run of each bench at tt
+plot-runs: all doc-tools
+	signoff sim $(CONFIG) extract_product --corner tt --samples 0
+	signoff sim $(CONFIG) amp_loop --corner tt --samples 0
+	$(MAKE) plots STARTUP=build/signoff/vtmon.sim.extract_product/spec/extract_product/tt/startup.txt \
+		LOOP_GAIN=build/signoff/vtmon.sim.amp_loop/spec/amp_loop/tt/loop_gain.txt
 
 clean:
 	rm -rf build

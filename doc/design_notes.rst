@@ -2618,3 +2618,28 @@ analysis seconds of one run are not comparable across machines and loads;
 the time points are. The two-core run is 15 minutes inside the 75 aimed at
 and 30 inside CI's 90, which is the room for the model, logic and flow
 benches.
+
+Wired schematics
+----------------
+
+The copier cell and the amplifier inside ``sc_core`` were drawn with net
+labels only, which made their pictures hard to read. Both are now drawn
+with wires, signal from left to right, vdda at the top and vss at the
+bottom, and every net keeps a label, because xschem names a labelless net
+``net1`` and so on and the drawn core's LVS and every bench use the names.
+Bodies stay on labels.
+
+The kit's MOS symbols have their body pin on the line from drain to source,
+so a wire drawn straight from drain to source also joins the body. Each
+half-size dummy therefore has its drain and source joined by a loop to the
+right of the symbol.
+
+``make netlists`` before and after the redraw gave the same ``.subckt``
+line and port order and the same instance lines once sorted (device,
+nodes, sizes), 13 in ``copier_cell`` and 63 in ``sc_core``. The instances
+even come out in the same order. ``make schematic-png`` draws the
+datasheet's pictures. It plots the amplifier from a copy of ``sc_core.sch``
+cropped to the amplifier's region, because xschem's ``--png`` needs a
+display. xschem writes SVG in batch mode, and ``rsvg-convert`` turns it
+into PNG. The ``python3`` first on the PATH here has neither matplotlib
+nor PIL, so the datasheet's scripts call Debian's ``/usr/bin/python3``.
