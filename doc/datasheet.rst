@@ -441,4 +441,5 @@ Layout
    Drawn core ``sc_core``: the amplifier, every SC switch with its dummy,
    and the common-centroid array of C1 to C4 and Cc. It passes the kit's
    KLayout DRC and a netgen LVS match (``signoff run
-   signoff/vtmon_core.toml``, commit d3f1c1c, SIGNOFF PASS).
+   signoff/vtmon_core.toml``, commit d3f1c1c, SIGNOFF PASS). The picture is
+   drawn by ``make layout-png``.
