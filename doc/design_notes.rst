@@ -14,19 +14,19 @@ designed away. The table below was made by ``make floor`` (tools/floor.tcl, the
 DUT schematic alone, ngspice DC sweeps). The delivered ID is 2 uA plus the iref
 pin voltage over the bench sink's 10 Mohm.
 
-========  ========  =====  =========  =========  ========
+========  ========  =====  =========  ==========  ========
 geometry  corner    ID uA  VT ref mV  2-point mV  floor mV
-========  ========  =====  =========  =========  ========
-product   tt        2.250     283.25     281.20     -2.05
-product   ss_cold   2.210     377.46     375.75     -1.71
-product   ff_hot    2.280     178.43     176.07     -2.36
-long      tt        2.250     213.80     211.90     -1.90
-long      ss_cold   2.210     295.22     293.63     -1.59
-long      ff_hot    2.280     122.16     119.91     -2.25
-short     tt        2.250     424.66     422.00     -2.66
-short     ss_cold   2.210     519.69     517.48     -2.22
-short     ff_hot    2.280     318.35     315.36     -2.99
-========  ========  =====  =========  =========  ========
+========  ========  =====  =========  ==========  ========
+product   tt        2.250     283.25     281.20      -2.05
+product   ss_cold   2.210     377.46     375.75      -1.71
+product   ff_hot    2.280     178.43     176.07      -2.36
+long      tt        2.250     213.80     211.90      -1.90
+long      ss_cold   2.210     295.22     293.63      -1.59
+long      ff_hot    2.280     122.16     119.91      -2.25
+short     tt        2.250     424.66     422.00      -2.66
+short     ss_cold   2.210     519.69     517.48      -2.22
+short     ff_hot    2.280     318.35     315.36      -2.99
+========  ========  =====  =========  ==========  ========
 
 Every geometry's floor lies within the 5 mV that the budget gives it. Note that
 the long DUT's threshold at ff_hot is 122 mV, so the output sits near the
@@ -887,7 +887,7 @@ figure                tt              ff_hot
 error_mv              0.95            2.44
 ready_error_mv        0.130           0.054
 dut_min_v             +0.114 uV       +0.164 uV
-time of dut_min_v    0.47 ns         0.45 ns
+time of dut_min_v     0.47 ns         0.45 ns
 dut_max_v             0.620 V         0.567 V
 supply_ua             116.1           150.0
 time_points           20,675          21,269
@@ -1152,24 +1152,24 @@ evaluation. Two changes cut it: the time points and the devices.
 extract_product at tt (commit f29f3b1, extracted core), stopped at 12 us,
 ran side by side with one ngspice option changed at a time:
 
-==============================  ===========  ==========
-option against the sign-off's   time points  analysis s
-==============================  ===========  ==========
-none (reltol 1e-3, gear)        5,429        211.8
-vntol 1e-5                      5,429        216.8
-newtrunc                        5,429        179.3
-trtol 15 (xtrtol)               4,432        202.9
-method trap                     4,192        163.9
-chgtol 1e-13                    3,698        138.6
-chgtol 3e-13                    3,229        91.0
-chgtol 1e-12                    2,934        85.6
-chgtol 1e-13, trap              3,292        104.3
-chgtol 1e-13, trtol 15          3,331        109.5
-chgtol 1e-13, step ceiling 100n 3,640        124.9
-chgtol 1e-13, bridges 1 ns      3,634        140.5
-chgtol 1e-13, abstol 1e-10      3,697        130.0
-chgtol 1e-13, itl4 6            3,698        134.0
-==============================  ===========  ==========
+===============================  ===========  ==========
+option against the sign-off's    time points  analysis s
+===============================  ===========  ==========
+none (reltol 1e-3, gear)         5,429        211.8
+vntol 1e-5                       5,429        216.8
+newtrunc                         5,429        179.3
+trtol 15 (xtrtol)                4,432        202.9
+method trap                      4,192        163.9
+chgtol 1e-13                     3,698        138.6
+chgtol 3e-13                     3,229        91.0
+chgtol 1e-12                     2,934        85.6
+chgtol 1e-13, trap               3,292        104.3
+chgtol 1e-13, trtol 15           3,331        109.5
+chgtol 1e-13, step ceiling 100n  3,640        124.9
+chgtol 1e-13, bridges 1 ns       3,634        140.5
+chgtol 1e-13, abstol 1e-10       3,697        130.0
+chgtol 1e-13, itl4 6             3,698        134.0
+===============================  ===========  ==========
 
 The charge tolerance governs the step in the frames, because the small
 devices' charges lie far below the default 1e-14 C. Whole runs of
@@ -1547,19 +1547,19 @@ The extract benches at the same commit (``signoff sim signoff/vtmon.toml
 extract_product extract_long extract_short --corner tt,ss_cold,ff_hot``, eight
 runs at once) gave:
 
-===============  ==========  =======  ==========  ===============  ===========  ==========
-bench, corner    error_mv    spacing  vg step mV  dut_min_v        time points  analysis s
-===============  ==========  =======  ==========  ===============  ===========  ==========
-product, tt      0.120       4.55     39.42       +0.249 mV        12,356       303.6
-product, ss_cold 0.022       6.33     48.46       +0.232 mV        12,762       321.6
-product, ff_hot  0.719       3.17     20.02       +0.267 mV        12,052       306.4
-long, tt         0.313       4.55     37.53       +0.237 mV        10,603       256.8
-long, ss_cold    0.571       6.33     46.61       +0.221 mV        10,915       263.4
-long, ff_hot     0.163       3.17     18.71       +0.050 mV        10,350       265.1
-short, tt        1.043       4.55     39.26       +0.250 mV        10,600       255.8
-short, ss_cold   1.037       6.34     46.73       +0.233 mV        10,969       272.5
-short, ff_hot    1.483       3.16     19.74       +0.269 mV        10,367       255.0
-===============  ==========  =======  ==========  ===============  ===========  ==========
+================  ==========  =======  ==========  ===============  ===========  ==========
+bench, corner     error_mv    spacing  vg step mV  dut_min_v        time points  analysis s
+================  ==========  =======  ==========  ===============  ===========  ==========
+product, tt       0.120       4.55     39.42       +0.249 mV        12,356       303.6
+product, ss_cold  0.022       6.33     48.46       +0.232 mV        12,762       321.6
+product, ff_hot   0.719       3.17     20.02       +0.267 mV        12,052       306.4
+long, tt          0.313       4.55     37.53       +0.237 mV        10,603       256.8
+long, ss_cold     0.571       6.33     46.61       +0.221 mV        10,915       263.4
+long, ff_hot      0.163       3.17     18.71       +0.050 mV        10,350       265.1
+short, tt         1.043       4.55     39.26       +0.250 mV        10,600       255.8
+short, ss_cold    1.037       6.34     46.73       +0.233 mV        10,969       272.5
+short, ff_hot     1.483       3.16     19.74       +0.269 mV        10,367       255.0
+================  ==========  =======  ==========  ===============  ===========  ==========
 
 ``startup_stopped`` gave its highest DUT node at 0.52 V at ss_cold (0.30 V
 at ff_hot, 0.42 V at tt), where the run of "Charge tolerance and the line
