@@ -33,7 +33,10 @@ configurations):
     make test
 
 `make layout` draws the core into `build/gds/sc_core.gds`, and
-`make layout-png` redraws `doc/sc_core_layout.png`.
+`make layout-png` redraws `doc/sc_core_layout.png`. `doc/datasheet.rst` is
+the datasheet; `make plots` redraws its plots from the last `signoff run`
+and `make schematic-png` its schematic pictures (both install
+python3-matplotlib and librsvg2-bin from Debian's packages when missing).
 
 ## Results
 
@@ -111,7 +114,7 @@ its table into the design notes.
 | `tools/` | the reference regression and the measurements (Tcl) |
 | `tests/` | tests of the tools, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`vtmon.toml`, `vtmon_core.toml`), the locked limits and the pending list |
-| `doc/` | design notes, the design review and the layout picture |
+| `doc/` | the datasheet (`datasheet.rst`) with its plots and schematic pictures, the design notes and the design review |
 
 ## Tools
 
