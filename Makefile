@@ -12,7 +12,7 @@ CORE_CONFIG := signoff/vtmon_core.toml
 CORNER ?= tt
 VARIANTS := phase_cycles_2 phase_cycles_4 phase_cycles_4_copier slowed_startup slowed_startup_base
 
-.PHONY: all kit netlists rtl layout layout-png levels check-levels tools-test signoff timepoints test sim floor crossings $(VARIANTS:%=variant-%) clean
+.PHONY: all kit netlists rtl layout layout-png levels check-levels tools-test signoff timepoints test sim floor crossings logic logic-reset flow routed-delays $(VARIANTS:%=variant-%) clean
 
 all: netlists rtl layout
 
@@ -104,3 +104,20 @@ $(VARIANTS:%=variant-%): variant-%:
 
 clean:
 	rm -rf build
+
+# Sequencer benches in Icarus and the stock flow, as signoff runs them
+logic:
+	tclsh benches/logic.tcl logic
+
+logic-reset:
+	tclsh benches/logic.tcl logic_reset
+
+flow:
+	tclsh flow/run.tcl
+
+# Whole circuit at ss_cold with the routed line delays, outside CI
+build/flow/line_delays.txt:
+	tclsh flow/run.tcl
+
+routed-delays: build/flow/line_delays.txt
+	tclsh tools/routed_delays.tcl build/flow/line_delays.txt

@@ -6,7 +6,8 @@
 // line to LATE_LEVEL in the gaps where late_target is high. The amplifier's
 // reset and the vg-side lines of C3 and C4 need it, because at the end of
 // phases 1 and 4 they open in a different order from every other gap. Each
-// flop moves on its own tap edge, so one XOR input changes at a time.
+// flop moves on its own tap edge, so one XOR input changes at a time, and all
+// three hold once the first en tap is low.
 module seq_late_line #(
     parameter int SET_SLOT   = 0,
     parameter int CLEAR_SLOT = 0,
@@ -32,16 +33,16 @@ module seq_late_line #(
     // Set flop, at the phase start
     always_ff @(negedge gap_tap[SET_SLOT] or negedge enable)
         if (!enable) set_q <= 1'b0;
-        else if (set_target) set_q <= !(clear_q ^ late_q);
+        else if (set_target && en_tap[0]) set_q <= !(clear_q ^ late_q);
 
     // Clear flop, early in the gap
     always_ff @(posedge gap_tap[CLEAR_SLOT] or negedge enable)
         if (!enable) clear_q <= 1'b0;
-        else if (!clear_target) clear_q <= set_q ^ late_q;
+        else if (!clear_target && en_tap[0]) clear_q <= set_q ^ late_q;
 
     // Late flop
     always_ff @(posedge gap_tap[LATE_SLOT] or negedge enable)
         if (!enable) late_q <= 1'b0;
-        else if (late_target) late_q <= set_q ^ clear_q ^ LATE_LEVEL;
+        else if (late_target && en_tap[0]) late_q <= set_q ^ clear_q ^ LATE_LEVEL;
 
 endmodule
