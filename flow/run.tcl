@@ -45,13 +45,16 @@ set timing_log [file join $work timing.log]
 set env(FLOW_RESULTS) $results
 set env(FLOW_SDC) [file join $root flow constraint.sdc]
 set env(FLOW_DELAYS) [file join $work line_delays.txt]
+set env(FLOW_SPEF) [file join $work 6_final_names.spef]
 if {[catch {exec openroad -no_init -exit [file join $root flow timing.tcl] > $timing_log 2>@1} message]} {
     puts stderr "flow: timing failed, see $timing_log"
     exit 1
 }
 
 # Read the reports
+# A SPEF object that the timer cannot find leaves its net without wire load.
 if {[catch {
+    flow_reports::spef_complete [flow_reports::read_file $timing_log]
     set violations [flow_reports::route_violations [flow_reports::read_file [file join $logs 5_2_route.log]]]
     set timing [flow_reports::timing [flow_reports::read_file $timing_log]]
 } message]} {

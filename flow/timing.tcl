@@ -8,7 +8,28 @@ define_corners slow fast
 read_liberty -corner slow $platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 read_liberty -corner fast $platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 read_db $results/6_final.odb
-read_spef $results/6_final.spef
+
+# Unescape the SPEF's name map
+# The flow writes the names of the tap clock buffers escaped (clkbuf_0_gap_tap\[9\])
+# and the reader then finds neither the buffers nor their pins, so their wire
+# loads are lost. A copy with plain brackets in the name map is read instead.
+set channel [open $results/6_final.spef]
+set text [read $channel]
+close $channel
+set names 0
+set lines {}
+foreach line [split $text \n] {
+    if {[regexp {^\*[0-9]+ } $line] && [string first "\\\[" $line] >= 0} {
+        set line [string map [list "\\\[" "\[" "\\\]" "\]"] $line]
+        incr names
+    }
+    lappend lines $line
+}
+set channel [open $::env(FLOW_SPEF) w]
+puts -nonewline $channel [join $lines \n]
+close $channel
+puts "timing: $names escaped names in the SPEF's name map"
+read_spef $::env(FLOW_SPEF)
 read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 

@@ -52,4 +52,12 @@ test flow-2.3 {a garbled slack fails} -body {
     timing flow_timing_garbled.log
 } -returnCodes error -result "figures: hold_slack_slow_ns = '-INF' is not a number"
 
+test flow-3.1 {a timing log with every SPEF object found passes} -body {
+    flow_reports::spef_complete [flow_reports::read_file [file join $cases flow_timing_run.log]]
+} -result 1
+
+test flow-3.2 {SPEF nets and pins that the timer cannot find fail} -body {
+    flow_reports::spef_complete [flow_reports::read_file [file join $cases flow_timing_spef.log]]
+} -returnCodes error -result "flow_reports: the timer found 2 SPEF nets or pins missing from the design"
+
 cleanupTests

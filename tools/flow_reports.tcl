@@ -37,6 +37,15 @@ proc flow_reports::route_violations {text} {
     return $count
 }
 
+# Every SPEF object found by the timer
+proc flow_reports::spef_complete {text} {
+    set missing [regexp -all -line {STA-16(48|50)} $text]
+    if {$missing > 0} {
+        error "flow_reports: the timer found $missing SPEF nets or pins missing from the design"
+    }
+    return 1
+}
+
 # Slack and skew printed by flow/timing.tcl
 proc flow_reports::timing {text} {
     variable timing_figures
