@@ -112,7 +112,6 @@ module logic_tb #(
 
     // Enable bookkeeping
     int     epoch = 0;
-    longint en_rise_ps = 0;
     longint en_fall_ps = 0;
     int     cycles_since_en = 0;
     int     ready_cycles_worst = 0;
@@ -120,7 +119,6 @@ module logic_tb #(
 
     always @(posedge en) begin
         epoch++;
-        en_rise_ps = $time;
         cycles_since_en = 0;
         ever_enabled = 1;
     end

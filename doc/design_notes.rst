@@ -2618,3 +2618,162 @@ analysis seconds of one run are not comparable across machines and loads;
 the time points are. The two-core run is 15 minutes inside the 75 aimed at
 and 30 inside CI's 90, which is the room for the model, logic and flow
 benches.
+
+Sequencer bench, reset test and stock flow
+------------------------------------------
+
+The sequencer now has the three logic benches of ``signoff/vtmon.toml``, all
+command benches with no corners: ``logic`` (benches/logic_tb.sv around the
+real-number model), ``logic_reset`` (benches/logic_reset_tb.sv) and ``flow``
+(flow/run.tcl). ``tclsh benches/logic.tcl logic`` or ``logic_reset``
+compiles and runs a bench in Icarus, and fails on a compile error, a missing
+file, or a missing or garbled result line. The file lists are at the top of
+that script.
+
+Self-checking bench
+~~~~~~~~~~~~~~~~~~~
+
+The bench drives the model's pins, counts phases from the gap strobe
+(``dut.seq.gap``) from each rising edge of en, and judges the lines inside
+the model (``dut.seq.*``) against the frame timing of the architecture, not
+against the RTL's own counters. It checks:
+
+- the SC lines and the steering in the middle of every phase, against the
+  six-phase table, and every line low but the routing in the load frame;
+- the rotation from its own record of which cell refreshed when: one cell
+  refreshing (Sa and Sb), the cell refreshed three phases earlier on out1,
+  and the cells refreshed one, two, four and five phases earlier on out4;
+- the order of every edge in every gap and at every phase start, with at
+  least 2 ns between ordered steps: summing side, input side, feedback side,
+  the reset closing, then routing; in the gaps after phases 1 and 4 the
+  summing side, the vg side of C1 and C2, the reset opening, the vg side of
+  C3 and C4, then routing; at a phase start the reset opening, then the
+  summing and feedback sides, then the input side;
+- make-before-break: a new Sb and a new steering line close 2 ns before the
+  old one opens, Sa opens before Sb, the park opens 2 ns before the first
+  steering closure, and at every moment iref has a cell or the keeper and a
+  connected out1 or out4 has the DUT or the dump;
+- ``valid`` once in phase 6 of every frame from the second calibration frame
+  on, falling at least half a cycle (less 1 ns for the pin's and the first
+  tap's buffers) before the first switch of the next gap;
+- ``ready`` at the fall of the first ``valid``, within 128 cycles of en, and
+  the model's ``vout`` there within 2 mV of its value six frames later;
+- en falling every quarter cycle through a whole frame, every nanosecond
+  through the gaps after phases 1 and 2 and the phase starts after them,
+  in six phases with the clock stopped, and at every cycle of the load and
+  calibration frames: every line reaches its reset state within a cycle,
+  in slot order, and stays there, with ready and valid low.
+
+The model was not on this branch. Run against a stand-in of the model's
+ports that holds only the sequencer and ten 4 ns slot taps, kept outside
+the repository, ``signoff sim signoff/vtmon.toml logic --corner tt`` on a
+copy of commit 3a86ea2 gave ``failures`` 0, ``checks`` 1,188,746 and
+``ready_cycles`` 39 in 41 s. The planted fault
+(tests/faults/out1_one_phase_old.patch, out1 taking the cell refreshed one
+phase earlier) gave 14,202 failures. Three more slips tried on copies and
+not kept (the reset's late slot moved onto that of C3 and C4, the steering
+slots swapped, the Sb slots swapped) gave 3,516, 14,582 and 16,690.
+
+Lines moved ahead of their en slot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first runs of the bench found 86 failures, every one with en falling
+inside a gap. en clears the gap targets at its first tap, and a target that
+is cleared turns a line's pending hold into an opening at the gap's own
+slot. When en fell between slot 3 and slot 6 of a gap, the outgoing cell's
+Sb opened at gap slot 7 while the keeper only took iref at en slot 4, so
+iref had no path for up to three slots. When en fell in slot 2 or 3 of the
+gap after phase 1 or 4, the routing moved 1 ns after the vg side of C3 and
+C4. Every flop of ``seq_line`` and ``seq_late_line`` now holds while the
+first en tap is low, so a running gap moves nothing once en has fallen, and
+each line opens at its own en slot. The bench then gave no failures. The
+change moves no line while en is high, so the ngspice benches were not run
+again for it, apart from the ss_cold run below.
+
+Reset test
+~~~~~~~~~~
+
+The reset test starts the sequencer with every register unknown, holds en
+low with the clock running for six cycles and then stopped, and counts the
+output bits that are ever X or Z after the en taps have fallen. ``signoff
+sim signoff/vtmon.toml logic_reset --corner tt`` at commit 3a86ea2 gave
+``unknown_outputs`` 0 (and ``nonzero_outputs`` 0).
+
+Stock flow
+~~~~~~~~~~
+
+flow/config.mk takes ``seq_line``, ``seq_late_line`` and ``vtmon_seq``
+through the stock flow on ihp-sg13g2 with CORNERS = slow fast, synthesis
+against the slow Liberty, clock-tree leaves of 8, fillers without decap
+cells, and tracks on the cells' grid. flow/constraint.sdc sets the 2 MHz
+clock, one clock for each gap tap (a phase period, rising half a cycle into
+the last cycle of a phase, 2 ns a slot), false paths from the en taps, and a
+5% derate both ways. flow/timing.tcl then reads the routed design and its
+SPEF at both corners, prints the worst slack, and measures the spread of
+the delays from each tap's clock pin to its line outputs: every tap clock
+gets the same edges there, and the late delay at one corner is set against
+the early one, so the spread also holds each line's rise against its fall.
+The project's own rows hold it to 1 ns, because the slot taps are at least
+3.4 ns apart and each step must keep 2 ns.
+
+``signoff sim signoff/vtmon.toml flow --corner tt`` at commit e6065b9, with
+two other jobs of one core each on the machine:
+
+========================  ========
+figure                    value
+========================  ========
+route_violations          0
+setup_slack_slow_ns       1.1403
+hold_slack_slow_ns        0.2892
+setup_slack_fast_ns       1.6535
+hold_slack_fast_ns        0.1220
+line_skew_slow_ns         0.3810
+line_skew_fast_ns         0.1467
+flow_minutes              3.3
+========================  ========
+
+The least setup slack is on the 2 ns paths between the flops of adjacent
+slots, and the widest spread is between sc_line[8] (the vg side of C4, a
+late line) and sd[0]. The flow's wall time depends on detailed routing. At
+commit 3a86ea2 the same bench took 2.8 minutes, and before the hold change
+8.6 minutes, because detailed routing carried 5 violations through several
+passes before it reached 0.
+
+The flow writes the names of the tap clock buffers escaped in its SPEF
+(``clkbuf_0_gap_tap\[9\]``), and OpenSTA then finds neither those buffers
+nor their pins, so their wire loads were dropped with 317 warnings, in the
+stock flow's own final report as well. flow/timing.tcl reads a copy with
+plain brackets in the name map, and flow/run.tcl fails when the timer
+reports any SPEF net or pin that it cannot find. At commit 3a86ea2, before
+the copy, the same design gave setup slacks of 1.1478 and 1.6558 ns and
+spreads of 0.3777 and 0.1451 ns.
+
+Routed line delays
+~~~~~~~~~~~~~~~~~~
+
+``make routed-delays`` (outside CI) runs the flow if build/flow holds no
+line delays, copies the working tree into build/routed_delays, puts an
+XSPICE ``d_buffer`` with each line's routed rise and fall delay (slow
+corner, late, from the tap's clock pin, written by flow/timing.tcl) between
+the RTL and the line's bridge in the copy's sequencer level, and runs
+extract_product once at ss_cold. ``tclsh tools/routed_delays.tcl`` on the
+delays of the flow run of commit 3a86ea2 (0.99 to 1.19 ns, before the SPEF
+copy above) gave, at commit 3a86ea2:
+
+====================  ==============
+figure                ss_cold, routed
+====================  ==============
+vt_ext_mv             377.276
+vt_ref_mv             377.188
+error_mv              0.088
+ready_error_mv        0.219
+ready_cycles          38.30
+dut_min_v             +0.232 mV
+dut_max_v             0.685 V
+edge_spacing_min_ns   7.27
+time_points           8,446
+analysis_s            270.1
+====================  ==============
+
+Every row of the run was met. In the CI run of commit d3f1c1c, without the
+delays, the extracted VT at ss_cold was 377.341 mV and ``error_mv`` 0.153 mV.
