@@ -2758,22 +2758,28 @@ corner, late, from the tap's clock pin, written by flow/timing.tcl) between
 the RTL and the line's bridge in the copy's sequencer level, and runs
 extract_product once at ss_cold. ``tclsh tools/routed_delays.tcl`` on the
 delays of the flow run of commit 3a86ea2 (0.99 to 1.19 ns, before the SPEF
-copy above) gave, at commit 3a86ea2:
+copy above) ran on a copy of commit 3a86ea2. The same bench without the
+delays ran through ``signoff sim signoff/vtmon.toml extract_product --corner
+ss_cold --samples 0`` at commit dcbc4e3, whose lines and benches are those
+of 3a86ea2.
 
-====================  ==============
-figure                ss_cold, routed
-====================  ==============
-vt_ext_mv             377.276
-vt_ref_mv             377.188
-error_mv              0.088
-ready_error_mv        0.219
-ready_cycles          38.30
-dut_min_v             +0.232 mV
-dut_max_v             0.685 V
-edge_spacing_min_ns   7.27
-time_points           8,446
-analysis_s            270.1
-====================  ==============
+====================  ===========  ===========
+figure                no delays    routed
+====================  ===========  ===========
+vt_ext_mv             377.341      377.276
+vt_ref_mv             377.188      377.188
+error_mv              0.153        0.088
+ready_error_mv        0.101        0.219
+ready_cycles          38.30        38.30
+dut_min_v             +0.232 mV    +0.232 mV
+dut_max_v             0.682 V      0.685 V
+edge_spacing_min_ns   6.33         7.27
+vg_gap_step_mv        48.36        31.22
+time_points           8,865        8,446
+analysis_s            309.3        270.1
+====================  ===========  ===========
 
-Every row of the run was met. In the CI run of commit d3f1c1c, without the
-delays, the extracted VT at ss_cold was 377.341 mV and ``error_mv`` 0.153 mV.
+Every row of both runs was met. The extracted VT without the delays equals
+that of the CI run of commit d3f1c1c (377.341 mV), so the hold change moved
+nothing while en is high. The routed delays moved the extracted VT by
+-0.065 mV.
