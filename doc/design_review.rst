@@ -164,8 +164,13 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
      - Breaks the extraction rows after place and route
      - Every line comes from its own pair of flops through one XOR and one AND,
        and only one XOR input moves at a time.
-     - The flow's skew limit and a run with routed line delays are not built
-       yet.
+     - The ``flow`` bench routes the sequencer through the stock OpenROAD
+       flow and limits the spread of the routed line delays at the slow and
+       fast corners to 1 ns (``flow_line_skew_slow`` and
+       ``flow_line_skew_fast``, rows of the project's own; 0.381 and 0.147 ns
+       in ``signoff sim`` at commit e6065b9). ``make routed-delays`` ran
+       extract_product at ss_cold with the routed delays: the extracted VT
+       moved by -0.065 mV (design notes, "Routed line delays").
    * - DR12
      - C3 and C4 are sampled while the reset holds inn, so the charge of their
        vg-side switches is stored with the sample. The subtractor error runs

@@ -85,7 +85,11 @@ and `build/signoff/vtmon_core/` holds the drawn core's DRC, LVS and its row,
 which runs on a bench of the core alone (`benches/core.sp`) and ends
 `SIGNOFF PASS`.
 `make crossings` runs the block benches at the range crossings and writes
-its table into the design notes.
+its table into the design notes. `make logic`, `make logic-reset` and
+`make flow` run the sequencer's self-checking bench, its reset test in
+Icarus and the stock OpenROAD flow on their own, and `make routed-delays`
+runs extract_product at ss_cold with the routed line delays from the flow
+(outside CI).
 
 ## Ports
 
@@ -120,7 +124,9 @@ its table into the design notes.
 
 The project needs these on the PATH: `signoff` (the sign-off command),
 ngspice 45 with XSPICE and the Icarus co-simulation library (`ivlng`),
-Icarus Verilog, xschem, KLayout with the kit's PCells, Tcl 8.6 and GNU make. `.ci/run` installs Tcl and make
+Icarus Verilog, xschem, KLayout with the kit's PCells, OpenROAD and Yosys
+with the stock OpenROAD flow in `$FLOW_HOME` (platform ihp-sg13g2), Tcl 8.6
+and GNU make. `.ci/run` installs Tcl and make
 from Debian's packages; the others come with the machine.
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only
