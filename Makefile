@@ -12,7 +12,7 @@ CORE_CONFIG := signoff/vtmon_core.toml
 CORNER ?= tt
 VARIANTS := phase_cycles_2 phase_cycles_4 phase_cycles_4_copier slowed_startup slowed_startup_base
 
-.PHONY: all kit netlists rtl layout layout-png levels check-levels tools-test signoff timepoints test sim floor crossings $(VARIANTS:%=variant-%) clean
+.PHONY: all kit netlists rtl layout layout-png levels check-levels tools-test signoff timepoints test sim floor crossings model-records model-noise $(VARIANTS:%=variant-%) clean
 
 all: netlists rtl layout
 
@@ -97,6 +97,27 @@ floor: netlists
 JOBS ?= 4
 crossings: all
 	tclsh tools/crossings.tcl -jobs $(JOBS)
+
+# Model records outside CI: the model bench's block runs and the model at
+# typical process, swept in temperature and then in vdda, with no whole-circuit
+# run. signoff reports the model row unmeasured there, so its exit status is
+# not used; tools/model_records.tcl fails on any point that printed no VT.
+RECORD_TEMPS ?= -20,0,27,55,85
+RECORD_VDDS ?= 3.0,3.3,3.6
+
+model-records: all
+	rm -rf build/records
+	-MODEL_BLOCKS_ONLY=1 signoff sim -j 1 --out build/records/temp $(CONFIG) model --corner tt --at temp=$(RECORD_TEMPS)
+	-MODEL_BLOCKS_ONLY=1 signoff sim -j 1 --out build/records/vdd $(CONFIG) model --corner tt --at vdd=$(RECORD_VDDS)
+	tclsh tools/model_records.tcl build/records build/records/model_records.csv
+
+# Output noise estimate at tt outside CI: .noise of the phase-6 transfer with
+# the DUT at I1 (NOISE_ID, the delivered I1 of the model bench at tt), and the
+# kT/C of the frame's sampling events
+NOISE_ID ?= 2.2155e-6
+
+model-noise: netlists
+	tclsh tools/model_noise.tcl build/records/noise $(NOISE_ID)
 
 # Recorded runs of patched copies, outside CI (tools/variant.tcl)
 $(VARIANTS:%=variant-%): variant-%:
