@@ -2618,3 +2618,142 @@ analysis seconds of one run are not comparable across machines and loads;
 the time points are. The two-core run is 15 minutes inside the 75 aimed at
 and 30 inside CI's 90, which is the room for the model, logic and flow
 benches.
+
+Real-number model
+-----------------
+
+``rtl/vtmon_model.sv`` models the whole IP with the same ports as the
+transistor level (supplies and analog pins as ``real``; ``iref`` carries the
+delivered current in amperes). It instantiates the sequencer RTL as ``seq``
+and builds its ``en_tap`` and ``gap_tap`` inputs as ``spice/sequencer.spice``
+does, from en and the gap strobe through nine slot delays each. The rest
+follows the equations of the circuit:
+
+- The DUT is the swept ID-VGS curve of the product DUT, interpolated
+  linearly in sqrt(ID).
+- The copier gives I1 = ``copier_gain`` x iref and
+  I2 = 4 I1 / (1 - ``copier_ratio_error``), steered into the DUT by the
+  sequencer's steering lines.
+- Each capacitor keeps the voltage of its outer plate with the summing side
+  at vcm. The voltages are stored at the rising edge of the gap, before any
+  switch opens, and each transfer gives vout = q_out + (C_in / C_out)(q_in - vg).
+- The phase-6 transfer adds the subtractor's error as a plane in VGS1 and
+  VGS2 - VGS1, fitted through three block runs.
+- The amplifier sits at vcm plus its offset in the reset and settles to each
+  configuration with a first-order time constant.
+
+The parameters are read at time 0 from the file named by ``PARAMS``, one
+``name = value`` a line. A missing parameter or a line in any other form
+stops the run with ``$fatal``. Icarus 13 cannot bind a string parameter to
+another parameter ("Unable to bind variable"), so ``benches/model_tb.sv``
+passes ``"model.params"`` as a literal and runs in the folder that holds the
+file.
+
+Model bench
+~~~~~~~~~~~
+
+The ``model`` bench is a command bench (``tools/model.tcl``). At the corner
+it simulates, through the corner's header and cells, in decks that it writes
+into ``$SIGNOFF_DIR``:
+
+==========  ==============================================================  ==========================================
+run         deck                                                            parameters
+==========  ==============================================================  ==========================================
+dut         DC sweep of 1 to 12 uA into the product DUT                     the DUT curve
+copier      ``benches/copier.sp`` with the delivered current and the taps   ``copier_gain``, ``copier_ratio_error``,
+                                                                            ``slot_delay_s``, the delivered iref
+subtractor  ``benches/model_subtractor.inc``: three frames at the vg pairs  ``sub_*``, ``amp_offset_v``, ``amp_tau_s``
+            (VGS1, VGS1), (VGS2, VGS2) and (VGS1, VGS2) from the DUT curve
+            at the copier's I1 and I2
+whole       ``benches/extract_body.inc`` as in extract_product              the transistors' VT
+==========  ==============================================================  ==========================================
+
+The whole run starts first and runs beside the block runs, so the bench
+takes two cores at most. ``tools/model_params.tcl`` turns the block logs
+into ``model/model.params``, the model runs in Icarus with
+``benches/model_tb.sv``, and the bench prints ``vt_error_mv`` =
+|model VT - transistor VT|. The transistors' VT is the next stage's held
+value at the last strobe, as ``extract_post`` takes it. The bench fails when
+a run fails, prints an error or leaves out a figure, and when a parameter is
+missing or garbled.
+
+The ``model_agreement`` row has ``corners = ["tt"]`` and no ``samples`` in
+the locked limits. ``signoff help spec`` gives a bench no corner key of its
+own: a row's ``corners`` names the corners that it is judged at, and only
+rows with ``samples`` run mismatch samples. A whole ``signoff run`` was not
+made here, so that CI runs this bench at tt alone is read from the help and
+not observed.
+
+Subtractor block against the whole circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model bench drove its subtractor frames through the subtractor
+bench's structure, with a fixed 2 pF on vout. In ``signoff sim
+signoff/vtmon.toml model --corner tt`` the model gave 281.17 mV against
+282.77 mV on the transistors (1.60 mV). The DUT node in the whole run was
+within 16 uV of the DC sweep (VGS1 400.136 mV, VGS2 519.423 mV), so the
+difference lay in the SC network. Its error at the pair was +2.21 mV in the
+whole circuit (vout at the fall of valid less the two-point value of the
+same run) against +0.28 mV in the block run.
+
+A development copy of the block deck fed vg from the product DUT with
+stepped currents in place of the 35 kohm source, and gave +0.19 mV, so the
+source was not the cause. A second copy replaced the fixed 2 pF with the
+next stage's sampler (a swn switch driven from valid through drv, holding
+2 pF), as in the extract benches. The errors then were +2.73 mV at
+VGS1 = VGS2 = 0.400 V, +1.99 mV at 0.519 V and +2.34 mV at the pair,
+against -0.12, -0.33 and +0.28 mV with the fixed load.
+``benches/model_subtractor.inc`` now carries the sampler.
+
+The subtractor bench, which judges the subtractor row, still holds a fixed
+2 pF on vout, and at tt its error at VGS1 = VGS2 = 0.400 V was about
+2.8 mV lower than with the sampler. That bench was not changed here, and its
+other corners were not run with the sampler.
+
+Model bench figures
+~~~~~~~~~~~~~~~~~~~
+
+From ``signoff sim signoff/vtmon.toml model --corner tt`` on the tree of
+commit 7217266 (the row met, 0.49 mV against 3 mV):
+
+===========================================  ==========
+figure                                       tt
+===========================================  ==========
+model VT (``vt_model_mv``)                   283.263 mV
+transistors' VT, held (``vt_transistor_mv``) 282.772 mV
+``vt_error_mv``                              0.491 mV
+vout at the fall of valid, whole circuit     283.056 mV
+two-point value of the DUT curve             280.884 mV
+regression reference, same whole run         282.906 mV
+subtractor error at the pair                 +2.343 mV
+copier ratio error (mean I2 against 4 I1)    -4.14 ppm
+copier gain I1 / iref                        0.99644
+amplifier offset in the reset                +0.572 mV
+amplifier time constant, phase 2             53.5 ns
+slot delay                                   7.06 ns
+===========================================  ==========
+
+The held value lies 0.28 mV below vout at the fall of valid, which is the
+next stage's own pedestal; the model stops at vout.
+
+======================  ===========  ==========
+run                     time points  analysis s
+======================  ===========  ==========
+dut (DC, 221 points)    0            0.0
+copier                  4,557        110.9
+subtractor              5,475        54.1
+whole                   8,977        262.5
+all                     19,009       427.5
+======================  ===========  ==========
+
+Copier cascode-bias fault
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/vcas_diode_short.patch`` draws the cascode bias diode Mvc of
+the core with L = 0.5 um in place of 5 um, in the schematic and the layout.
+Its ``[[fault]]`` fails ``spec:copier_ratio_error``. In a scratch clone of
+commit 0f500db with the patch applied and ``make netlists rtl layout``,
+``signoff sim signoff/vtmon.toml copier --corner tt`` gave 13,094 ppm
+against the 2000 ppm row (refresh residual 1,717 ppm). Unpatched, the same
+command on this branch gave 13.92 ppm. The fault reruns the copier bench at
+every corner, which adds about 13,500 time points to CI.

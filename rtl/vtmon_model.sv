@@ -140,11 +140,16 @@ module vtmon_model #(
             $fatal(1, "vtmon_model: amp_tau_s, slot_delay_s and copier_gain must be positive");
     end
 
-    // Slot taps: en and the gap strobe, each through nine slot delays
+    // Slot taps: en and the gap strobe, each through nine slot delays.
+    // en passes only once vddl is up, so the registers stay in reset without it.
+    localparam real VDDL_LOW = 0.9;
+
     logic [9:1] en_late;
     logic [9:1] gap_late;
+    logic       en_in;
 
-    assign en_tap  = {en_late, en};
+    assign en_in   = en & (vddl > VDDL_LOW);
+    assign en_tap  = {en_late, en_in};
     assign gap_tap = {gap_late, gap};
 
     initial begin

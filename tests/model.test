@@ -220,4 +220,60 @@ test model-7.5 {a garbled noise figure fails} -body {
     model_noise::read_noise [file join $cases model_noise_garbled.log]
 } -returnCodes error -result "strobe: the run printed no figure onoise_uv"
 
+# The model itself in Icarus: a square law with VT = 0.3 V gives 0.3 V plus
+# the subtractor's 1 mV at every strobe after ready
+set root [file normalize [file join [file dirname [info script]] ..]]
+set model_vvp [file join [temporaryDirectory] model_test.vvp]
+exec iverilog -g2012 -s model_tb -o $model_vvp \
+    {*}[lmap path {benches/model_tb.sv rtl/vtmon_model.sv rtl/vtmon_seq.sv rtl/seq_line.sv rtl/seq_late_line.sv} {
+        file join $root $path
+    }]
+
+proc run_model {name text} {
+    set folder [file join [temporaryDirectory] model_$name]
+    file mkdir $folder
+    if {$text ne ""} {
+        set channel [open [file join $folder model.params] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    set status [catch {exec sh -c "cd [list $folder] && exec vvp -n [list $::model_vvp]"} output]
+    file delete -force $folder
+    return [list $status $output]
+}
+
+proc square_law {} {
+    set channel [open [file join $::cases model_square_law.params]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test model-8.1 {the model gives VT plus the subtractor error} -body {
+    lassign [run_model good [square_law]] status output
+    regexp -line {^vout_s3 = (\S+)} $output -> vout
+    list $status [format %.6f $vout]
+} -result {0 0.301000}
+
+test model-8.2 {a copier ratio error of 1% moves VT as the square law says} -body {
+    lassign [run_model ratio [string map {"copier_ratio_error = 0" "copier_ratio_error = 0.01"} [square_law]]] status output
+    regexp -line {^vout_s3 = (\S+)} $output -> vout
+    set expected [expr {0.3 + 2 * sqrt(2e-6 / 1e-4) - sqrt(8e-6 / 0.99 / 1e-4) + 0.001}]
+    list $status [expr {abs($vout - $expected) < 2e-6}]
+} -result {0 1}
+
+test model-8.3 {a missing parameter file stops the model} -body {
+    run_model none ""
+} -match glob -result {1 *cannot open model.params*}
+
+test model-8.4 {a missing parameter stops the model} -body {
+    run_model missing [regsub -line {^amp_tau_s = .*$} [square_law] ""]
+} -match glob -result {1 *parameter amp_tau_s is missing*}
+
+test model-8.5 {a garbled parameter stops the model} -body {
+    run_model garbled [string map {"copier_gain = 1" "copier_gain = 1x"} [square_law]]
+} -match glob -result {1 *line 11 is not 'name = value'*}
+
+file delete $model_vvp
+
 cleanupTests
