@@ -100,16 +100,19 @@ crossings: all
 
 # Model records outside CI: the model bench's block runs and the model at
 # typical process, swept in temperature and then in vdda, with no whole-circuit
-# run. signoff reports the model row unmeasured there, so its exit status is
-# not used; tools/model_records.tcl fails on any point that printed no VT.
+# run, then the model over many frames with the 27 C parameters. signoff
+# reports the model row unmeasured there, so its exit status is not used;
+# tools/model_records.tcl fails on any point that printed no VT.
 RECORD_TEMPS ?= -20,0,27,55,85
 RECORD_VDDS ?= 3.0,3.3,3.6
+SPREAD_FRAMES ?= 200
 
 model-records: all
 	rm -rf build/records
 	-MODEL_BLOCKS_ONLY=1 signoff sim -j 1 --out build/records/temp $(CONFIG) model --corner tt --at temp=$(RECORD_TEMPS)
 	-MODEL_BLOCKS_ONLY=1 signoff sim -j 1 --out build/records/vdd $(CONFIG) model --corner tt --at vdd=$(RECORD_VDDS)
 	tclsh tools/model_records.tcl build/records build/records/model_records.csv
+	tclsh tools/model_records.tcl spread build/records/temp/spec/model/tt_temp_27.0 $(SPREAD_FRAMES) build/records/model_spread.txt
 
 # Output noise estimate at tt outside CI: .noise of the phase-6 transfer with
 # the DUT at I1 (NOISE_ID, the delivered I1 of the model bench at tt), and the

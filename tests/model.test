@@ -199,6 +199,20 @@ test model-6.6 {a folder with no log fails} -body {
     list $result $message
 } -match glob -result {1 {model_records: no model bench log below *}}
 
+# Spread over frames
+test model-6.7 {spread of three strobes} -body {
+    lassign [model_records::spread [file join $cases model_spread_run.log]] count mean range
+    list $count [format %.7f $mean] [format %.2f [expr {1e6 * $range}]]
+} -result {3 0.2830003 3.00}
+
+test model-6.8 {a missing model log fails} -body {
+    model_records::spread [file join $cases model_spread_none.log]
+} -returnCodes error -match glob -result "strobe: no log *model_spread_none.log"
+
+test model-6.9 {a garbled strobe fails} -body {
+    model_records::spread [file join $cases model_spread_garbled.log]
+} -returnCodes error -result "strobe: the run printed no figure vout_s2"
+
 # Noise estimate
 test model-7.1 {kT/C of the frame's sampling events at 27 C} -body {
     format %.2f [expr {1e6 * [model_noise::ktc 27]}]
