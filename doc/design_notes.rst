@@ -2757,3 +2757,64 @@ commit 0f500db with the patch applied and ``make netlists rtl layout``,
 against the 2000 ppm row (refresh residual 1,717 ppm). Unpatched, the same
 command on this branch gave 13.92 ppm. The fault reruns the copier bench at
 every corner, which adds about 13,500 time points to CI.
+
+Model records
+~~~~~~~~~~~~~
+
+``make model-records`` runs the model bench with ``MODEL_BLOCKS_ONLY=1``
+through ``signoff sim -j 1 --corner tt``, first with ``--at
+temp=-20,0,27,55,85`` and then with ``--at vdd=3.0,3.3,3.6``. At each point
+signoff writes the corner's header at that temperature or vdda, and the
+bench reruns its DUT sweep, copier and subtractor decks there, writes the
+model's parameters from them and runs the model. No whole-circuit run is
+made, so these VT figures come from the model alone, at typical process.
+``tools/model_records.tcl`` gathers them into
+``build/records/model_records.csv``. The run on commit 9f1bd83 gave:
+
+=======  ======  ============  ============  ===============  ===========  ================
+temp C   vdda V  model VT mV   two-point mV  subtractor mV    copier ppm   amp. offset mV
+=======  ======  ============  ============  ===============  ===========  ================
+-20      3.3     319.062       316.407       +2.632           -6.01        0.651
+0        3.3     304.292       301.699       +2.564           -5.10        0.618
+27       3.3     283.263       280.884       +2.343           -4.14        0.572
+55       3.3     260.524       258.201       +2.281           -1.19        0.519
+85       3.3     234.913       232.733       +2.131           -1.52        0.455
+27       3.0     282.904       280.601       +2.265           -3.36        0.495
+27       3.6     283.813       281.163       +2.617           -20.38       0.647
+=======  ======  ============  ============  ===============  ===========  ================
+
+The model's VT falls by 0.80 mV/K from -20 to 85 C, which is the DUT's own
+threshold drift. Over vdda it moves by 0.91 mV, mostly through the delivered
+ID (the bench's 10 Mohm across iref) and the subtractor's error. The 27 C,
+3.3 V point ran in both sweeps and gave the same figures.
+
+The same target then runs the model for 200 frames after ready with the
+27 C parameters (``SPREAD_FRAMES``). Its 203 strobes all gave 283.2631 mV
+(range 0 uV, ``build/records/model_spread.txt``): the model holds no noise,
+and its output does not drift over frames.
+
+Output noise estimate
+~~~~~~~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis, so the output noise is an estimate.
+``make model-noise`` (``tools/model_noise.tcl``) runs ``.noise`` on the
+schematic of ``sc_core`` held in the phase-6 transfer by drv cells, with
+the product DUT at I1 (2.2155 uA) on vg, the next stage's 2 pF on vout and
+no KLU, which breaks ``.noise``. It adds in quadrature the kT/C of the five
+sampling events of a frame (the summing node at the ends of phases 1 and 4,
+C2 held at the end of phase 3, and Cc at the ends of phases 2 and 5), each
+with its gain to vout. At tt, on commit 9f1bd83:
+
+=================================================  ========
+item                                               uV rms
+=================================================  ========
+vout noise of the phase-6 transfer, 1 Hz to 1 GHz  329.4
+kT/C of the frame's sampling events                203.6
+total, one output sample                           387.2
+=================================================  ========
+
+From 10 kHz up the transfer alone gave 308.6 uV and from 1 Hz to 10 MHz
+232.3 uV (development copies of the deck), so the noise is mostly broadband
+and not flicker. The kit's negative thermal noise of a fully-on HV switch
+(see the kit notes) may make the figure read low, and the next stage's own
+kT/C on 2 pF (45 uV) is not included.
