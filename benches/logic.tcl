@@ -9,6 +9,7 @@ set sequencer {rtl/seq_line.sv rtl/seq_late_line.sv rtl/vtmon_seq.sv}
 set benches [dict create \
     logic [dict create top logic_tb \
         files [list {*}$sequencer rtl/vtmon_model.sv benches/logic_tb.sv] \
+        params benches/logic_model.params \
         figures {failures checks ready_cycles}] \
     logic_reset [dict create top logic_reset_tb \
         files [list {*}$sequencer benches/logic_reset_tb.sv] \
@@ -42,12 +43,31 @@ if {[catch {exec iverilog -g2012 -o $image -s [dict get $bench top] {*}[dict get
     exit 1
 }
 
+# The model reads model.params from the folder that it runs in
+if {[dict exists $bench params]} {
+    set params [dict get $bench params]
+    if {![file exists $params]} {
+        puts stderr "$name: $params is missing"
+        exit 1
+    }
+    file copy -force $params [file join $dir model.params]
+}
+
 # Run
 set log [file join $dir $name.log]
 puts "$name: running"
 set start [clock milliseconds]
-if {[catch {exec vvp -n $image > $log 2>@1} message]} {
+set here [pwd]
+cd $dir
+set failed [catch {exec vvp -n [file tail $image] > [file tail $log] 2>@1} message]
+cd $here
+if {$failed} {
     puts stderr "$name: vvp failed: $message"
+    if {[file exists $log]} {
+        set channel [open $log]
+        puts stderr [join [lrange [split [read $channel] \n] end-10 end] \n]
+        close $channel
+    }
     exit 1
 }
 puts "$name: ran in [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s, log in $log"

@@ -28,7 +28,7 @@ module logic_tb #(
     // Window kinds
     localparam int GAP = 0, BOTTOM_GAP = 1, PHASE = 2, EN_FALL = 3;
 
-    real  vdda = 3.3, vddl = 1.2, vss = 0.0, iref = 2.0e-6, vcm = 0.6;
+    real  vdda = 3.3, vddl = 0.0, vss = 0.0, iref = 2.0e-6, vcm = 0.6;
     logic clk = 1'b0;
     logic en  = 1'b0;
     bit   clk_run = 1'b1;
@@ -470,8 +470,10 @@ module logic_tb #(
     initial begin
         $display("logic: PHASE_CYCLES = %0d", PHASE_CYCLES);
 
-        // Power-up with en low
-        #(10 * CLK_PS);
+        // Power-up with en low: vddl comes up one cycle after the start
+        #(CLK_PS);
+        vddl = 1.2;
+        #(9 * CLK_PS);
         check_reset("at power-up with en low");
         reset_settled = 1;
         #(4 * CLK_PS);

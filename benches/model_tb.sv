@@ -13,6 +13,10 @@ module model_tb #(
     localparam real PERIOD_PS = 500e3;
     localparam real EN_PS     = 2.1e6;
 
+    // vddl comes up one clock period after the start, as in a power-up
+    real  vddl = 0.0;
+    initial #(PERIOD_PS) vddl = VDDL;
+
     logic clk = 1'b0;
     logic en  = 1'b0;
     real  vout;
@@ -23,7 +27,7 @@ module model_tb #(
     // Icarus 13 cannot bind a string parameter to another parameter, so the
     // name is given as a literal.
     vtmon_model #(.PHASE_CYCLES(2), .PARAMS("model.params")) dut (
-        .vdda(VDDA), .vddl(VDDL), .vss(0.0), .iref(IREF), .vcm(VCM),
+        .vdda(VDDA), .vddl(vddl), .vss(0.0), .iref(IREF), .vcm(VCM),
         .clk(clk), .en(en), .vout(vout), .valid(valid), .ready(ready)
     );
 

@@ -141,14 +141,17 @@ module vtmon_model #(
     end
 
     // Slot taps: en and the gap strobe, each through nine slot delays.
-    // en passes only once vddl is up, so the registers stay in reset without it.
+    // Without vddl the logic has no supply, so the first en tap is unknown, as
+    // are the registers. When vddl comes up with en low, the tap falls from
+    // unknown to low: that edge clears the registers, as the held reset does
+    // in the circuit.
     localparam real VDDL_LOW = 0.9;
 
     logic [9:1] en_late;
     logic [9:1] gap_late;
     logic       en_in;
 
-    assign en_in   = en & (vddl > VDDL_LOW);
+    assign en_in   = (vddl > VDDL_LOW) ? en : 1'bx;
     assign en_tap  = {en_late, en_in};
     assign gap_tap = {gap_late, gap};
 
