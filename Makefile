@@ -131,6 +131,7 @@ DOC_PACKAGES := python3-matplotlib librsvg2-bin
 SPEC := build/signoff/vtmon/spec
 STARTUP ?= $(SPEC)/extract_product/tt/startup.txt
 LOOP_GAIN ?= $(SPEC)/amp_loop/tt/loop_gain.txt
+MODEL_RUN ?= $(SPEC)/model/tt
 
 doc-tools:
 	@if ! command -v rsvg-convert >/dev/null || ! /usr/bin/python3 -c 'import matplotlib' 2>/dev/null; then \
@@ -144,14 +145,16 @@ schematic-png: kit doc-tools
 
 # Plots from the last `signoff run` of the models configuration
 plots: doc-tools
-	/usr/bin/python3 tools/plots.py $(SPEC) doc --startup $(STARTUP) --loop-gain $(LOOP_GAIN)
+	/usr/bin/python3 tools/plots.py $(SPEC) doc --startup $(STARTUP) --loop-gain $(LOOP_GAIN) --model $(MODEL_RUN)
 
-# The two waveforms alone, from one run of each bench at tt
+# The three waveform plots alone, from one run of each bench at tt
 plot-runs: all doc-tools
 	signoff sim $(CONFIG) extract_product --corner tt --samples 0
 	signoff sim $(CONFIG) amp_loop --corner tt --samples 0
+	signoff sim $(CONFIG) model --corner tt
 	$(MAKE) plots STARTUP=build/signoff/vtmon.sim.extract_product/spec/extract_product/tt/startup.txt \
-		LOOP_GAIN=build/signoff/vtmon.sim.amp_loop/spec/amp_loop/tt/loop_gain.txt
+		LOOP_GAIN=build/signoff/vtmon.sim.amp_loop/spec/amp_loop/tt/loop_gain.txt \
+		MODEL_RUN=build/signoff/vtmon.sim.model/spec/model/tt
 
 clean:
 	rm -rf build

@@ -55,6 +55,19 @@ module model_tb #(
         valid_before = valid;
     end
 
+    // vout every 10 ns into model_vout.txt (seconds, volts), beside the whole
+    // run's startup.txt, for the datasheet's plot of the model against the
+    // transistors
+    integer trace;
+    initial begin
+        trace = $fopen("model_vout.txt", "w");
+        if (trace == 0) $fatal(1, "model_tb: cannot open model_vout.txt");
+        forever begin
+            $fwrite(trace, "%.6e %.6f\n", $realtime * 1e-12, vout);
+            #10_000;
+        end
+    end
+
     // Enable, run, then print the last strobe as the model's VT
     initial begin
         #(EN_PS);

@@ -127,7 +127,7 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
        source, 9% above the process specification.
      - Reliability caveat
      - None in the circuit. Lengths stay at 0.6 um (NMOS) and 0.5 um (PMOS).
-     - The datasheet's operating conditions, which are not written yet.
+     - The datasheet's operating conditions, section "Gate-voltage caveat".
    * - R1
      - The extraction and subtractor rows are judged on the schematic, so a
        layout parasitic of a few fF on a 0.5 pF plate can add several mV

@@ -216,6 +216,42 @@ def plot_loop_gain(pyplot, path, out_dir):
     pyplot.close(figure)
 
 
+def plot_model(pyplot, model_dir, out_dir):
+    """vout of the model against vout of the transistors, from one model bench run."""
+    whole = read_columns(os.path.join(model_dir, "whole", "startup.txt"), 10)
+    model = read_columns(os.path.join(model_dir, "model", "model_vout.txt"), 2)
+    figures = read_figures(os.path.join(model_dir, "command.log"),
+                           ("vt_model_mv", "vt_transistor_mv", "vt_error_mv"))
+    enable = whole[9]
+    half = 0.5 * max(enable)
+    falls = [whole[0][index] for index in range(1, len(enable))
+             if enable[index - 1] >= half > enable[index]]
+    end_s = falls[-1] if falls else whole[0][-1]
+    end_s = min(end_s, model[0][-1])
+
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6.0, 4.6))
+    for axes in (upper, lower):
+        axes.grid(True, color="0.85", linewidth=0.6)
+    for axes, start_s in ((upper, 0.0), (lower, end_s - 12e-6)):
+        kept = [index for index, moment in enumerate(whole[0]) if start_s <= moment <= end_s]
+        axes.plot([whole[0][index] * 1e6 for index in kept], [whole[1][index] for index in kept],
+                  color="0.55", linewidth=0.8, label="transistors (vout)")
+        kept = [index for index, moment in enumerate(model[0]) if start_s <= moment <= end_s]
+        axes.plot([model[0][index] * 1e6 for index in kept], [model[1][index] for index in kept],
+                  color="tab:blue", linewidth=0.8, linestyle="--", label="model (vout)")
+        axes.set_ylabel("V")
+    upper.set_ylim(0.0, 1.2)
+    upper.legend(fontsize=8, loc="upper right")
+    vt_v = figures["vt_transistor_mv"] / 1000.0
+    lower.set_ylim(vt_v - 0.15, vt_v + 0.35)
+    lower.set_xlabel("time (us)")
+    upper.set_title("Model against the transistors, product DUT at tt: VT %.2f mV (model), %.2f mV"
+                    % (figures["vt_model_mv"], figures["vt_transistor_mv"]), fontsize=10)
+    lower.set_title("last two frames", fontsize=9)
+    save(figure, out_dir, "model_vs_transistors")
+    pyplot.close(figure)
+
+
 def plot_frame_timing(pyplot, out_dir):
     """One steady frame and the start-up, from the sequencer's rules at PHASE_CYCLES = 2."""
     phase_ns = PHASE_CYCLES * CLOCK_NS
@@ -287,6 +323,7 @@ def main():
     parser.add_argument("out_dir")
     parser.add_argument("--startup", help="startup.txt of an extract_product run at tt")
     parser.add_argument("--loop-gain", help="loop_gain.txt of an amp_loop run at tt")
+    parser.add_argument("--model", help="run folder of a model bench run at tt")
     arguments = parser.parse_args()
 
     try:
@@ -298,6 +335,7 @@ def main():
 
     startup = arguments.startup or os.path.join(arguments.spec_dir, "extract_product", "tt", "startup.txt")
     loop_gain = arguments.loop_gain or os.path.join(arguments.spec_dir, "amp_loop", "tt", "loop_gain.txt")
+    model_dir = arguments.model or os.path.join(arguments.spec_dir, "model", "tt")
     os.makedirs(arguments.out_dir, exist_ok=True)
 
     # Draw every plot that has its inputs, then fail if one had not
@@ -311,6 +349,7 @@ def main():
             arguments.out_dir)),
         ("start-up", lambda: plot_startup(pyplot, startup, arguments.out_dir)),
         ("loop gain", lambda: plot_loop_gain(pyplot, loop_gain, arguments.out_dir)),
+        ("model against the transistors", lambda: plot_model(pyplot, model_dir, arguments.out_dir)),
         ("frame timing", lambda: plot_frame_timing(pyplot, arguments.out_dir)),
     )
     for name, step in steps:
