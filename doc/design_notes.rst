@@ -2715,6 +2715,33 @@ each line opens at its own en slot. The bench then gave no failures. The
 change moves no line while en is high, so the ngspice benches were not run
 again for it, apart from the ss_cold run below.
 
+The bench on the model
+~~~~~~~~~~~~~~~~~~~~~~
+
+With the model merged, the bench needs its parameters. The logic bench has
+no corners, so it reads ``benches/logic_model.params``, the file that
+tools/model.tcl wrote in ``signoff sim signoff/vtmon.toml model --corner
+tt``, copied with a header by ``make logic-params``, and
+``benches/logic.tcl`` runs vvp in the bench's folder with that file as
+``model.params``. The first run on the model (commit be09405) failed one
+check: one cycle after the first en, the summing-node line (``sc_line[0]``)
+was unknown. Lines whose clear slot is slot 0 are masked by ``en_tap[0]``,
+which the model drove as ``en & (vddl > 0.9)``. Both testbenches held en
+and vddl at their levels from time 0, so the tap never changed before the
+first en, the flops behind it never saw their asynchronous reset and stayed
+unknown, and the line showed it once en rose. Lines of later slots passed
+because their taps start from an initial block, which gives the flops an
+edge at time 0. In the circuit the flops power up with vddl and the held
+reset clears them. The model now drives the first tap unknown while vddl
+is below 0.9 V, and both testbenches raise vddl one clock period after the
+start, so the tap falls from unknown to low when vddl comes up and the
+flops clear, as a held reset does. ``signoff sim signoff/vtmon.toml logic``
+at commit 79581a5 then gave ``failures`` 0, ``checks`` 1,184,171 and
+``ready_cycles`` 39; on a clone of that commit with
+tests/faults/out1_one_phase_old.patch applied, ``failures`` 14,116. The
+model bench at tt gave the same figures before and after the change
+(``vt_error_mv`` 0.491 mV, model VT 283.26 mV, transistors 282.77 mV).
+
 Reset test
 ~~~~~~~~~~
 
@@ -2947,6 +2974,14 @@ commit 0f500db with the patch applied and ``make netlists rtl layout``,
 against the 2000 ppm row (refresh residual 1,717 ppm). Unpatched, the same
 command on this branch gave 13.92 ppm. The fault reruns the copier bench at
 every corner, which adds about 13,500 time points to CI.
+
+The first clean-clone CI run after the merge (commit c7474c1) stopped the
+faults check with an error: the patch's schematic hunk no longer applied,
+because ``xschem/sc_core.sch`` had been redrawn with wires on another branch
+and Mvc had moved. The patch now changes the same two lines of the wired
+schematic. On a clone of the next commit with the patch applied, ``make
+netlists rtl layout`` and ``signoff sim signoff/vtmon.toml copier --corner
+tt`` gave 13,094 ppm again.
 
 Model records
 ~~~~~~~~~~~~~
