@@ -219,17 +219,43 @@ and ``ready`` falls.
 .. figure:: startup.png
 
    Start-up of the whole circuit with the product DUT at tt: ``vout``, the
-   next stage's sampled value, ``en``, ``valid`` and ``ready``. Run:
-   ``signoff sim signoff/vtmon.toml extract_product --corner tt --samples
-   0`` at commit ee4d46e (extracted sc_core, every other block from its
-   schematic).
+   next stage's sampled value, ``en``, ``valid`` and ``ready``. Run: the
+   clean-clone CI run of commit c7474c1 (``startup.txt`` of extract_product
+   at tt; extracted sc_core, every other block from its schematic), drawn by
+   ``make plots``.
+
+Real-number model
+-----------------
+
+``rtl/vtmon_model.sv`` is a SystemVerilog model of the whole IP for
+system simulation, with the pins of the circuit: vdda, vddl, vss, iref (the
+delivered current, in amperes), vcm and vout as ``real``, and clk, en,
+valid and ready as logic. It runs the sequencer's own RTL, so the frame,
+``valid`` and ``ready`` follow the circuit cycle for cycle, and it forms
+``vout`` from the equations of the blocks: the DUT's swept ID-VGS curve,
+the copier's gain and ratio error, the subtractor's error as a plane in
+VGS1 and VGS2 - VGS1, and the amplifier's offset and first-order settling.
+It holds no noise, and its logic stays unknown until vddl is above 0.9 V.
+
+It reads its parameters at time zero from ``model.params`` in the
+simulator's working folder, one ``name = value`` a line, and stops with an
+error when the file or a parameter is missing or a line is garbled. The
+``model`` bench of ``signoff/vtmon.toml`` writes that file at a corner from
+block runs of the circuit and compares the model with the whole circuit
+there. ``benches/logic_model.params`` holds the parameters at tt (``make
+logic-params`` writes it again). Compile the model with
+``rtl/seq_line.sv``, ``rtl/seq_late_line.sv`` and ``rtl/vtmon_seq.sv``
+(``iverilog -g2012``); ``benches/model_tb.sv`` is a small example bench.
 
 Electrical characteristics
 --------------------------
 
-Every figure below was printed by the clean-clone CI run of commit d3f1c1c
+Every figure below was printed by the clean-clone CI run of commit c7474c1
 (``signoff run`` of ``signoff/vtmon.toml`` and of
-``signoff/vtmon_core.toml``). Typical is tt. Worst is the worst of tt,
+``signoff/vtmon_core.toml``; its spec checks passed, and its faults check
+stopped on a planted-fault patch that no longer applied, mended in commit
+ce5cb05). The circuit figures are the same as those of the CI run of commit
+d3f1c1c. Typical is tt. Worst is the worst of tt,
 ss_cold and ff_hot, with its corner, except where a row is held at tt
 alone. The source column says whether a figure comes from the schematic,
 from the extracted layout of ``sc_core`` with every other block from its
@@ -330,17 +356,37 @@ Sign-off rows
      - 5.6 and 5.9 ns
      - 5.2 ns (ff_hot) and 7.0 ns (ss_cold)
      - schematic
-   * - Model against the transistors, extracted VT at tt
+   * - Model against the transistors, \|model VT - transistor VT\|, product
+       DUT, model fed by the same corner's block runs
      - 3 mV
-     - not built yet
-     - not built yet
-     - model
-   * - Self-checking logic bench, reset test in Icarus, routed sequencer
-       with no violation and no negative slack at slow and fast corners
-     - 0 failures, 0 unknown outputs, 0 violations, 0 ns slack min
-     - not built yet
-     - not built yet
-     - logic and flow
+     - 0.49 mV
+     - 0.49 mV (held at tt)
+     - model and extracted core
+   * - Self-checking logic bench around the model: failed checks
+     - 0
+     - 0 of 1,184,171
+     -
+     - sequencer RTL and model
+   * - Reset test in Icarus: outputs unknown after reset
+     - 0
+     - 0
+     -
+     - sequencer RTL
+   * - Sequencer through the stock OpenROAD flow: route violations
+     - 0
+     - 0
+     -
+     - routed sequencer
+   * - Sequencer setup slack, slow and fast corners, 5% derate
+     - 0 ns min
+     - no tt run
+     - 1.14 ns (slow; fast 1.65 ns)
+     - routed sequencer
+   * - Sequencer hold slack, slow and fast corners, 5% derate
+     - 0 ns min
+     - no tt run
+     - 0.12 ns (fast; slow 0.29 ns)
+     - routed sequencer
 
 The two stretch rows are met as well: the extraction error of the product
 DUT at tt on the extracted core is 0.13 mV against 3 mV, and the copier
@@ -349,8 +395,10 @@ ratio error is 21.7 ppm (ff_hot) against 600 ppm.
 Other characteristics
 ~~~~~~~~~~~~~~~~~~~~~
 
-These figures come from the same run. The skew and the switch resistance
-have limits of the design (1 ns and 20 kohm), the others have none.
+These figures come from the same run. The skew, the switch resistance and
+the spread of the routed line delays have limits of the design (1 ns,
+20 kohm and 1 ns), the others have none. The flow runs only its slow and
+fast corners, so the line-delay spread has no tt figure.
 
 .. list-table::
    :header-rows: 1
@@ -388,11 +436,121 @@ have limits of the design (1 ns and 20 kohm), the others have none.
      - 65,645 um2
      -
      - layout
+   * - Spread of the routed sequencer's line delays (limit 1 ns, so that
+       the 2 ns order at the drivers holds)
+     - no tt run
+     - 0.38 / 0.15 ns
+     - routed sequencer
 
 The extraction floor is the two-point result against the regression on the
 same device, from the device's curvature in moderate inversion. ``make
 floor`` records it for every geometry and corner, at most -2.99 mV (short
 DUT, ff_hot).
+
+Temperature and supply, from the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs are too long for CI, so they come from the real-number model at
+typical process, not from a whole-circuit run. ``make model-records`` runs
+the model bench's block runs (the DUT sweep, the copier and three frames of
+the subtractor) at each temperature and then at each vdda, writes the
+model's parameters from them and runs the model. Run: ``make
+model-records`` on a working tree whose benches, model and tools were those
+of commit c7474c1 (``build/records/model_records.csv``).
+The two-point value is 2 VGS(I1) - VGS(I2) of the DUT's own swept curve at
+the copier's currents, so the model's VT less it is the IP's own error as
+the model sees it. The model agrees with the transistors to 0.49 mV at tt
+(table above); its agreement at the other points was not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 18 18 20 18
+
+   * - Temperature
+     - vdda
+     - Model VT
+     - Two-point VT
+     - Model VT - two-point
+     - Copier ratio error
+   * - -20 C
+     - 3.3 V
+     - 319.06 mV
+     - 316.41 mV
+     - +2.66 mV
+     - -6.0 ppm
+   * - 0 C
+     - 3.3 V
+     - 304.29 mV
+     - 301.70 mV
+     - +2.59 mV
+     - -5.1 ppm
+   * - 27 C
+     - 3.3 V
+     - 283.26 mV
+     - 280.88 mV
+     - +2.38 mV
+     - -4.1 ppm
+   * - 55 C
+     - 3.3 V
+     - 260.52 mV
+     - 258.20 mV
+     - +2.32 mV
+     - -1.2 ppm
+   * - 85 C
+     - 3.3 V
+     - 234.91 mV
+     - 232.73 mV
+     - +2.18 mV
+     - -1.5 ppm
+   * - 27 C
+     - 3.0 V
+     - 282.90 mV
+     - 280.60 mV
+     - +2.30 mV
+     - -3.4 ppm
+   * - 27 C
+     - 3.6 V
+     - 283.81 mV
+     - 281.16 mV
+     - +2.65 mV
+     - -20.4 ppm
+
+The reported VT falls by 0.80 mV/K from -20 to 85 C, which is the DUT's own
+threshold drift: the IP's own error moves by 0.48 mV over that range. From
+vdda = 3.0 to 3.6 V the reported VT moves by 0.91 mV, mostly through the
+delivered ID and the subtractor's error.
+
+Output noise and spread
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The output noise is an estimate: ngspice has no periodic noise analysis,
+and its transient analysis holds no device noise. ``make model-noise`` runs
+``.noise`` on the schematic of ``sc_core`` held in the phase-6 transfer,
+with the product DUT at I1 on vg and the next stage's 2 pF on vout, and adds
+in quadrature the kT/C of the five sampling events of a frame, each with
+its gain to vout. Run: ``make model-noise`` at tt, on a working tree whose
+benches and tools were those of commit c7474c1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Item
+     - uV rms
+   * - vout noise of the phase-6 transfer, 1 Hz to 1 GHz
+     - 329
+   * - kT/C of the frame's sampling events
+     - 204
+   * - Total, one output sample (estimate)
+     - 387
+
+The next stage's own kT/C on its 2 pF (45 uV rms) is not included, and the
+kit's noise model of a fully-on HV switch may make the figure read low
+(design notes, "Output noise estimate"). The model holds no noise: over 200
+frames after ready it gave the same output at every strobe (``make
+model-records``, ``build/records/model_spread.txt``). The frame-to-frame
+spread of the output is therefore estimated by the noise figure above,
+about 0.39 mV rms, and was not simulated.
 
 Typical performance
 -------------------
@@ -401,14 +559,29 @@ Typical performance
 
    Signed extraction error (extracted VT minus the regression's VT on the
    same DUT) for the three geometries at tt, ss_cold and ff_hot. Run: the
-   clean-clone CI run of commit d3f1c1c (``vt_ext_mv`` and ``vt_ref_mv`` of
+   clean-clone CI run of commit c7474c1 (``vt_ext_mv`` and ``vt_ref_mv`` of
    each extract bench's log), drawn by ``make plots``.
+
+.. figure:: loop_gain.png
+
+   Amplifier loop gain and phase in the transfer configurations of phases
+   3 and 6, with the next stage's 2 pF load, extracted core at tt. The
+   dashed line marks the 55 degree margin. Run: the clean-clone CI run of
+   commit c7474c1 (``loop_gain.txt`` of the amp_loop bench at tt), drawn by
+   ``make plots``.
+
+.. figure:: model_vs_transistors.png
+
+   ``vout`` of the real-number model against ``vout`` of the whole circuit
+   (extracted core, product DUT at tt), from en to the last strobe, and the
+   last two frames enlarged. Run: the model bench of the clean-clone CI run
+   of commit c7474c1, drawn by ``make plots``.
 
 .. figure:: subtractor_error.png
 
    Subtractor error (vout - vg) at each input level with VGS1 = VGS2, whole
    chain with the extracted core. Run: the clean-clone CI run of commit
-   d3f1c1c (``error_*_mv`` of the subtractor bench's log), drawn by ``make
+   c7474c1 (``error_*_mv`` of the subtractor bench's log), drawn by ``make
    plots``.
 
 Schematics
@@ -441,5 +614,6 @@ Layout
    Drawn core ``sc_core``: the amplifier, every SC switch with its dummy,
    and the common-centroid array of C1 to C4 and Cc. It passes the kit's
    KLayout DRC and a netgen LVS match (``signoff run
-   signoff/vtmon_core.toml``, commit d3f1c1c, SIGNOFF PASS). The picture is
+   signoff/vtmon_core.toml`` in the clean-clone CI run of commit c7474c1,
+   SIGNOFF PASS). The picture is
    drawn by ``make layout-png``.

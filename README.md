@@ -43,7 +43,8 @@ python3-matplotlib and librsvg2-bin from Debian's packages when missing).
 The subtracting amplifier, its switches and capacitors (`sc_core`) are drawn
 and run as an extracted netlist; every other block is simulated from its
 schematic. The figures below were printed by the clean-clone CI run of
-commit d3f1c1c (`signoff run` of both configurations), the worst of tt,
+commit c7474c1 (`signoff run` of both configurations; the circuit figures
+are the same as in the run of commit d3f1c1c), the worst of tt,
 ss_cold and ff_hot unless a corner is named, on the extracted core where the
 row runs through it. The driver edge at the ss_hot crossing comes from
 `make crossings` and the extraction floor from `make floor`.
@@ -71,6 +72,11 @@ the design notes explain each.
 | phase driver turn-off edges | 3 to 10 ns | 5.2 to 7.0 ns (8.97 ns at the ss_hot crossing) | met |
 | least spacing of ordered switch edges | 2 ns (architecture) | 3.37 ns (short DUT, ff_hot) | met |
 | extraction floor, worst geometry and corner | 5 mV budget | -2.99 mV (short DUT, ff_hot), from `make floor` | within budget |
+| real-number model against the transistors, product DUT at tt | 3 mV | 0.49 mV | met |
+| sequencer's self-checking bench around the model | 0 failures | 0 of 1,184,171 checks | met |
+| reset test in Icarus, unknown outputs | 0 | 0 | met |
+| sequencer through the stock OpenROAD flow: route violations, setup and hold slack at slow and fast | 0, 0 ns min | 0; setup 1.14 / 1.65 ns, hold 0.29 / 0.12 ns | met |
+| spread of the routed line delays, slow and fast | 1 ns (the project's own) | 0.38 / 0.15 ns | met |
 
 The mismatch row (16 samples of extract_product at tt) runs only in the
 whole sign-off. A clean-clone CI run of commit d3f1c1c took 12 min 29 s
@@ -89,7 +95,14 @@ its table into the design notes. `make logic`, `make logic-reset` and
 `make flow` run the sequencer's self-checking bench, its reset test in
 Icarus and the stock OpenROAD flow on their own, and `make routed-delays`
 runs extract_product at ss_cold with the routed line delays from the flow
-(outside CI).
+(outside CI). `make model-records` runs the real-number model over
+temperature, vdda and 200 frames, and `make model-noise` estimates the
+output noise, both outside CI and recorded in the datasheet; `make
+logic-params` writes the model's parameters at tt for the logic bench.
+CI also runs four planted faults, each of which must fail its row: a missing
+start-up capacitor, the copier's cascode bias diode drawn short, one C3
+unit drawn onto C4 in the core's layout (LVS), and out1 taking the wrong
+copier cell in the sequencer.
 
 ## Ports
 
