@@ -2619,6 +2619,47 @@ the time points are. The two-core run is 15 minutes inside the 75 aimed at
 and 30 inside CI's 90, which is the room for the model, logic and flow
 benches.
 
+With the model, logic and flow benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench at tt, the logic, reset and flow benches, the cascode-bias
+fault and the logic fault came in after that run. A clean-clone CI run of
+commit 2ca07b8 pinned to two cores (``taskset -c 0,1``, empty HOME,
+nothing else running) was green in 64 min 10 s of wall time and 123.1
+CPU-minutes (user 123 min 5.6 s, system 38.0 s), with both configurations
+SIGNOFF PASS. ``make timepoints`` there:
+
+======================================  ====  ===========  ==========
+bench (vtmon unless named)              runs  time points  analysis s
+======================================  ====  ===========  ==========
+extract_product                         19    169,240      4,442.8
+subtractor                              3     50,386       523.2
+vtmon_core subtractor                   3     36,988       150.9
+extract_long                            3     21,199       513.5
+extract_short                           3     21,174       535.5
+model                                   4     19,009       520.6
+copier                                  3     13,120       268.1
+copier, fault vcas_diode_short          3     13,092       278.4
+drivers                                 3     6,573        5.2
+startup_stopped                         3     848          21.1
+amp_startup                             3     701          1.2
+amp_startup, fault startup_cap_missing  3     575          0.5
+amp_loop (1,686 frequency points)       3     0            7.6
+all                                     56    352,905      7,268.8
+======================================  ====  ===========  ==========
+
+The new benches add 32,101 time points (the model bench's four runs and
+the cascode-bias fault's copier runs at three corners) and about 4 minutes
+of wall time; the logic, reset and flow benches run no ngspice. The
+model bench runs at tt only, because its row is held at tt, and its whole
+run repeats extract_product at tt: taking the transistors' VT from
+extract_product's own run would save 8,977 points, but the model bench
+is to cache nothing between benches, so it runs its own. The 8-core
+clean-clone run of commit c7474c1 took 18 min 37 s and 119.5 CPU-minutes,
+while ``make model-records`` ran beside it on one core; its faults check
+stopped on the stale cascode-bias patch, so its copier fault runs are not
+in that figure.
+
 Wired schematics
 ----------------
 

@@ -216,8 +216,11 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
        record it. After the breakpoint merge, the thinner ramp source, ready
        one frame earlier and the core bench on the core alone, CI's ngspice
        runs took 320,804 time points (639,349 at commit 7afee27) and
-       a clean-clone CI run pinned to two cores took 59 min 48 s (design notes, "Time points of the whole sign-off"). The
-       300,000-point budget stays pending (``time_point_budget``).
+       a clean-clone CI run pinned to two cores took 59 min 48 s. With the
+       model, logic and flow benches and two more faults, the two-core run
+       of commit 2ca07b8 took 64 min 10 s and 352,905 points (design notes,
+       "Time points of the whole sign-off"). The 300,000-point budget stays
+       pending (``time_point_budget``).
    * - DR15
      - Plain level shifters on 24 routing lines save at most 216 of about 795
        devices, so the first revised budget of 300 s cannot be met by them

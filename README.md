@@ -79,12 +79,13 @@ the design notes explain each.
 | spread of the routed line delays, slow and fast | 1 ns (the project's own) | 0.38 / 0.15 ns | met |
 
 The mismatch row (16 samples of extract_product at tt) runs only in the
-whole sign-off. A clean-clone CI run of commit d3f1c1c took 12 min 29 s
-and 93 CPU-minutes on 8 cores, and 59 min 48 s pinned to two cores
-(`taskset -c 0,1 bash .ci/run`).
+whole sign-off. A clean-clone CI run of commit 2ca07b8 pinned to two cores
+(`taskset -c 0,1 bash .ci/run`, empty HOME) was green in 64 min 10 s and
+123 CPU-minutes, with both configurations SIGNOFF PASS; on 8 cores the run
+of commit c7474c1 took 18 min 37 s.
 `make timepoints`, which `make test` runs last, prints the time points and
 analysis seconds of every ngspice run of the last `signoff run`; CI's runs
-take 320,804 time points, above the 300,000 that the project aims at
+take 352,905 time points, above the 300,000 that the project aims at
 (`time_point_budget` in `signoff/pending`). `signoff run` writes the full
 table of rows, figures and corners to `build/signoff/vtmon/spec/table.md`,
 and `build/signoff/vtmon_core/` holds the drawn core's DRC, LVS and its row,
