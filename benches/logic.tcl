@@ -63,19 +63,18 @@ set failed [catch {exec vvp -n [file tail $image] > [file tail $log] 2>@1} messa
 cd $here
 if {$failed} {
     puts stderr "$name: vvp failed: $message"
-    if {[file exists $log]} {
-        set channel [open $log]
-        puts stderr [join [lrange [split [read $channel] \n] end-10 end] \n]
-        close $channel
+    if {![catch {figures::read_file $log $name} text]} {
+        puts stderr [join [lrange [split $text \n] end-10 end] \n]
     }
     exit 1
 }
 puts "$name: ran in [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s, log in $log"
 
 # Print the failures and the figures
-set channel [open $log]
-set text [read $channel]
-close $channel
+if {[catch {figures::read_file $log $name} text]} {
+    puts stderr $text
+    exit 1
+}
 foreach line [split $text \n] {
     if {[string match "FAIL*" $line] || [string match "  *" $line]} {puts $line}
 }

@@ -54,9 +54,9 @@ if {[catch {exec openroad -no_init -exit [file join $root flow timing.tcl] > $ti
 # Read the reports
 # A SPEF object that the timer cannot find leaves its net without wire load.
 if {[catch {
-    flow_reports::spef_complete [flow_reports::read_file $timing_log]
-    set violations [flow_reports::route_violations [flow_reports::read_file [file join $logs 5_2_route.log]]]
-    set timing [flow_reports::timing [flow_reports::read_file $timing_log]]
+    flow_reports::spef_complete [figures::read_file $timing_log flow_reports]
+    set violations [flow_reports::route_violations [figures::read_file [file join $logs 5_2_route.log] flow_reports]]
+    set timing [flow_reports::timing [figures::read_file $timing_log flow_reports]]
 } message]} {
     puts stderr "flow: $message"
     exit 1

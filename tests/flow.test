@@ -7,11 +7,11 @@ source [file join [file dirname [file normalize [info script]]] .. tools flow_re
 set cases [file join [file dirname [file normalize [info script]]] cases]
 
 proc route {name} {
-    flow_reports::route_violations [flow_reports::read_file [file join $::cases $name]]
+    flow_reports::route_violations [figures::read_file [file join $::cases $name] flow_reports]
 }
 
 proc timing {name} {
-    flow_reports::timing [flow_reports::read_file [file join $::cases $name]]
+    flow_reports::timing [figures::read_file [file join $::cases $name] flow_reports]
 }
 
 test flow-1.1 {the last pass of detailed routing counts} -body {
@@ -53,11 +53,11 @@ test flow-2.3 {a garbled slack fails} -body {
 } -returnCodes error -result "figures: hold_slack_slow_ns = '-INF' is not a number"
 
 test flow-3.1 {a timing log with every SPEF object found passes} -body {
-    flow_reports::spef_complete [flow_reports::read_file [file join $cases flow_timing_run.log]]
+    flow_reports::spef_complete [figures::read_file [file join $cases flow_timing_run.log] flow_reports]
 } -result 1
 
 test flow-3.2 {SPEF nets and pins that the timer cannot find fail} -body {
-    flow_reports::spef_complete [flow_reports::read_file [file join $cases flow_timing_spef.log]]
+    flow_reports::spef_complete [figures::read_file [file join $cases flow_timing_spef.log] flow_reports]
 } -returnCodes error -result "flow_reports: the timer found 2 SPEF nets or pins missing from the design"
 
 cleanupTests

@@ -25,13 +25,18 @@ proc figures::read {text names} {
     return $found
 }
 
-# Read a file's figures
-proc figures::from_file {path names} {
-    if {![file exists $path]} {
-        error "figures: $path is missing"
+# Read a whole file; who names the reader in the error when it is missing
+proc figures::read_file {path {who figures}} {
+    if {![file isfile $path]} {
+        error "$who: $path is missing"
     }
     set channel [open $path]
     set text [::read $channel]
     close $channel
-    return [figures::read $text $names]
+    return $text
+}
+
+# Read a file's figures
+proc figures::from_file {path names} {
+    return [figures::read [figures::read_file $path] $names]
 }

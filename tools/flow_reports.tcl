@@ -9,16 +9,6 @@ namespace eval flow_reports {
     }
 }
 
-proc flow_reports::read_file {path} {
-    if {![file exists $path]} {
-        error "flow_reports: $path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Violations left by the last pass of detailed routing
 proc flow_reports::route_violations {text} {
     set count ""
