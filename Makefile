@@ -87,8 +87,15 @@ timepoints:
 
 test: all check-levels tools-test signoff timepoints
 
+# One bench at one corner; signoff's table shortens long figure lists, so the
+# bench's own figures follow it
+SIM_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.$(BENCH)/spec/$(BENCH)/$(CORNER)
+
 sim: all
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+	@test -n "$(BENCH)" || { echo "make: name the bench, as in make sim BENCH=extract_product CORNER=tt" >&2; exit 1; }
+	status=0; signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0 || status=$$?; \
+	tclsh tools/sim_figures.tcl $(SIM_RUN) || status=1; \
+	exit $$status
 
 floor: netlists
 	tclsh tools/floor.tcl build/floor
