@@ -57,6 +57,7 @@ if {[catch {
     flow_reports::spef_complete [figures::read_file $timing_log flow_reports]
     set violations [flow_reports::route_violations [figures::read_file [file join $logs 5_2_route.log] flow_reports]]
     set timing [flow_reports::timing [figures::read_file $timing_log flow_reports]]
+    set power [flow_reports::power [figures::read_file [file join $work reports ihp-sg13g2 vtmon_seq base 6_finish.rpt] flow_reports]]
 } message]} {
     puts stderr "flow: $message"
     exit 1
@@ -66,3 +67,7 @@ puts "route_violations = $violations"
 dict for {name value} $timing {
     puts "$name = $value"
 }
+
+# Power at the flow's default switching activity
+puts "power_slow_uw = [dict get $power slow]"
+puts "power_fast_uw = [dict get $power fast]"

@@ -60,4 +60,24 @@ test flow-3.2 {SPEF nets and pins that the timer cannot find fail} -body {
     flow_reports::spef_complete [figures::read_file [file join $cases flow_timing_spef.log] flow_reports]
 } -returnCodes error -result "flow_reports: the timer found 2 SPEF nets or pins missing from the design"
 
+test flow-4.1 {total power at both corners, in uW} -body {
+    flow_reports::power [figures::read_file [file join $cases flow_power_run.rpt] flow_reports]
+} -result {slow 25.1 fast 37.6}
+
+test flow-4.2 {a garbled total fails} -body {
+    flow_reports::power [figures::read_file [file join $cases flow_power_garbled.rpt] flow_reports]
+} -returnCodes error -match glob -result {flow_reports: unreadable total power at fast: Total *n/a 100.0%}
+
+test flow-4.3 {a report without the power section fails} -body {
+    flow_reports::power [figures::read_file [file join $cases flow_timing_run.log] flow_reports]
+} -returnCodes error -result "flow_reports: the finish report has no report_power section"
+
+test flow-4.4 {a missing finish report fails} -body {
+    flow_reports::power [figures::read_file [file join $cases no_such.rpt] flow_reports]
+} -returnCodes error -match glob -result "flow_reports: */no_such.rpt is missing"
+
+test flow-4.5 {a corner without its total fails} -body {
+    flow_reports::power "finish report_power\nCorner: slow\nTotal   1e-06 1e-06 1e-07 2.1e-06 100.0%\n"
+} -returnCodes error -result "flow_reports: the power report has no total at fast"
+
 cleanupTests

@@ -41,3 +41,30 @@ proc flow_reports::timing {text} {
     variable timing_figures
     return [figures::read $text $timing_figures]
 }
+
+# Total power of the finished design at each corner, in uW, from the
+# report_power section of the finish report
+proc flow_reports::power {text} {
+    set start [string first "finish report_power" $text]
+    if {$start < 0} {
+        error "flow_reports: the finish report has no report_power section"
+    }
+    set found [dict create]
+    set corner ""
+    foreach line [split [string range $text $start end] \n] {
+        if {[regexp {^Corner:\s+(\S+)} $line -> corner]} continue
+        if {![string match "Total *" $line] || $corner eq ""} continue
+        if {![regexp {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+100} $line -> watts]
+            || ![string is double -strict $watts]} {
+            error "flow_reports: unreadable total power at $corner: [string trim $line]"
+        }
+        dict set found $corner [format %.1f [expr {$watts * 1e6}]]
+        set corner ""
+    }
+    foreach corner {slow fast} {
+        if {![dict exists $found $corner]} {
+            error "flow_reports: the power report has no total at $corner"
+        }
+    }
+    return $found
+}
