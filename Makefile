@@ -12,6 +12,7 @@ CORE_CONFIG := signoff/vtmon_core.toml
 CORNER ?= tt
 VARIANTS := phase_cycles_2 phase_cycles_4 phase_cycles_4_copier slowed_startup slowed_startup_base
 
+.PHONY: reset-offset core-unequal
 .PHONY: all kit netlists rtl layout layout-png levels check-levels tools-test signoff timepoints test sim floor crossings logic logic-params logic-reset flow routed-delays model-records model-noise $(VARIANTS:%=variant-%) doc-tools schematic-png plots plot-runs clean
 
 all: netlists rtl layout
@@ -185,3 +186,29 @@ build/flow/line_delays.txt:
 
 routed-delays: build/flow/line_delays.txt
 	tclsh tools/routed_delays.tcl build/flow/line_delays.txt
+
+# Reset balance records outside CI: the core bench at tt and ff_hot on the
+# product layout and with the reset's dummy moved 1 um either way along the row
+RESET_OFFSETS := m1:-1 p1:1
+
+reset-offset: all
+	signoff sim $(CORE_CONFIG) subtractor --corner tt,ff_hot --samples 0 -j 1 --out build/records/reset_0
+	for pair in $(RESET_OFFSETS); do \
+		name=$${pair%%:*}; offset=$${pair#*:}; \
+		$(KLAYOUT_ENV) klayout -zz -rd output=build/gds/sc_core_reset_$$name.gds -rd reset_offset=$$offset -r layout/sc_core.py || exit 1; \
+		signoff sim $(CORE_CONFIG) subtractor -D core_gds=sc_core_reset_$$name --corner tt,ff_hot --samples 0 -j 1 \
+			--out build/records/reset_$$name || exit 1; \
+	done
+
+# Unequal-input records outside CI: the core bench at the three corners with
+# VGS2 - VGS1 of 0, 0.12 and 0.3 V, then the table of the error against
+# 2 VGS1 - VGS2. The row judges equal inputs, so signoff's verdict on these
+# runs is not used; tools/core_unequal.tcl fails on any run or level missing.
+UNEQUAL_STEPS := 0 0.12 0.3
+
+core-unequal: all
+	for step in $(UNEQUAL_STEPS); do \
+		signoff sim $(CORE_CONFIG) subtractor --at dvgs=$$step --corner tt,ss_cold,ff_hot --samples 0 -j 1 \
+			--out build/records/unequal_$$step; \
+	done
+	tclsh tools/core_unequal.tcl build/records/core_unequal.txt $(UNEQUAL_STEPS:%=build/records/unequal_%)

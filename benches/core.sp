@@ -1,4 +1,4 @@
-Subtractor error of sc_core alone, VGS1 = VGS2 stepped from 0.4 to 1.0 V
+Subtractor error of sc_core alone, VGS1 stepped from 0.4 V, VGS2 - VGS1 = dvgs
 .param vdd=3.3 vddl=1.2
 .model vtmon_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vtmon_seq_pc2.vvp"]
 
@@ -13,6 +13,13 @@ Subtractor error of sc_core alone, VGS1 = VGS2 stepped from 0.4 to 1.0 V
 * after the seventh strobe.
 .param t_en=0.1u frame=6u t_first=13.25u t_edge=20n
 .param t_step={t_first + 0.35u} t_end={t_first + 6 * frame + 0.2u}
+
+* Inputs: VGS1 at each level, VGS2 = VGS1 + dvgs in phases 2 and 3. The
+* row runs with dvgs = 0 and VGS1 from 0.4 to 1.0 V. The unequal-input
+* records (make core-unequal) set dvgs, and VGS1 then steps from 0.4 V so
+* that VGS2 ends at 1.0 V.
+.param dvgs=0 v_low=0.4 v_step={(0.6 - dvgs) / 6}
+.csparam dvgs={dvgs}
 
 * Slot spacing. The whole circuit spaces its gap edges by 3.17 ns at
 * ff_hot, 4.55 ns at tt and 6.33 ns at ss_cold. Every corner takes the
@@ -160,14 +167,19 @@ xline_a3o_slow d_a3o a3o_slow a3o_b_slow line_slow
 xline_a4g_slow d_a4g a4g_slow a4g_b_slow line_slow
 xline_a4o_slow d_a4o a4o_slow a4o_b_slow line_slow
 
-* vg from 0.4 to 1.0 V in 0.1 V steps, behind the DUT's 1/gm at ff_hot
-vvg vg_src 0 pwl(0 0.4
-+ {t_step} 0.4 {t_step + t_edge} 0.5
-+ {t_step + frame} 0.5 {t_step + frame + t_edge} 0.6
-+ {t_step + 2 * frame} 0.6 {t_step + 2 * frame + t_edge} 0.7
-+ {t_step + 3 * frame} 0.7 {t_step + 3 * frame + t_edge} 0.8
-+ {t_step + 4 * frame} 0.8 {t_step + 4 * frame + t_edge} 0.9
-+ {t_step + 5 * frame} 0.9 {t_step + 5 * frame + t_edge} 1.0)
+* vg at VGS1 from v_low in seven steps, behind the DUT's 1/gm at ff_hot
+vvg vg_level 0 pwl(0 {v_low}
++ {t_step} {v_low} {t_step + t_edge} {v_low + v_step}
++ {t_step + frame} {v_low + v_step} {t_step + frame + t_edge} {v_low + 2 * v_step}
++ {t_step + 2 * frame} {v_low + 2 * v_step} {t_step + 2 * frame + t_edge} {v_low + 3 * v_step}
++ {t_step + 3 * frame} {v_low + 3 * v_step} {t_step + 3 * frame + t_edge} {v_low + 4 * v_step}
++ {t_step + 4 * frame} {v_low + 4 * v_step} {t_step + 4 * frame + t_edge} {v_low + 5 * v_step}
++ {t_step + 5 * frame} {v_low + 5 * v_step} {t_step + 5 * frame + t_edge} {v_low + 6 * v_step})
+
+* VGS2 - VGS1 on top in phases 2 and 3, moved 100 ns into the gaps after
+* phases 1 and 3 as in the model bench's subtractor frames
+.param t_frame_start={t_first - 5.5u}
+vdiff vg_src vg_level pulse(0 {dvgs} {t_frame_start + 0.85u} {t_edge} {t_edge} {2u - t_edge} {frame})
 rvg_fast vg_src vg_fast 35k
 rvg_slow vg_src vg_slow 35k
 rvcm_fast vcm_src vcm_fast 1k
@@ -209,6 +221,7 @@ rusage time
 let time_points = length(time)
 echo "time_points = $&time_points"
 echo "slot_ns = $&slot_ns"
+echo "dvgs_v = $&dvgs"
 
 * Check that both amplifiers hold vcm in reset before CAL1. ngspice reaches
 * the operating point only through its transient fallback, because the
@@ -264,15 +277,20 @@ else
     let vout_slow_at = 1e9
     let vg_fast_at = 1e9
     let vg_slow_at = 1e9
+    let vg2_fast_at = 1e9
+    let vg2_slow_at = 1e9
     let level_at = 1e9
     if t_strobe > 0
+      let t_vg2 = t_strobe - 2.8u
+      meas tran vg2_fast_at find v(vg_fast) at=$&t_vg2
+      meas tran vg2_slow_at find v(vg_slow) at=$&t_vg2
       meas tran vout_fast_at find v(vout_fast) at=$&t_strobe
       meas tran vout_slow_at find v(vout_slow) at=$&t_strobe
       meas tran vg_fast_at find v(vg_fast) at=$&t_strobe
       meas tran vg_slow_at find v(vg_slow) at=$&t_strobe
       meas tran level_at find v(vg_src) at=$&t_strobe
     end
-    if t_strobe < 0 or vout_fast_at > 1e8 or vout_slow_at > 1e8 or vg_fast_at > 1e8 or vg_slow_at > 1e8 or level_at > 1e8
+    if t_strobe < 0 or vout_fast_at > 1e8 or vout_slow_at > 1e8 or vg_fast_at > 1e8 or vg_slow_at > 1e8 or vg2_fast_at > 1e8 or vg2_slow_at > 1e8 or level_at > 1e8
       echo "core: strobe $&k is missing"
       let missing = missing + 1
     else
@@ -283,10 +301,16 @@ else
       echo "vg_fast_s$&k = $&vg_fast_at"
       echo "vout_slow_s$&k = $&vout_slow_at"
       echo "vg_slow_s$&k = $&vg_slow_at"
+      echo "vg2_fast_s$&k = $&vg2_fast_at"
+      echo "vg2_slow_s$&k = $&vg2_slow_at"
 
-      * Print each error in mV as well, where six digits keep the microvolts
-      let error_fast = 1e3 * (vout_fast_at - vg_fast_at)
-      let error_slow = 1e3 * (vout_slow_at - vg_slow_at)
+      * Print each error in mV as well, where six digits keep the microvolts.
+      * The ideal output is 2 VGS1 - VGS2, which is vg itself with equal inputs.
+      let unequal = dvgs ne 0
+      let ideal_fast = vg_fast_at + unequal * (vg_fast_at - vg2_fast_at)
+      let ideal_slow = vg_slow_at + unequal * (vg_slow_at - vg2_slow_at)
+      let error_fast = 1e3 * (vout_fast_at - ideal_fast)
+      let error_slow = 1e3 * (vout_slow_at - ideal_slow)
       echo "error_fast_s{$&k}_mv = $&error_fast"
       echo "error_slow_s{$&k}_mv = $&error_slow"
       let worst = max(worst, abs(error_fast))

@@ -24,6 +24,13 @@ if pya.Library.library_by_name(LIBRARY) is None:
 
 OUTPUT = globals().get("output") or os.path.join("build", "gds", "sc_core.gds")
 
+# Shift of the reset's dummy along the row, in um, for the balance records
+# (make reset-offset); the product is drawn with 0
+try:
+    RESET_OFFSET = float(globals().get("reset_offset") or 0.0)
+except ValueError:
+    fail("reset_offset must be a number of micrometres")
+
 layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
@@ -100,7 +107,8 @@ class Device:
         self.x1, self.x2, self.y1, self.y2 = x1, x2, y1, y2
 
 
-def mos(name, kind, w, l, ng, strips, gates, sides=None, top_gates=(), taps=None, pad=-0.55):
+def mos(name, kind, w, l, ng, strips, gates, sides=None, top_gates=(), taps=None, pad=-0.55,
+        tap_finger=None):
     """A kit MOS PCell with its fingers wired in its own cell.
 
     strips holds the net of every source/drain strip from left to right and
@@ -108,7 +116,8 @@ def mos(name, kind, w, l, ng, strips, gates, sides=None, top_gates=(), taps=None
     (side, level); by default the even strips' net lies below and the odd
     strips' above. Gates in top_gates are joined above the device, the rest
     below. taps moves a net's Metal3 tap (key ("gate", net, first finger) for a
-    gate) onto a strip ("s3") or a finger ("g2").
+    gate) onto a strip ("s3") or a finger ("g2"). tap_finger places the strip
+    vias and bars as for a finger of that width.
     """
     device = pcell("nmosHV" if kind == "n" else "pmosHV",
                    {"w": "%gu" % w, "l": "%gu" % l, "ng": "%d" % ng})
@@ -134,15 +143,16 @@ def mos(name, kind, w, l, ng, strips, gates, sides=None, top_gates=(), taps=None
         for position, net in enumerate(strips):
             sides.setdefault(net, ("below" if position % 2 == 0 else "above", 0))
     lift = 0.8 if top_gates else 0.0
+    frame = tap_finger or finger
     bar_y = {}
     for net, (side, level) in sides.items():
-        bar_y[net] = -1.2 - 0.8 * level if side == "below" else finger + 0.8 + lift + 0.8 * level
+        bar_y[net] = -1.2 - 0.8 * level if side == "below" else frame + 0.8 + lift + 0.8 * level
 
     # Join the strips on Metal2
     terminals = []
     for position, net in enumerate(strips):
         x = strip_x[position]
-        y_via = 0.2 if sides[net][0] == "below" else max(finger - 0.2, 0.2)
+        y_via = 0.2 if sides[net][0] == "below" else max(frame - 0.2, 0.2)
         stack(cell, x, y_via, "Metal1", "Metal2")
         box(cell, "Metal2", x - 0.2, y_via, x + 0.2, bar_y[net])
     for net, y in bar_y.items():
@@ -396,8 +406,11 @@ for name, a, b, gate, gate_b in SWITCHES:
         # couple equally onto the plate.
         n_row.append(mos("Msw_" + name, "n", 0.6, 0.6, 1, [b, a], [gate],
                          sides={a: ("below", 0), b: ("above", 0)}, pad=SWITCH_PAD))
+        # The reset's dummy also has its vias and bar where the switch has
+        # them, so that its inn wiring meets free as the switch's meets free_b
+        frame = 0.6 if name == "rst" else None
         n_row.append(mos("Mdm_" + name, "n", 0.3, 0.6, 1, [b, b], [gate_b],
-                         sides={b: ("above", 0)}, pad=SWITCH_PAD))
+                         sides={b: ("above", 0)}, pad=SWITCH_PAD, tap_finger=frame))
     else:
         n_row.append(plain("Msw_" + name, "n", 0.6, 0.6, 1, a, gate, b, pad=SWITCH_PAD))
         n_row.append(plain("Mdm_" + name, "n", 0.3, 0.6, 1, b, gate_b, b, pad=SWITCH_PAD))
@@ -495,18 +508,24 @@ def clashes(points):
     return False
 
 
-# The reset switch's shield leaves its lowest taps bare over this length, so
-# that free_b couples onto inn as much as free does through the dummy
-RESET_BARE = 5.5
+# The reset and its dummy are drawn alike: each gate line rises between two
+# vss shields from its tap up, and each inn tap has a shield on either side,
+# so free and free_b meet inn through the same shapes. A tuned bare length of
+# shield balanced them before, at 0.7 mV of output for each micrometre.
+SHIELD_PITCH = 0.825
+RESET_GAP = GAP + 1.0
 
 # NMOS row, hung from the channel so that the switches' taps stay short
 x = 0.0
 for device in n_row:
+    if device.name == "Msw_rst":
+        x += RESET_GAP - GAP
+    shift = RESET_OFFSET if device.name == "Mdm_rst" else 0.0
     x -= device.x1
-    taps = place(device, x, n_height - device.y2, False)
+    taps = place(device, x + shift, n_height - device.y2, False)
     for net, tx, ty in taps:
         route(net, tx, ty)
-    x += device.x2 + GAP
+    x += device.x2 + (RESET_GAP if device.name == "Msw_rst" else GAP)
 
     # A vss shield runs between the reset's and the summing switch's gate
     # tap and their inn or sum tap. Their lines move as the island is formed,
@@ -516,9 +535,9 @@ for device in n_row:
         gate = [t for t in taps if t[0] in PHASE_LINES][0]
         island = [t for t in taps if t[0] in ("inn", "sum")][0]
         bottom = min(gate[2], island[2])
-        if device.name == "Msw_rst":
-            bottom = island[2] + RESET_BARE
         route("vss", (gate[1] + island[1]) / 2, bottom)
+        if device.name[4:] == "rst":
+            route("vss", gate[1] - SHIELD_PITCH, bottom)
 
     # Shield inn and sum from the next switch's gate tap, which moves while
     # the island floats

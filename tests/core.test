@@ -103,7 +103,7 @@ test core-4.3 {vg away from its level fails} -body {
 
 test core-4.4 {an error that disagrees with vout and vg fails} -body {
     core::errors [dict replace [case_figures core_run.log] error_fast_s6_mv -0.45]
-} -returnCodes error -result "core: strobe 6 (fast) printed an error of -0.4500 mV where vout - vg is -0.4000 mV"
+} -returnCodes error -result "core: strobe 6 (fast) printed an error of -0.4500 mV where vout - (2 VGS1 - VGS2) is -0.4000 mV"
 
 test core-4.5 {a short sweep fails} -body {
     core::errors [dict replace [case_figures core_run.log] strobe_count 6]

@@ -4,8 +4,12 @@
 source [file join [file dirname [file normalize [info script]]] strobe.tcl]
 
 namespace eval core {
-    # The row's sweep, one level a frame from the first calibration frame
-    variable levels {0p4 0p5 0p6 0p7 0p8 0p9 1p0}
+    # The sweep: seven levels of VGS1 a frame from the first calibration
+    # frame, from 0.4 V up to 1.0 V less VGS2 - VGS1
+    variable count 7
+    variable level_low 0.4
+    variable level_high 1.0
+    variable level_tolerance 0.001
     variable edges {fast slow}
 
     # Largest step between the source and vg at a strobe, in volts
@@ -38,7 +42,7 @@ proc core::fail {message} {
 # strobe::read_figures would pass over as if it were missing
 proc core::check_garbled {path} {
     set text [strobe::read_log $path]
-    set wanted {^(level_s|frames_s|vout_(fast|slow)_s|vg_(fast|slow)_s|error_(fast|slow)_s|vout_idle_|vcm_idle_v$|gap_|error_mv$|strobe_count$|slot_ns$|time_points$)}
+    set wanted {^(level_s|frames_s|vout_(fast|slow)_s|vg2?_(fast|slow)_s|error_(fast|slow)_s|vout_idle_|vcm_idle_v$|gap_|error_mv$|strobe_count$|slot_ns$|dvgs_v$|time_points$)}
     foreach {whole name value} [regexp -all -inline -line \
             {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $text] {
         set name [string tolower $name]
@@ -61,36 +65,65 @@ proc core::check_idle {figures} {
     }
 }
 
-# Name a level by its value to 0.1 V, as in 0p4 for 0.4 V
-proc core::label {level} {
-    return [string map {. p} [format %.1f $level]]
+# Name a level by its value to 0.1 V, as in 0p4 for 0.4 V, or to 0.01 V
+# with unequal inputs, as in 0p48
+proc core::label {level {digits 1}} {
+    return [string map {. p} [format %.${digits}f $level]]
 }
 
-# Collect vout - vg at every strobe as a list of {label fast slow}, in
-# volts, from the errors that the deck prints in mV. Each strobe must lie in
+# The sweep's VGS1 levels for a VGS2 - VGS1 of dvgs, in volts
+proc core::sweep {dvgs} {
+    variable count
+    variable level_low
+    variable level_high
+    set step [expr {($level_high - $dvgs - $level_low) / ($count - 1)}]
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend result [expr {$level_low + $k * $step}]
+    }
+    return $result
+}
+
+# VGS2 - VGS1 of the run, which must be 0 or a positive step below 0.6 V
+proc core::difference {figures} {
+    set dvgs [strobe::figure $figures dvgs_v]
+    if {$dvgs < 0 || $dvgs >= $core::level_high - $core::level_low} {
+        fail "VGS2 - VGS1 of $dvgs V is outside the sweep"
+    }
+    return $dvgs
+}
+
+# Collect vout - (2 VGS1 - VGS2) at every strobe as a list of
+# {label fast slow vgs1 ideal}, in volts, from the errors that the deck
+# prints in mV. VGS1 is vg at the strobe and VGS2 is vg late in phase 3, and
+# with equal inputs the ideal output is vg itself. Each strobe must lie in
 # its own frame from CAL1 on, vg must have followed the source in both
 # copies, each error must agree with the printed vout and vg, and the levels
 # must be the sweep's.
 proc core::errors {figures} {
-    variable levels
+    variable count
     variable vg_tolerance
     variable frame_tolerance
     variable print_tolerance
-    set count [strobe::figure $figures strobe_count]
-    if {$count != [llength $levels]} {
-        fail "strobe_count $count is not the [llength $levels] levels of the sweep"
+    variable level_tolerance
+    set dvgs [difference $figures]
+    set digits [expr {$dvgs == 0 ? 1 : 2}]
+    set strobes [strobe::figure $figures strobe_count]
+    if {$strobes != $count} {
+        fail "strobe_count $strobes is not the $count levels of the sweep"
     }
     set result {}
-    for {set k 1} {$k <= [llength $levels]} {incr k} {
+    set k 0
+    foreach expected [sweep $dvgs] {
+        incr k
         set level [strobe::figure $figures level_s$k]
         set frames [strobe::figure $figures frames_s$k]
         if {abs($frames - ($k - 1)) > $frame_tolerance} {
             fail "strobe $k came [format %.3f $frames] frames after CAL1's, not [expr {$k - 1}]"
         }
-        set name [label $level]
-        set expected [lindex $levels [expr {$k - 1}]]
-        if {$name ne $expected} {
-            fail "strobe $k saw the level $name V, not $expected V"
+        set name [label $level $digits]
+        if {abs($level - $expected) > $level_tolerance} {
+            fail "strobe $k saw the level $name V, not [label $expected $digits] V"
         }
         set pair {}
         foreach edge {fast slow} {
@@ -100,13 +133,21 @@ proc core::errors {figures} {
             if {abs($vg - $level) > $vg_tolerance} {
                 fail "strobe $k saw vg = $vg V ($edge) against the level $level V"
             }
-            if {abs($error - ($vout - $vg)) > $print_tolerance} {
-                fail [format "strobe %d (%s) printed an error of %.4f mV where vout - vg is %.4f mV" \
-                        $k $edge [expr {1000.0 * $error}] [expr {1000.0 * ($vout - $vg)}]]
+            set ideal $vg
+            if {$dvgs != 0} {
+                set vg2 [strobe::figure $figures vg2_${edge}_s$k]
+                if {abs($vg2 - $vg - $dvgs) > $vg_tolerance} {
+                    fail "strobe $k saw VGS2 = $vg2 V ($edge) against VGS1 = $vg V and a step of $dvgs V"
+                }
+                set ideal [expr {2.0 * $vg - $vg2}]
+            }
+            if {abs($error - ($vout - $ideal)) > $print_tolerance} {
+                fail [format "strobe %d (%s) printed an error of %.4f mV where vout - (2 VGS1 - VGS2) is %.4f mV" \
+                        $k $edge [expr {1000.0 * $error}] [expr {1000.0 * ($vout - $ideal)}]]
             }
             lappend pair $error
         }
-        lappend result [list $name {*}$pair]
+        lappend result [list $name {*}$pair $level [expr {2.0 * $level - ($level + $dvgs)}]]
     }
     return $result
 }
@@ -189,7 +230,16 @@ proc core::main {} {
     if {[string match "the extracted*" $view]} {
         set view "the extracted sc_core layout"
     }
-    puts "core_post: figures from $view, vout - vg at each level and turn-off edge"
+    set dvgs [difference $figures]
+    if {$dvgs == 0} {
+        puts "core_post: figures from $view, vout - vg at each level and turn-off edge"
+    } else {
+        puts "core_post: figures from $view, vout - (2 VGS1 - VGS2) at each VGS1 and turn-off edge, VGS2 - VGS1 = $dvgs V"
+        puts [format "dvgs_v = %.4f" $dvgs]
+        foreach row $errors {
+            puts [format "ideal_%s_v = %.4f" [lindex $row 0] [lindex $row 4]]
+        }
+    }
     foreach row $errors {
         set name [lindex $row 0]
         foreach edge $edges column {1 2} {

@@ -36,7 +36,8 @@ proc main {} {
     set sweep [vtref::read_sweep [file join $folder sweep.txt] $t_sweep]
     set fit [vtref::fit [dict get $sweep vgs] [dict get $sweep current] $id]
     set vt_ref [dict get $fit vt]
-    set floor [expr {2.0 * [dict get $fit vgs1] - [dict get $fit vgs2] - $vt_ref}]
+    set two_point [expr {2.0 * [dict get $fit vgs1] - [dict get $fit vgs2]}]
+    set floor [expr {$two_point - $vt_ref}]
 
     # Print the figures, naming the view of the core
     puts "extract_post: figures from [strobe::core_view $folder]"
@@ -45,6 +46,11 @@ proc main {} {
     puts [format "error_mv = %.4f" [expr {1000.0 * abs($final - $vt_ref)}]]
     puts [format "ready_error_mv = %.4f" [expr {1000.0 * $ready_error}]]
     puts [format "floor_mv = %.4f" [expr {1000.0 * $floor}]]
+
+    # The circuit's own error, signed: the output against the ideal
+    # two-point result of the same DUT at the delivered current
+    puts [format "two_point_mv = %.4f" [expr {1000.0 * $two_point}]]
+    puts [format "circuit_error_mv = %+.4f" [expr {1000.0 * ($final - $two_point)}]]
 
     # Print the edge order of the last strobed frame
     puts [format "edge_spacing_min_ns = %.2f" [expr {1e9 * [edges::spacing_min $figures]}]]
