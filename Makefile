@@ -201,14 +201,20 @@ reset-offset: all
 	done
 
 # Unequal-input records outside CI: the core bench at the three corners with
-# VGS2 - VGS1 of 0, 0.12 and 0.3 V, then the table of the error against
-# 2 VGS1 - VGS2. The row judges equal inputs, so signoff's verdict on these
-# runs is not used; tools/core_unequal.tcl fails on any run or level missing.
+# VGS2 - VGS1 of 0, 0.12 and 0.3 V from VGS1 = 0.4 V, and of 0.12 V from
+# VGS1 = 0.2 V, where the long and product DUTs sit at ff_hot, then the table
+# of the error against 2 VGS1 - VGS2. The row judges equal inputs, so
+# signoff's verdict on these runs is not used; tools/core_unequal.tcl fails
+# on any run or level missing.
 UNEQUAL_STEPS := 0 0.12 0.3
+UNEQUAL_LOW := 0.2
+UNEQUAL_RUNS := $(UNEQUAL_STEPS:%=build/records/unequal_%) build/records/unequal_low
 
 core-unequal: all
 	for step in $(UNEQUAL_STEPS); do \
 		signoff sim $(CORE_CONFIG) subtractor --at dvgs=$$step --corner tt,ss_cold,ff_hot --samples 0 -j 1 \
-			--out build/records/unequal_$$step; \
+			--out build/records/unequal_$$step || true; \
 	done
-	tclsh tools/core_unequal.tcl build/records/core_unequal.txt $(UNEQUAL_STEPS:%=build/records/unequal_%)
+	signoff sim $(CORE_CONFIG) subtractor --at dvgs=0.12 --at v_low=$(UNEQUAL_LOW) --corner tt,ss_cold,ff_hot \
+		--samples 0 -j 1 --out build/records/unequal_low || true
+	tclsh tools/core_unequal.tcl build/records/core_unequal.txt $(UNEQUAL_RUNS)

@@ -16,10 +16,11 @@ Subtractor error of sc_core alone, VGS1 stepped from 0.4 V, VGS2 - VGS1 = dvgs
 
 * Inputs: VGS1 at each level, VGS2 = VGS1 + dvgs in phases 2 and 3. The
 * row runs with dvgs = 0 and VGS1 from 0.4 to 1.0 V. The unequal-input
-* records (make core-unequal) set dvgs, and VGS1 then steps from 0.4 V so
-* that VGS2 ends at 1.0 V.
-.param dvgs=0 v_low=0.4 v_step={(0.6 - dvgs) / 6}
+* records (make core-unequal) set dvgs and may set v_low, and VGS1 then
+* steps from v_low so that VGS2 ends at 1.0 V.
+.param dvgs=0 v_low=0.4 v_step={(1.0 - dvgs - v_low) / 6}
 .csparam dvgs={dvgs}
+.csparam v_low={v_low}
 
 * Slot spacing. The whole circuit spaces its gap edges by 3.17 ns at
 * ff_hot, 4.55 ns at tt and 6.33 ns at ss_cold. Every corner takes the
@@ -222,6 +223,7 @@ let time_points = length(time)
 echo "time_points = $&time_points"
 echo "slot_ns = $&slot_ns"
 echo "dvgs_v = $&dvgs"
+echo "v_low_v = $&v_low"
 
 * Check that both amplifiers hold vcm in reset before CAL1. ngspice reaches
 * the operating point only through its transient fallback, because the

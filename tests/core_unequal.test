@@ -53,16 +53,16 @@ test unequal-2.1 {the table has a line for every level} -body {
     set folder [make_runs [file join $work one] [list tt_dvgs_0.12 [case_text]]]
     set lines [unequal::table [list $folder]]
     list [llength $lines] [lindex $lines 1]
-} -result {8 {tt_dvgs_0.12            0.120  0.400  0.520   0.2800   -0.3469   +2.6850}}
+} -result {8 {tt_dvgs_0.12                  0.120  0.400  0.520   0.2800   -0.3469   +2.6850}}
 
 test unequal-2.2 {slopes come from each two neighbouring steps} -body {
-    unequal::slopes {tt {{0.3 0.0028} {0.12 0.001} {0 0.0004}} ff_hot {{0.12 0.002}}}
-} -result {{slope_tt_0p00_0p12_mv_per_v = 5.000} {slope_tt_0p12_0p30_mv_per_v = 10.000}}
+    unequal::slopes {tt_vgs1_0p40 {{0.3 0.0028} {0.12 0.001} {0 0.0004}} ff_hot_vgs1_0p40 {{0.12 0.002}}}
+} -result {{slope_tt_vgs1_0p40_0p00_0p12_mv_per_v = 5.000} {slope_tt_vgs1_0p40_0p12_0p30_mv_per_v = 10.000}}
 
 test unequal-2.3 {two runs of one step at a corner fail} -body {
     set folder [make_runs [file join $work twice] [list tt_dvgs_0.12 [case_text]]]
     unequal::table [list $folder $folder]
-} -returnCodes error -result "core_unequal: the runs at tt share one VGS2 - VGS1 of 0.12 V"
+} -returnCodes error -result "core_unequal: the runs at tt_vgs1_0p40 share one VGS2 - VGS1 of 0.12 V"
 
 test unequal-3.1 {a missing run folder fails} -body {
     unequal::table [list [file join $work absent]]
@@ -87,6 +87,16 @@ test unequal-3.5 {a run whose step disagrees with its levels fails} -body {
     regsub -line {^dvgs_v = .*$} [case_text] "dvgs_v = 0" text
     unequal::table [list [make_runs [file join $work equal] [list tt_dvgs_0 $text]]]
 } -returnCodes error -result "core: strobe 1 (fast) printed an error of -0.3469 mV where vout - (2 VGS1 - VGS2) is -120.3490 mV"
+
+test unequal-3.7 {a step that takes VGS2 past the sweep fails} -body {
+    regsub -line {^v_low_v = .*$} [case_text] "v_low_v = 0.9" text
+    unequal::table [list [make_runs [file join $work high] [list tt_dvgs_0.12 $text]]]
+} -returnCodes error -result "core: VGS1 from 0.9 V with VGS2 - VGS1 of 0.12 V is outside the sweep"
+
+test unequal-3.8 {a run that printed no lowest VGS1 fails} -body {
+    regsub -line {^v_low_v = .*$} [case_text] "" text
+    unequal::table [list [make_runs [file join $work nolow] [list tt_dvgs_0.12 $text]]]
+} -returnCodes error -result "strobe: the run printed no figure v_low_v"
 
 test unequal-3.6 {a folder without its run log fails} -body {
     file mkdir [file join $work nolog spec subtractor tt_dvgs_0.3]

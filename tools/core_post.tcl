@@ -5,9 +5,11 @@ source [file join [file dirname [file normalize [info script]]] strobe.tcl]
 
 namespace eval core {
     # The sweep: seven levels of VGS1 a frame from the first calibration
-    # frame, from 0.4 V up to 1.0 V less VGS2 - VGS1
+    # frame, from the row's 0.4 V or the deck's v_low, up to 1.0 V less
+    # VGS2 - VGS1
     variable count 7
-    variable level_low 0.4
+    variable level_row 0.4
+    variable level_least 0.1
     variable level_high 1.0
     variable level_tolerance 0.001
     variable edges {fast slow}
@@ -42,7 +44,7 @@ proc core::fail {message} {
 # strobe::read_figures would pass over as if it were missing
 proc core::check_garbled {path} {
     set text [strobe::read_log $path]
-    set wanted {^(level_s|frames_s|vout_(fast|slow)_s|vg2?_(fast|slow)_s|error_(fast|slow)_s|vout_idle_|vcm_idle_v$|gap_|error_mv$|strobe_count$|slot_ns$|dvgs_v$|time_points$)}
+    set wanted {^(level_s|frames_s|vout_(fast|slow)_s|vg2?_(fast|slow)_s|error_(fast|slow)_s|vout_idle_|vcm_idle_v$|gap_|error_mv$|strobe_count$|slot_ns$|dvgs_v$|v_low_v$|time_points$)}
     foreach {whole name value} [regexp -all -inline -line \
             {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $text] {
         set name [string tolower $name]
@@ -66,31 +68,40 @@ proc core::check_idle {figures} {
 }
 
 # Name a level by its value to 0.1 V, as in 0p4 for 0.4 V, or to 0.01 V
-# with unequal inputs, as in 0p48
+# off the row's sweep, as in 0p48
 proc core::label {level {digits 1}} {
     return [string map {. p} [format %.${digits}f $level]]
 }
 
-# The sweep's VGS1 levels for a VGS2 - VGS1 of dvgs, in volts
-proc core::sweep {dvgs} {
+# The sweep's VGS1 levels from low for a VGS2 - VGS1 of dvgs, in volts
+proc core::sweep {dvgs {low 0.4}} {
     variable count
-    variable level_low
     variable level_high
-    set step [expr {($level_high - $dvgs - $level_low) / ($count - 1)}]
+    set step [expr {($level_high - $dvgs - $low) / ($count - 1)}]
     set result {}
     for {set k 0} {$k < $count} {incr k} {
-        lappend result [expr {$level_low + $k * $step}]
+        lappend result [expr {$low + $k * $step}]
     }
     return $result
 }
 
-# VGS2 - VGS1 of the run, which must be 0 or a positive step below 0.6 V
-proc core::difference {figures} {
+# VGS2 - VGS1 and the lowest VGS1 of the run, as {dvgs low}; VGS2 must stay
+# below the top of the sweep
+proc core::inputs {figures} {
+    variable level_least
+    variable level_high
     set dvgs [strobe::figure $figures dvgs_v]
-    if {$dvgs < 0 || $dvgs >= $core::level_high - $core::level_low} {
-        fail "VGS2 - VGS1 of $dvgs V is outside the sweep"
+    set low [strobe::figure $figures v_low_v]
+    if {$low < $level_least || $dvgs < 0 || $low + $dvgs >= $level_high} {
+        fail "VGS1 from $low V with VGS2 - VGS1 of $dvgs V is outside the sweep"
     }
-    return $dvgs
+    return [list $dvgs $low]
+}
+
+# Whether the run is the row's own sweep
+proc core::row_sweep {dvgs low} {
+    variable level_row
+    return [expr {$dvgs == 0 && abs($low - $level_row) < 1e-9}]
 }
 
 # Collect vout - (2 VGS1 - VGS2) at every strobe as a list of
@@ -106,15 +117,15 @@ proc core::errors {figures} {
     variable frame_tolerance
     variable print_tolerance
     variable level_tolerance
-    set dvgs [difference $figures]
-    set digits [expr {$dvgs == 0 ? 1 : 2}]
+    lassign [inputs $figures] dvgs low
+    set digits [expr {[row_sweep $dvgs $low] ? 1 : 2}]
     set strobes [strobe::figure $figures strobe_count]
     if {$strobes != $count} {
         fail "strobe_count $strobes is not the $count levels of the sweep"
     }
     set result {}
     set k 0
-    foreach expected [sweep $dvgs] {
+    foreach expected [sweep $dvgs $low] {
         incr k
         set level [strobe::figure $figures level_s$k]
         set frames [strobe::figure $figures frames_s$k]
@@ -230,12 +241,13 @@ proc core::main {} {
     if {[string match "the extracted*" $view]} {
         set view "the extracted sc_core layout"
     }
-    set dvgs [difference $figures]
-    if {$dvgs == 0} {
+    lassign [core::inputs $figures] dvgs low
+    if {[row_sweep $dvgs $low]} {
         puts "core_post: figures from $view, vout - vg at each level and turn-off edge"
     } else {
         puts "core_post: figures from $view, vout - (2 VGS1 - VGS2) at each VGS1 and turn-off edge, VGS2 - VGS1 = $dvgs V"
         puts [format "dvgs_v = %.4f" $dvgs]
+        puts [format "v_low_v = %.4f" $low]
         foreach row $errors {
             puts [format "ideal_%s_v = %.4f" [lindex $row 0] [lindex $row 4]]
         }

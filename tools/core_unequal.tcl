@@ -29,40 +29,42 @@ proc unequal::runs {folder} {
     return $result
 }
 
-# Read one run: its VGS2 - VGS1 and its rows {label fast slow vgs1 ideal}
+# Read one run: its VGS2 - VGS1, its lowest VGS1 and its rows
+# {label fast slow vgs1 ideal}
 proc unequal::read_run {path} {
     core::check_garbled $path
     set figures [strobe::read_figures $path]
-    set dvgs [core::difference $figures]
-    return [list $dvgs [core::errors $figures]]
+    lassign [core::inputs $figures] dvgs low
+    return [list $dvgs $low [core::errors $figures]]
 }
 
 # Table of every level of every run, and the change of the error (the mean
-# of both edge settings) with VGS2 - VGS1 at the lowest VGS1, which every
-# sweep shares
+# of both edge settings) with VGS2 - VGS1 at the lowest VGS1, between runs
+# of one corner that start from the same VGS1
 proc unequal::table {folders} {
     set lines {}
-    lappend lines [format "%-22s %6s %6s %6s %8s %9s %9s" run dvgs_v vgs1_v vgs2_v ideal_v fast_mv slow_mv]
+    lappend lines [format "%-28s %6s %6s %6s %8s %9s %9s" run dvgs_v vgs1_v vgs2_v ideal_v fast_mv slow_mv]
     set lowest [dict create]
     foreach folder $folders {
         foreach run [runs $folder] {
             lassign $run name path
-            lassign [read_run $path] dvgs rows
+            lassign [read_run $path] dvgs low rows
             foreach row $rows {
                 lassign $row label fast slow vgs1 ideal
-                lappend lines [format "%-22s %6.3f %6.3f %6.3f %8.4f %+9.4f %+9.4f" $name $dvgs \
+                lappend lines [format "%-28s %6.3f %6.3f %6.3f %8.4f %+9.4f %+9.4f" $name $dvgs \
                         $vgs1 [expr {$vgs1 + $dvgs}] $ideal [expr {1000.0 * $fast}] [expr {1000.0 * $slow}]]
             }
             lassign [lindex $rows 0] label fast slow
-            regsub {_dvgs_.*$} $name {} corner
-            dict lappend lowest $corner [list $dvgs [expr {($fast + $slow) / 2.0}]]
+            regsub {_(dvgs|v_low)_.*$} $name {} corner
+            dict lappend lowest "${corner}_vgs1_[core::label $low 2]" \
+                    [list $dvgs [expr {($fast + $slow) / 2.0}]]
         }
     }
     return [concat $lines [slopes $lowest]]
 }
 
 # The change of the error with VGS2 - VGS1 at one VGS1, between each two
-# neighbouring steps of a corner, given as a dict of corner to a list of
+# neighbouring steps, given as a dict of corner and VGS1 to a list of
 # {dvgs error} in volts
 proc unequal::slopes {lowest} {
     set lines {}
