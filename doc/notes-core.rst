@@ -85,9 +85,22 @@ and the planted array fault), with the row at 2.084, 1.834 and 2.540 mV at
 tt, ss_cold and ff_hot (12,386, 12,315 and 12,606 time points, 30.1, 28.9
 and 31.6 s). ``signoff run signoff/vtmon_core.toml --only
 drc,lvs`` passed (zero DRC errors, netgen match), and the layout is 380.8 by
-173.3 um (``sc_core.area_um2`` = 65992). ``signoff sim signoff/vtmon.toml
-amp_loop --corner tt,ss_cold,ff_hot`` gave pm_deg 88.18, 89.00 and 86.85 at
-4.59, 4.11 and 5.20 MHz, as on the be0d177 layout.
+173.3 um (``sc_core.area_um2`` = 65992). The other benches that reach
+the core, on this layout through ``signoff sim signoff/vtmon.toml BENCH
+--samples 0``, gave:
+
+=================================  ==========================  ============================
+bench                              this layout                 recorded before
+=================================  ==========================  ============================
+subtractor, ss_cold                0.409 mV (17,028 points)    0.353 mV (commit f166ee7)
+amp_loop, tt / ss_cold / ff_hot    88.18 / 89.00 / 86.85 deg   88.18 / 89.00 / 86.85 deg
+amp_startup, tt / ss_cold / ff_hot 0.572 / 0.474 / 0.630 mV    0.57 mV at tt
+copier, tt                         13.95 ppm                   13.92 ppm
+=================================  ==========================  ============================
+
+amp_loop's crossovers were 4.59, 4.11 and 5.20 MHz. The "recorded before"
+column comes from the design notes ("Gain error of the extracted core",
+"Amplifier start-up operating point" and "Copier cascode-bias fault").
 
 Gain error at ff_hot
 ~~~~~~~~~~~~~~~~~~~~
