@@ -204,11 +204,27 @@ with 10 ns edges rises steeply whatever the step: +16.2 mV at 0.08 V and
 +6.7 mV at 0.19 V at ff_hot, while the 3 ns edges stay within -3.6 and
 +0.2 mV. The rise follows the output
 level, not VGS2 - VGS1 (0.08 V with a 0.12 V step and 0.10 V with a 0.3 V
-step give +16.2 and +13.3 mV at ff_hot). A vout-side switch that passes a
-low vout turns off late on a slow falling edge, while its dummy on the
-matched rising edge turns on early, so more of the dummy's charge comes
-through the switch before it opens. That is a reading of the circuit, not
-traced with saved waveforms. The whole circuit, with the drivers' own 5.5
+step give +16.2 and +13.3 mV at ff_hot).
+
+Copies of the ff_hot run from VGS1 = 0.2 V were run with ngspice alone, each
+with some line pairs of the 10 ns copy given the 3 ns edges. The 10 ns
+copy's errors from the lowest level (output 0.08 V) up were:
+
+=============================  ================================================
+line pairs on 3 ns edges       10 ns copy, mV, outputs 0.08 to 0.76 V
+=============================  ================================================
+none                           +16.16 +6.65 +2.57 +1.76 +1.42 +1.28 +0.31
+a1o to a4o                     +0.71 +0.01 +0.20 +0.94 +0.92 +0.83 -0.13
+free                           +2.50 +0.38 +0.35 +1.10 +1.22 +1.14 +0.34
+scm                            +15.06 +5.68 +1.56 +0.75 +0.42 +0.35 -0.80
+a1g to a4g                     +17.09 +6.82 +2.14 +0.51 -0.22 -0.51 -1.55
+=============================  ================================================
+
+The rise thus needs both the slow edges of the vout-side switches and those
+of the reset's pair, whose slow edges are the reset closing (free_b rising)
+and its dummy opening (free falling) in the gaps after phases 2 and 5, where
+vout swings from near the output to vcm. How the two interact was not traced
+with saved waveforms. The whole circuit, with the drivers' own 5.5
 to 7 ns edges, does not show the rise at the long DUT's point at ff_hot
 (output 0.120 V): ``signoff sim signoff/vtmon.toml extract_long --corner
 ff_hot --samples 0`` on this layout gave ``error_mv`` 0.167 and
