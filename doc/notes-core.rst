@@ -223,8 +223,8 @@ a1g to a4g                     +17.09 +6.82 +2.14 +0.51 -0.22 -0.51 -1.55
 The rise thus needs both the slow edges of the vout-side switches and those
 of the reset's pair, whose slow edges are the reset closing (free_b rising)
 and its dummy opening (free falling) in the gaps after phases 2 and 5, where
-vout swings from near the output to vcm. How the two interact was not traced
-with saved waveforms. The whole circuit, with the drivers' own 5.5
+vout moves from about vg to about vcm (see "Gain error of the extracted
+core"). How the two interact was not traced with saved waveforms. The whole circuit, with the drivers' own 5.5
 to 7 ns edges, does not show the rise at the long DUT's point at ff_hot
 (output 0.120 V): ``signoff sim signoff/vtmon.toml extract_long --corner
 ff_hot --samples 0`` on this layout gave ``error_mv`` 0.167 and
