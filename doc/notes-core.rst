@@ -16,11 +16,12 @@ The pair has 3 um between the two devices and 1 um more on the left for the
 outer shield, so every device to the right of the reset moved 2 um.
 ``RESET_BARE`` is gone.
 
-The first symmetric draft put full shields between each gate line and its
-own inn tap only. In Magic's extraction free still coupled 0.198 fF onto
-inn against 0.155 fF from free_b, because the dummy's gate line ran 3.8 um
-from the switch's inn tap with nothing between them (0.14 fF). The dummy's
-vias beside its gate added 0.027 fF. The layout above removes both.
+The first draft only closed the bare part of the shield, so that each gate
+line had a full shield against its own inn tap. In Magic's extraction free
+then coupled 0.337 fF onto inn against 0.155 fF from free_b, because the
+dummy's gate line ran 3.8 um from the switch's inn tap with nothing between
+them. A shield there took 0.139 fF off free, and the dummy's vias placed as
+the switch's another 0.027 fF.
 
 ``signoff extract signoff/vtmon_core.toml sc_core`` gives these couplings
 onto inn:
@@ -34,8 +35,9 @@ drawn alike, dummy 1 um to the left    0.1677     0.1485
 drawn alike, dummy 1 um to the right   0.1674     0.1483
 =====================================  =========  ===========
 
-The remaining 0.019 fF lies in the devices themselves. The dummy has inn on
-both strips and the switch on one. It does not change when the dummy moves.
+The remaining 0.019 fF does not change when the dummy moves, so it is taken
+to lie in the devices' own shapes: the dummy has inn on both strips and the
+switch on one.
 
 Balance records
 ~~~~~~~~~~~~~~~
@@ -49,9 +51,8 @@ through the same bench with ``-D core_gds=NAME``. ``make reset-offset``
 on copies with the dummy 1 um to the left and to the right
 (build/records/reset_0, reset_m1 and reset_p1).
 
-On the tree of this change the core bench gave (``error_mv``,
-and the largest change of any level and edge setting against the product
-layout):
+On the tree of this change the core bench gave (``error_mv``, and the
+largest change of any level and edge setting against the product layout):
 
 ==========================  ==========  ===========  ==========  ===========
 layout                      tt, mV      change, mV   ff_hot, mV  change, mV
@@ -83,9 +84,8 @@ at tt from +0.395 to -0.629 mV. ``signoff run signoff/vtmon_core.toml -j 1``
 on the same tree ended SIGNOFF PASS (DRC, LVS, extraction, the lock, the row
 and the planted array fault), with the row at 2.084, 1.834 and 2.540 mV at
 tt, ss_cold and ff_hot (12,386, 12,315 and 12,606 time points, 30.1, 28.9
-and 31.6 s). ``signoff run signoff/vtmon_core.toml --only
-drc,lvs`` passed (zero DRC errors, netgen match), and the layout is 380.8 by
-173.3 um (``sc_core.area_um2`` = 65992). The other benches that reach
+and 31.6 s). The layout is 380.8 by 173.3 um (``sc_core.area_um2`` =
+65992). The other benches that reach
 the core, on this layout through ``signoff sim signoff/vtmon.toml BENCH
 --samples 0``, gave:
 
@@ -139,7 +139,8 @@ copies (no simulation):
   plate strip and vout strip face each other across the gate. vout runs
   under the row and the plates above it, so they meet nowhere else. Moving
   the switches' vout bars 1.6 um further down took only 0.012 fF off each.
-- vout to inn lies in the reset switch in the same way.
+- vout to inn lies, by the same reading, in the reset switch, whose inn and
+  vout strips face each other in the same way.
 - ao to inn comes from two crossings: Mno's ao tap (x = 92 um) crosses the
   inn track, and the input pair's inn tap crosses the ao track, which runs
   to the left edge for its label. ao to sum is Mno's ao tap over the sum
@@ -202,9 +203,9 @@ From an output of 0.28 V up the error stays within -3.43 and +3.15 mV at
 every corner and step, inside the 4 mV of the row. Below that the error
 with 10 ns edges rises steeply whatever the step: +16.2 mV at 0.08 V and
 +6.7 mV at 0.19 V at ff_hot, while the 3 ns edges stay within -3.6 and
-+0.2 mV. The rise follows the output
-level, not VGS2 - VGS1 (0.08 V with a 0.12 V step and 0.10 V with a 0.3 V
-step give +16.2 and +13.3 mV at ff_hot).
++0.2 mV. The rise follows the output level, not VGS2 - VGS1 (0.08 V with a
+0.12 V step and 0.10 V with a 0.3 V step give +16.2 and +13.3 mV at
+ff_hot).
 
 Copies of the ff_hot run from VGS1 = 0.2 V were run with ngspice alone, each
 with some line pairs of the 10 ns copy given the 3 ns edges. The 10 ns
@@ -224,8 +225,10 @@ The rise thus needs both the slow edges of the vout-side switches and those
 of the reset's pair, whose slow edges are the reset closing (free_b rising)
 and its dummy opening (free falling) in the gaps after phases 2 and 5, where
 vout moves from about vg to about vcm (see "Gain error of the extracted
-core"). How the two interact was not traced with saved waveforms. The whole circuit, with the drivers' own 5.5
-to 7 ns edges, does not show the rise at the long DUT's point at ff_hot
+core"). How the two interact was not traced with saved waveforms.
+
+The whole circuit, with the drivers' own 5.5 to 7 ns edges, does not show
+the rise at the long DUT's point at ff_hot
 (output 0.120 V): ``signoff sim signoff/vtmon.toml extract_long --corner
 ff_hot --samples 0`` on this layout gave ``error_mv`` 0.167 and
 ``circuit_error_mv`` +2.096 (6,684 time points, 163.4 s). The row judges
@@ -306,8 +309,8 @@ Time points
 -----------
 
 The second vg source adds breakpoints to the core bench even with ``dvgs``
-= 0. On the be0d177 layout at tt the row's run went from 12,265 to 12,369
-time points, and on the new layout from 12,284 to 12,386 (ff_hot 12,606),
+= 0. On the be0d177 layout at tt the row's run went from 12,265 (commit
+fb5fc9b, see "Core bench strobes after ready moved") to 12,369 time points, and on the new layout from 12,284 to 12,386 (ff_hot 12,606),
 about 100 a corner, or about 300 in CI. The extract benches only print two
 more figures.
 
@@ -320,4 +323,5 @@ Design failures met
   tools/core_unequal.tcl, which fails on any missing run or level.
 - The first symmetric draft of the reset left the dummy's gate line
   unshielded beside the switch's inn tap (see above), so free still coupled
-  0.043 fF more than free_b. A shield on both sides of each inn tap fixed it.
+  0.18 fF more than free_b onto inn. A shield on both sides of each inn tap
+  and the dummy's vias placed as the switch's fixed it.
