@@ -89,14 +89,14 @@ and 31.6 s). The layout is 380.8 by 173.3 um (``sc_core.area_um2`` =
 the core, on this layout through ``signoff sim signoff/vtmon.toml BENCH
 --samples 0``, gave:
 
-=================================  ==========================  ============================
-bench                              this layout                 recorded before
-=================================  ==========================  ============================
-subtractor, ss_cold                0.409 mV (17,028 points)    0.353 mV (commit f166ee7)
-amp_loop, tt / ss_cold / ff_hot    88.18 / 89.00 / 86.85 deg   88.18 / 89.00 / 86.85 deg
-amp_startup, tt / ss_cold / ff_hot 0.572 / 0.474 / 0.630 mV    0.57 mV at tt
-copier, tt                         13.95 ppm                   13.92 ppm
-=================================  ==========================  ============================
+==================================  ==========================  ============================
+bench                               this layout                 recorded before
+==================================  ==========================  ============================
+subtractor, ss_cold                 0.409 mV (17,028 points)    0.353 mV (commit f166ee7)
+amp_loop, tt / ss_cold / ff_hot     88.18 / 89.00 / 86.85 deg   88.18 / 89.00 / 86.85 deg
+amp_startup, tt / ss_cold / ff_hot  0.572 / 0.474 / 0.630 mV    0.57 mV at tt
+copier, tt                          13.95 ppm                   13.92 ppm
+==================================  ==========================  ============================
 
 amp_loop's crossovers were 4.59, 4.11 and 5.20 MHz. The "recorded before"
 column comes from the design notes ("Gain error of the extracted core",
