@@ -262,6 +262,21 @@ analysis s                                217.9          201.0
 
 Both ran through ``signoff sim signoff/vtmon.toml extract_product --corner
 tt --samples 0``, the first on the be0d177 layout with this post script.
+The other extract runs made on the new layout (``signoff sim
+signoff/vtmon.toml BENCH --corner C --samples 0``) met every row and gave:
+
+==================  ========  =============  ================  =========  ===========  ==========
+bench, corner       error_mv  floor_mv       circuit_error_mv  dut_min_v  time points  analysis s
+==================  ========  =============  ================  =========  ===========  ==========
+product, ss_cold    0.111     -1.725         +1.836            +0.231 mV  8,838        228.9
+product, ff_hot     0.637     -2.377         +1.740            +0.266 mV  8,139        234.1
+long, ff_hot        0.167     -2.263         +2.096            +0.050 mV  6,684        163.4
+short, tt           1.049     -2.674         +1.626            +0.249 mV  7,267        184.0
+short, ff_hot       1.365     -3.001         +1.636            +0.268 mV  6,654        200.4
+==================  ========  =============  ================  =========  ===========  ==========
+
+The circuit's own error thus lies between +1.6 and +2.1 mV at every corner
+and geometry run.
 
 Where it comes from
 ~~~~~~~~~~~~~~~~~~~
