@@ -12,7 +12,7 @@ CORE_CONFIG := signoff/vtmon_core.toml
 CORNER ?= tt
 VARIANTS := phase_cycles_2 phase_cycles_4 phase_cycles_4_copier slowed_startup slowed_startup_base
 
-.PHONY: all kit netlists rtl layout layout-png levels check-levels tools-test signoff timepoints test sim floor crossings logic logic-params logic-reset flow routed-delays model-records model-noise $(VARIANTS:%=variant-%) doc-tools schematic-png plots plot-runs clean
+.PHONY: all kit netlists rtl layout layout-png levels check-levels tools-test signoff timepoints test sim floor crossings logic logic-params logic-reset flow routed-delays model-records model-noise $(VARIANTS:%=variant-%) line-load doc-tools schematic-png plots plot-runs clean
 
 all: netlists rtl layout
 
@@ -63,6 +63,12 @@ check-levels:
 	tclsh benches/gen_step.tcl build/levels
 	diff -q build/levels/step.inc benches/step.inc
 	diff -q build/levels/edge_marks.inc benches/edge_marks.inc
+
+# Largest SC line load of the drawn core, for the drivers bench; rerun after
+# the core's layout changes and commit benches/line_load.inc with it
+line-load: layout
+	signoff extract $(CORE_CONFIG) sc_core
+	tclsh tools/line_load.tcl build/extracted/sc_core.spice benches/line_load.inc
 
 tools-test:
 	tclsh tests/all.tcl

@@ -36,9 +36,8 @@ xcload vout vss cap_cmim w=36.5u l=36.5u
 * Copier cascode gates on vcas
 cgates vcas vss 60f
 
-* Wire loads as at the top level
-xcw_vg vg vss cparasitic c=40f
-xcw_inn inn vss cparasitic c=10f
+* Wire loads as at the top level, vg as in the DUT stage
+xcw_vg vg vss cparasitic c=20f
 xcw_vout vout vss cparasitic c=40f
 xcw_vcas vcas vss cparasitic c=50f
 xcw_vcm vcm vss cparasitic c=40f

@@ -82,10 +82,7 @@ vmeter4 cell_out4 out4 0
 xstage vdda out1 out4 vg 0 t1 t1_b d1 d1_b t4 t4_b d4 d4_b park dut_stage
 + w=0.5u l=0.35u
 
-* Wire loads between blocks, as at the top
-xcw_vg vg 0 cparasitic c=20f
-xcw_out1 out1 0 cparasitic c=20f
-xcw_out4 out4 0 cparasitic c=20f
+* Wire loads of the top level; vg, out1 and out4 carry theirs in their levels
 xcw_vcas vcas 0 cparasitic c=50f
 xcw_iref iref 0 cparasitic c=40f
 xcw_vcm vcm 0 cparasitic c=40f

@@ -11,9 +11,11 @@ rsrc src a 100
 xbuf in a vddl 0 sg13g2_buf_1
 xdrv vdda vddl 0 in ph phb drv
 
-* Load ph and phb with a switch gate, a dummy gate and wiring
-xcw_ph ph 0 cparasitic c=30f
-xcw_phb phb 0 cparasitic c=30f
+* Load ph and phb with the largest SC line of the drawn core and the driver
+* level's wire load of that line
+.include line_load.inc
+xcw_ph ph 0 cparasitic c=20f
+xcw_phb phb 0 cparasitic c=20f
 
 * Force 1 uA through closed switches at 0, 0.6 and 1.2 V
 vnode_0 node_0 0 0
@@ -41,7 +43,7 @@ rmark_off mark_off 0 1meg
 
 .control
 set num_threads=1
-echo "drivers: figures from the schematic, one drv and one lsh with 30 fF loads, in high from 21 ns to 1 us"
+echo "drivers: figures from the schematic, one drv on the largest SC line load of the extracted core (benches/line_load.inc) and one lsh with 30 fF loads, in high from 21 ns to 1 us"
 save v(a) v(ph) v(phb) v(vdda) v(vddl) i(vdda) i(vddl) v(node_0) v(out_0) v(node_0p6) v(out_0p6) v(node_1p2) v(out_1p2)
 save v(plain) v(plain_b) i(vdda_plain) i(vddl_plain)
 tran 50p 2u 0 5n

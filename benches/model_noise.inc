@@ -26,8 +26,7 @@ xcore vdda 0 vg vcm vcm vcas vout vout inn sum scm scm_b free free_b a1g a1g_b a
 * Next stage's 2 pF, copier gates, wire loads as at the top level
 xcload vout 0 cap_cmim w=36.5u l=36.5u
 cgates vcas 0 60f
-xcw_vg vg 0 cparasitic c=40f
-xcw_inn inn 0 cparasitic c=10f
+xcw_vg vg 0 cparasitic c=20f
 xcw_vout vout 0 cparasitic c=40f
 xcw_vcas vcas 0 cparasitic c=50f
 xcw_vcm vcm 0 cparasitic c=40f

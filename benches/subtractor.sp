@@ -88,9 +88,8 @@ cgates vcas 0 60f
 cvalid valid 0 10f
 cready ready 0 10f
 
-* Wire loads as at the top level, vg with the DUT stage's share
-xcw_vg vg 0 cparasitic c=40f
-xcw_inn inn 0 cparasitic c=10f
+* Wire loads as at the top level, vg as in the DUT stage
+xcw_vg vg 0 cparasitic c=20f
 xcw_vout vout 0 cparasitic c=40f
 xcw_vcas vcas 0 cparasitic c=50f
 xcw_vcm vcm 0 cparasitic c=40f

@@ -20,8 +20,7 @@ x5 vdda vss vcas iref out1 out4 sa5 sa5_b sb5 sb5_b sr sr_b sc5 sc5_b sd5 sd5_b 
 * iref keeper
 xkeeper vdda iref kp kp_b keeper
 
-* wire loads
-xcw_iref iref vss cparasitic c=30f
+* Wire loads of the outputs, along the six cells and out to the DUT stage
 xcw_out1 out1 vss cparasitic c=30f
 xcw_out4 out4 vss cparasitic c=40f
 .ends copier

@@ -11,8 +11,6 @@ xsteer4 vss out4 vg t4 t4_b d4 d4_b steer
 * Park current into vg before the first steering closure
 xpark vdda vss vg park park
 
-* wire loads
+* Wire load of vg, out to the core
 xcw_vg vg vss cparasitic c=20f
-xcw_out1 out1 vss cparasitic c=20f
-xcw_out4 out4 vss cparasitic c=20f
 .ends dut_stage

@@ -110,7 +110,7 @@ proc driver_group {out name lines sample_lines} {
         puts $out "xdrv_$line vdda vddl vss l_$line $line ${line}_b $cell"
     }
     puts $out ""
-    puts $out "* Wire loads of the phase lines"
+    puts $out "* Wire loads of the phase lines, at the level of their drivers"
     foreach line $lines {
         puts $out "xcw_$line $line vss cparasitic c=20f"
         puts $out "xcw_${line}_b ${line}_b vss cparasitic c=20f"

@@ -30,11 +30,8 @@ xstage vdda out1 out4 vg vss t1 t1_b d1 d1_b t4 t4_b d4 d4_b park dut_stage
 xcore vdda vss vg vcm vcm vcas vout vout inn sum scm scm_b free free_b a1g a1g_b a1o a1o_b
 + a2g a2g_b a2o a2o_b a3g a3g_b a3o a3o_b a4g a4g_b a4o a4o_b sc_core
 
-* wire loads between blocks
-xcw_vg vg vss cparasitic c=20f
-xcw_out1 out1 vss cparasitic c=20f
-xcw_out4 out4 vss cparasitic c=20f
-xcw_inn inn vss cparasitic c=10f
+* Wire loads of the pins and of the drawn core's outputs. Each other net
+* between blocks takes its load in the level of the block that drives it.
 xcw_vout vout vss cparasitic c=40f
 xcw_vcas vcas vss cparasitic c=50f
 xcw_iref iref vss cparasitic c=40f
