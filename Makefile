@@ -99,10 +99,12 @@ sim: all
 floor: netlists
 	tclsh tools/floor.tcl build/floor
 
-# Block benches at the range crossings, outside CI; writes its table into the design notes
+# Block benches at the range crossings, outside CI; writes its table into
+# NOTES, the design notes unless you name another file
 JOBS ?= 4
+NOTES ?= doc/design_notes.rst
 crossings: all
-	tclsh tools/crossings.tcl -jobs $(JOBS)
+	tclsh tools/crossings.tcl -jobs $(JOBS) -notes $(NOTES)
 
 # Model records outside CI: the model bench's block runs and the model at
 # typical process, swept in temperature and then in vdda, with no whole-circuit

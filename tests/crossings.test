@@ -50,4 +50,24 @@ test crossings-1.7 {the notes block is replaced, not repeated} -setup {
     removeFile notes.rst
 } -result {1 1 0}
 
+test crossings-1.8 {the line load is read from its include} -setup {
+    set path [makeFile "* Largest SC line load\n* Largest line a4o: gate 1.97 fF on 1 gate(s), wire 26.43 fF,\n* coupling to its complement 21.59 fF, total 50.00 fF\ncline_ph ph 0 28.41f" load.inc]
+} -body {
+    crossings::line_load_text $path
+} -cleanup {
+    removeFile load.inc
+} -result {a4o (gate 1.97 fF on 1 gate(s), wire 26.43 fF, coupling to its complement 21.59 fF, total 50.00 fF)}
+
+test crossings-1.9 {a missing line load fails} -body {
+    crossings::line_load_text [file join [temporaryDirectory] none.inc]
+} -returnCodes error -match glob -result {crossings: no line load *none.inc}
+
+test crossings-1.10 {a garbled line load fails} -setup {
+    set path [makeFile "* Largest SC line load\n* Largest line a4o: gate 1.97 fF\n* total fifty fF" load.inc]
+} -body {
+    crossings::line_load_text $path
+} -cleanup {
+    removeFile load.inc
+} -returnCodes error -match glob -result {crossings: *load.inc gives no total for line a4o}
+
 cleanupTests

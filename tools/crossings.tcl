@@ -3,7 +3,8 @@
 
 namespace eval crossings {
     variable config benches/crossings.toml
-    variable corners {ss_cold_high ss_hot ff_hot_low ss_bcs ff_wcs ss_cold_split}
+    variable corners {ss_cold_high ss_hot ff_hot_low ss_bcs ff_wcs ss_cold_split ff_cold}
+    variable line_load benches/line_load.inc
 
     # Each row of the block benches, with its block and bench
     variable rows {
@@ -186,6 +187,23 @@ proc crossings::rst_table {table} {
     return [join $out \n]
 }
 
+# The drivers bench's line load, from the comment lines of its generated include
+proc crossings::line_load_text {path} {
+    if {![file isfile $path]} {
+        fail "no line load $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\n\* Largest line (\S+): ([^\n]*)\n\* ([^\n]*)} $text -> line first second]} {
+        fail "$path names no largest line"
+    }
+    if {![regexp {total (\S+) fF} $second -> total] || ![string is double -strict $total]} {
+        fail "$path gives no total for line $line"
+    }
+    return "$line ([string trimright $first ,], $second)"
+}
+
 # Replace the marked block of the notes, or add it at the end
 proc crossings::write_notes {path block} {
     variable begin_mark
@@ -278,7 +296,9 @@ proc crossings::main {argv} {
     } else {
         fail "no netlist of sc_core in [file join $out netlists]"
     }
-    set block "Written by ``make crossings`` (tools/crossings.tcl), from signoff sim of\nbenches/crossings.toml on $view.\n\n"
+    variable line_load
+    set load [line_load_text $line_load]
+    set block "Written by ``make crossings`` (tools/crossings.tcl), from signoff sim of\nbenches/crossings.toml on $view.\nThe drivers bench loads ph and phb with the largest SC line of the\nextracted core, $load, and 20 fF of wire each.\n\n"
     append block [rst_table $table]
     write_notes $notes $block
     puts "crossings: table written to $notes"

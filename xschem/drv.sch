@@ -135,7 +135,7 @@ C {lab_pin.sym} 1020 -70 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1020 -100 0 0 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -200 0 0 {name=Mph_up
 l=0.5u
-w=3u
+w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -145,11 +145,10 @@ C {lab_pin.sym} 1520 -230 0 0 {name=l37 lab=vdda}
 C {lab_pin.sym} 1480 -200 0 0 {name=l38 lab=ph_gate}
 C {lab_pin.sym} 1520 -170 0 0 {name=l39 lab=ph}
 C {lab_pin.sym} 1520 -200 0 0 {name=l40 lab=vdda}
-T {Turn-on edge, 0.8 to 1.8 ns on the
-largest SC line's load} 1580 -230 0 0 0.2 0.2 {}
+T {Turn-on edge, under 1.1 ns} 1580 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -100 0 0 {name=Mph_down
 l=2.3u
-w=0.75u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -160,24 +159,23 @@ C {lab_pin.sym} 1480 -100 0 0 {name=l42 lab=ph_gate}
 C {lab_pin.sym} 1520 -70 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1520 -100 0 0 {name=l44 lab=vss}
 T {Turn-off edge. Long and saturated, so the fall
-moves little with vdda. 0.75u gives 3.6 to 9.0 ns
-on the largest SC line (a4o of the drawn core,
-50 fF with 21.6 fF to a4o_b, and 20 fF of wire)
-over every corner and crossing; 0.3u gave 16 ns} 1580 -130 0 0 0.2 0.2 {}
+moves little with vdda. On the largest SC line's
+load it takes 10.4 ns at tt and 16.0 ns at ss_hot,
+above the 10 ns aimed at: faster edges raised
+the subtractor error beyond its row at ff_hot} 1580 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 50 0 0 {name=Cph
 model=cap_cmim
-w=7u
-l=7u
+w=5u
+l=5u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1500 20 0 0 {name=l45 lab=ph}
 C {lab_pin.sym} 1500 80 0 0 {name=l46 lab=vss}
-T {73.5 fF, so the line sets less of the edge:
-the smallest line (free) falls 1.24 times faster
-than the largest, 1.32 times with 37.5 fF} 1560 20 0 0 0.2 0.2 {}
+T {37.5 fF, so the edge depends less
+on the line that it drives} 1560 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 250 0 0 {name=Mphb_up
 l=0.8u
-w=0.8u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -188,10 +186,10 @@ C {lab_pin.sym} 1480 250 0 0 {name=l48 lab=lvl}
 C {lab_pin.sym} 1520 280 0 0 {name=l49 lab=phb}
 C {lab_pin.sym} 1520 250 0 0 {name=l50 lab=vdda}
 T {Turn-off edge, sized against Mph_down
-to cross mid-swing within 0.6 ns of ph} 1580 220 0 0 0.2 0.2 {}
+to cross mid-swing within 0.4 ns of ph} 1580 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 350 0 0 {name=Mphb_down
 l=0.6u
-w=1.5u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -201,11 +199,11 @@ C {lab_pin.sym} 1520 320 0 0 {name=l51 lab=phb}
 C {lab_pin.sym} 1480 350 0 0 {name=l52 lab=lvl}
 C {lab_pin.sym} 1520 380 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 1520 350 0 0 {name=l54 lab=vss}
-T {Turn-on edge, 1.8 to 3.5 ns} 1580 320 0 0 0.2 0.2 {}
+T {Turn-on edge, under 1 ns} 1580 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 500 0 0 {name=Cphb
 model=cap_cmim
-w=7u
-l=7u
+w=5u
+l=5u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1500 470 0 0 {name=l55 lab=phb}
