@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] figures.tcl]
 namespace eval line_load {
     variable lines {scm free a1g a1o a2g a2o a3g a3o a4g a4o}
 
-    # Gate capacitance a unit area of sg13_hv_nmos, from the kit's typical
+    # Gate capacitance per unit area of sg13_hv_nmos, from the kit's typical
     # model card: epsroxo 3.9 over toxo 7.4256 nm, in F/m2. The overlap adds
     # lov (53.9 nm with pre_layout=0) on each side of the gate, under toxovo,
     # which equals toxo.
