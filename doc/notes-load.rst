@@ -158,8 +158,9 @@ extract_long      2.514 mV      1.387 mV       3.972 mV
 extract_short     3.642 mV      stopped        5.198 mV
 ================  ============  =============  ==============
 
-Before, the subtractor gave 0.659, 0.375 and 2.206 mV and the product DUT
-0.300, 0.068 and 0.826 mV (CI run of commit d3f1c1c). The subtractor row (at
+Before, the subtractor gave 0.659, 0.375 and 2.206 mV (CI run of commit
+d3f1c1c) and the product DUT 0.300, 0.068 and 0.826 mV ("Whole runs", commit
+ed34fd1). The subtractor row (at
 most 4 mV) was missed at ff_hot, and extract_short at ss_cold stopped at 8.58
 us with "timestep too small" at node vcm. The same copy with main's drv ran
 extract_short at ss_cold through (``error_mv`` 1.048) and gave extract_product
