@@ -13,7 +13,7 @@ CORNER ?= tt
 VARIANTS := phase_cycles_2 phase_cycles_4 phase_cycles_4_copier slowed_startup slowed_startup_base
 
 .PHONY: reset-offset core-unequal
-.PHONY: all kit netlists rtl layout layout-png levels check-levels tools-test signoff timepoints test sim floor crossings logic logic-params logic-reset flow routed-delays model-records model-noise $(VARIANTS:%=variant-%) doc-tools schematic-png plots plot-runs clean
+.PHONY: all kit netlists rtl layout layout-png levels check-levels tools-test signoff timepoints test sim floor crossings logic logic-params logic-reset flow routed-delays model-records model-noise $(VARIANTS:%=variant-%) line-load doc-tools schematic-png plots plot-runs clean
 
 all: netlists rtl layout
 
@@ -65,6 +65,12 @@ check-levels:
 	diff -q build/levels/step.inc benches/step.inc
 	diff -q build/levels/edge_marks.inc benches/edge_marks.inc
 
+# Largest SC line load of the drawn core, for the drivers bench; rerun after
+# the core's layout changes and commit benches/line_load.inc with it
+line-load: layout
+	signoff extract $(CORE_CONFIG) sc_core
+	tclsh tools/line_load.tcl build/extracted/sc_core.spice benches/line_load.inc
+
 tools-test:
 	tclsh tests/all.tcl
 
@@ -101,10 +107,12 @@ sim: all
 floor: netlists
 	tclsh tools/floor.tcl build/floor
 
-# Block benches at the range crossings, outside CI; writes its table into the design notes
+# Block benches at the range crossings, outside CI; writes its table into
+# NOTES, the design notes unless you name another file
 JOBS ?= 4
+NOTES ?= doc/design_notes.rst
 crossings: all
-	tclsh tools/crossings.tcl -jobs $(JOBS)
+	tclsh tools/crossings.tcl -jobs $(JOBS) -notes $(NOTES)
 
 # Model records outside CI: the model bench's block runs and the model at
 # typical process, swept in temperature and then in vdda, with no whole-circuit

@@ -159,7 +159,10 @@ C {lab_pin.sym} 1480 -100 0 0 {name=l42 lab=ph_gate}
 C {lab_pin.sym} 1520 -70 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1520 -100 0 0 {name=l44 lab=vss}
 T {Turn-off edge. Long and saturated, so the fall
-hardly moves over the corners (3.8 to 7.3 ns)} 1580 -130 0 0 0.2 0.2 {}
+moves little with vdda. On the largest SC line's
+load it takes 10.4 ns at tt and 16.0 ns at ss_hot,
+above the 10 ns aimed at: faster edges raised
+the subtractor error beyond its row at ff_hot} 1580 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 50 0 0 {name=Cph
 model=cap_cmim
 w=5u
@@ -168,8 +171,8 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 1500 20 0 0 {name=l45 lab=ph}
 C {lab_pin.sym} 1500 80 0 0 {name=l46 lab=vss}
-T {37.5 fF holds the edges inside 3 to 10 ns
-for 10 to 50 fF of external load} 1560 20 0 0 0.2 0.2 {}
+T {37.5 fF, so the edge depends less
+on the line that it drives} 1560 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 250 0 0 {name=Mphb_up
 l=0.8u
 w=0.3u
