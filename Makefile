@@ -2,10 +2,10 @@
 
 KIT ?= ihp-sg13g2
 export KIT
-CELLS := copier_cell keeper dut steer park swn drv lsh slot_delay sc_core
+CELLS := copier_cell keeper dut steer park swn drv lsh slot_delay por sc_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/seq_line.sv rtl/seq_late_line.sv rtl/vtmon_seq.sv rtl/vtmon_seq_cosim.sv
-VVP := build/rtl/vtmon_seq_pc2.vvp build/rtl/vtmon_seq_pc4.vvp build/rtl/vtmon_seq_wake.vvp
+VVP := build/rtl/vtmon_level_pc2.vvp build/rtl/vtmon_level_pc4.vvp build/rtl/vtmon_level_wake.vvp build/rtl/vtmon_seq_pc2.vvp
 WAKE_SEED := 5
 CONFIG := signoff/vtmon.toml
 CORE_CONFIG := signoff/vtmon_core.toml
@@ -41,14 +41,21 @@ build/gds/sc_core.gds: layout/sc_core.py | kit
 layout-png: build/gds/sc_core.gds
 	$(KLAYOUT_ENV) klayout -zz -rd gds=$< -rd output=doc/sc_core_layout.png -r layout/png.py
 
-build/rtl/vtmon_seq_pc%.vvp: $(RTL)
+# Sequencer level: the RTL behind the taps, power-on reset and vddl bridges
+# of spice/sequencer.spice
+build/rtl/vtmon_level_pc%.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -P vtmon_seq_cosim.PHASE_CYCLES=$* -o $@ -s vtmon_seq_cosim $(RTL)
 
-# Registers waking in a fixed random state, for the start-up bench
-build/rtl/vtmon_seq_wake.vvp: $(RTL)
+# Registers waking in a fixed random state, for the start-up benches
+build/rtl/vtmon_level_wake.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -P vtmon_seq_cosim.WAKE_SEED=$(WAKE_SEED) -o $@ -s vtmon_seq_cosim $(RTL)
+
+# The RTL alone on its slot taps, power-on reset released, for the core bench
+build/rtl/vtmon_seq_pc2.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -P vtmon_seq_cosim.TAP_BITS=21 -o $@ -s vtmon_seq_cosim $(RTL)
 
 # Generated levels and step sources; keep the committed copies current
 levels:

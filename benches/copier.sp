@@ -1,6 +1,6 @@
 Copier ratio over one rotation, product DUT 0.5/0.35 um
 .param vdd=3.3 vddl=1.2
-.model vtmon_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vtmon_seq_pc2.vvp"]
+.model vtmon_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vtmon_level_pc2.vvp"]
 
 * Levels above the leaf cells
 .include ../spice/sequencer.spice

@@ -2,6 +2,6 @@ Whole circuit, check DUT 0.3/0.13 um
 .param vdd=3.3 vddl=1.2
 * Ends one frame after ready: two strobes, the last calibration frame's and one more
 .param dut_w=0.3u dut_l=0.13u run_cycles=52 strobes=2 supply_frames=1
-.model vtmon_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vtmon_seq_pc2.vvp"]
+.model vtmon_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vtmon_level_pc2.vvp"]
 .include extract_body.inc
 .end

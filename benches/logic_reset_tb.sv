@@ -9,7 +9,9 @@ module logic_reset_tb;
     localparam int     OUTPUTS = 44;
 
     logic       clk = 1'b0;
-    logic       en  = 1'b0;
+    logic       en  = 1'b1;
+    logic       por_pin = 1'b0;
+    logic       por_n;
     bit         clk_run = 1'b1;
     logic [9:0] gap_tap;
     logic [9:0] en_tap;
@@ -19,16 +21,17 @@ module logic_reset_tb;
     logic [5:0] sa, sb, sc, sd;
     logic       run, keeper_off, park, valid, ready;
 
-    // Slot taps of the gap strobe and of en
+    // Slot taps of the gap strobe and of en, and the power-on reset's input cell
     assign #(SLOT_PS) gap_tap[0] = gap;
     assign #(SLOT_PS) en_tap[0]  = en;
+    assign #(SLOT_PS) por_n      = por_pin;
     for (genvar i = 1; i < 10; i++) begin : g_tap
         assign #(SLOT_PS) gap_tap[i] = gap_tap[i-1];
         assign #(SLOT_PS) en_tap[i]  = en_tap[i-1];
     end
 
     vtmon_seq seq (
-        .clk(clk), .gap_tap(gap_tap), .en_tap(en_tap), .gap(gap),
+        .clk(clk), .gap_tap(gap_tap), .en_tap(en_tap), .por_n(por_n), .gap(gap),
         .sc_line(sc_line), .steer_line(steer_line), .sa(sa), .sb(sb), .sc(sc), .sd(sd),
         .run(run), .keeper_off(keeper_off), .park(park), .valid(valid), .ready(ready)
     );
@@ -57,24 +60,34 @@ module logic_reset_tb;
         end
     endtask
 
-    initial begin
-        $display("logic_reset: power-up with en low and the clock running");
-        #1;
-        if (!$isunknown(seq.running) || !$isunknown(seq.phase) || !$isunknown(seq.g_cell[0].u_sb.set_q))
-            $display("logic_reset: registers did not start unknown");
+    // Hold the reset through a running and then a stopped clock
+    task automatic hold(input string where);
         #(4 * CLK_PS);
-        sample("with the clock running");
+        sample($sformatf("%s, clock running", where));
         repeat (8) begin
             #(CLK_PS / 3);
-            sample("with the clock running");
+            sample($sformatf("%s, clock running", where));
         end
-
-        $display("logic_reset: clock stopped");
         clk_run = 1'b0;
         repeat (8) begin
             #(CLK_PS / 3);
-            sample("with the clock stopped");
+            sample($sformatf("%s, clock stopped", where));
         end
+        clk_run = 1'b1;
+    endtask
+
+    initial begin
+        $display("logic_reset: power-up with en tied high and the power-on reset held");
+        #1;
+        if (!$isunknown(seq.running) || !$isunknown(seq.phase) || !$isunknown(seq.g_cell[0].u_sb.set_q))
+            $display("logic_reset: registers did not start unknown");
+        hold("with en high and the power-on reset held");
+
+        $display("logic_reset: en low, then the power-on reset released");
+        en = 1'b0;
+        #(CLK_PS);
+        por_pin = 1'b1;
+        hold("with en low and the power-on reset released");
 
         $display("unknown_outputs = %0d", $countones(unknown));
         $display("nonzero_outputs = %0d", $countones(nonzero));

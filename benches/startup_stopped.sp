@@ -1,7 +1,7 @@
 Start-up with the clock stopped, registers waking in a random state
 .param vdd=3.3 vddl=1.2
 .param dut_w=0.5u dut_l=0.35u
-.model vtmon_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vtmon_seq_wake.vvp"]
+.model vtmon_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vtmon_level_wake.vvp"]
 
 * Levels above the leaf cells
 .include ../spice/sequencer.spice

@@ -1,6 +1,6 @@
 Subtractor error with VGS1 = VGS2 stepped from 0.4 to 1.0 V
 .param vdd=3.3 vddl=1.2
-.model vtmon_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vtmon_seq_pc2.vvp"]
+.model vtmon_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vtmon_level_pc2.vvp"]
 
 * Levels above the leaf cells
 .include ../spice/sequencer.spice

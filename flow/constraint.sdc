@@ -21,10 +21,13 @@ for {set tap 0} {$tap < 10} {incr tap} {
         -waveform [list $rise $fall] [get_ports "gap_tap\[$tap\]"]
 }
 
-# Enable taps
+# Enable taps and the power-on reset
 # en passes a two-flop synchroniser before any count moves, and the line
 # flops and masks are reset asynchronously while their clocks are still.
+# por_n joins every en tap, and its release reaches the counts through the
+# same synchroniser.
 set_false_path -from [get_ports {en_tap[*]}]
+set_false_path -from [get_ports por_n]
 
 # Control lines and status pins drive the level shifters on vddl
 set_load 0.02 [all_outputs]

@@ -66,9 +66,10 @@ module vtmon_model #(
     logic [3:0] steer_line;
     logic [5:0] sa, sb, sc, sd;
     logic       run, keeper_off, park;
+    logic       por_n;
 
     vtmon_seq #(.PHASE_CYCLES(PHASE_CYCLES)) seq (
-        .clk(clk), .gap_tap(gap_tap), .en_tap(en_tap), .gap(gap),
+        .clk(clk), .gap_tap(gap_tap), .en_tap(en_tap), .por_n(por_n), .gap(gap),
         .sc_line(sc_line), .steer_line(steer_line),
         .sa(sa), .sb(sb), .sc(sc), .sd(sd),
         .run(run), .keeper_off(keeper_off), .park(park),
@@ -152,6 +153,10 @@ module vtmon_model #(
     logic       en_in;
 
     assign en_in   = (vddl > VDDL_LOW) ? en : 1'bx;
+
+    // Power-on reset: held until vddl is up. The cell's own trip and delay
+    // are left out, as the benches raise en after vddl.
+    assign por_n   = vddl > VDDL_LOW;
     assign en_tap  = {en_late, en_in};
     assign gap_tap = {gap_late, gap};
 

@@ -8,6 +8,7 @@ module vtmon_seq #(
     input  logic       clk,
     input  logic [9:0] gap_tap,
     input  logic [9:0] en_tap,
+    input  logic       por_n,
     output logic       gap,
     output logic [9:0] sc_line,
     output logic [3:0] steer_line,
@@ -58,6 +59,7 @@ module vtmon_seq #(
     localparam int D4 = 3;
 
     logic           reset_n;
+    logic [9:0]     en_live;
     logic [1:0]     en_sync;
     logic           enabled;
     logic           running;
@@ -86,8 +88,11 @@ module vtmon_seq #(
     logic           gap_rise_q;
     logic           gap_fall_q;
 
+    // The power-on reset joins every en tap, so it clears the counters and
+    // every line flop, and its release starts the load as an en edge does
+    assign en_live = en_tap & {10{por_n}};
     assign enabled = en_sync[1];
-    assign reset_n = en_tap[0];
+    assign reset_n = en_live[0];
 
     // Cell rotation: cell p refreshes in phase p, the cell refreshed three
     // phases earlier drives out1 and the other four drive out4.
@@ -248,7 +253,9 @@ module vtmon_seq #(
             ready        <= 1'b0;
         end else begin
             valid_fall_q <= running_next && cycle_next == CW'(PHASE_CYCLES - 1);
-            if (running && phase == 3'd5 && frame == CAL2 && cycle_next == CW'(PHASE_CYCLES - 1))
+            if (running && (frame == PRE || frame == LOAD))
+                ready <= 1'b0;
+            else if (running && phase == 3'd5 && frame == CAL2 && cycle_next == CW'(PHASE_CYCLES - 1))
                 ready <= 1'b1;
         end
 
@@ -296,7 +303,7 @@ module vtmon_seq #(
                 .SET_SLOT(sc_set_slot(i)), .CLEAR_SLOT(sc_clear_slot(i)),
                 .LATE_SLOT(2), .LATE_LEVEL(1'b1)
             ) u_line (
-                .gap_tap(gap_tap), .en_tap(en_tap),
+                .gap_tap(gap_tap), .en_tap(en_live),
                 .set_target(phase_sc[i]), .clear_target(gap_sc[i]),
                 .late_target(gap_late[i]), .line(sc_line[i])
             );
@@ -305,7 +312,7 @@ module vtmon_seq #(
                 .SET_SLOT(sc_set_slot(i)), .CLEAR_SLOT(sc_clear_slot(i)),
                 .LATE_SLOT(3), .LATE_LEVEL(1'b0)
             ) u_line (
-                .gap_tap(gap_tap), .en_tap(en_tap),
+                .gap_tap(gap_tap), .en_tap(en_live),
                 .set_target(phase_sc[i]), .clear_target(gap_sc[i]),
                 .late_target(gap_late[i]), .line(sc_line[i])
             );
@@ -313,7 +320,7 @@ module vtmon_seq #(
             seq_line #(
                 .SET_AT_PHASE(1'b1), .SET_SLOT(sc_set_slot(i)), .CLEAR_SLOT(sc_clear_slot(i))
             ) u_line (
-                .gap_tap(gap_tap), .en_tap(en_tap),
+                .gap_tap(gap_tap), .en_tap(en_live),
                 .set_target(phase_sc[i]), .clear_target(gap_sc[i]),
                 .line(sc_line[i])
             );
@@ -323,7 +330,7 @@ module vtmon_seq #(
     // Steering: the new path closes before the old one opens
     for (genvar i = 0; i < 4; i++) begin : g_steer
         seq_line #(.SET_SLOT(4), .CLEAR_SLOT(5)) u_line (
-            .gap_tap(gap_tap), .en_tap(en_tap),
+            .gap_tap(gap_tap), .en_tap(en_live),
             .set_target(gap_steer[i]), .clear_target(gap_steer[i]),
             .line(steer_line[i])
         );
@@ -332,30 +339,30 @@ module vtmon_seq #(
     // Copier cells, in the gap after the SC switches have opened
     for (genvar i = 0; i < 6; i++) begin : g_cell
         seq_line #(.SET_SLOT(8), .CLEAR_SLOT(4)) u_sa (
-            .gap_tap(gap_tap), .en_tap(en_tap),
+            .gap_tap(gap_tap), .en_tap(en_live),
             .set_target(gap_sa[i]), .clear_target(gap_sa[i]), .line(sa[i])
         );
         seq_line #(.SET_SLOT(6), .CLEAR_SLOT(7)) u_sb (
-            .gap_tap(gap_tap), .en_tap(en_tap),
+            .gap_tap(gap_tap), .en_tap(en_live),
             .set_target(gap_sb[i]), .clear_target(gap_sb[i]), .line(sb[i])
         );
         seq_line #(.SET_SLOT(4), .CLEAR_SLOT(9)) u_sc (
-            .gap_tap(gap_tap), .en_tap(en_tap),
+            .gap_tap(gap_tap), .en_tap(en_live),
             .set_target(gap_sc_cell[i]), .clear_target(gap_sc_cell[i]), .line(sc[i])
         );
         seq_line #(.SET_SLOT(8), .CLEAR_SLOT(5)) u_sd (
-            .gap_tap(gap_tap), .en_tap(en_tap),
+            .gap_tap(gap_tap), .en_tap(en_live),
             .set_target(gap_sd[i]), .clear_target(gap_sd[i]), .line(sd[i])
         );
     end
 
     // Cell release and keeper: the keeper takes iref before any Sb opens
     seq_line #(.SET_SLOT(4), .CLEAR_SLOT(9)) u_run (
-        .gap_tap(gap_tap), .en_tap(en_tap),
+        .gap_tap(gap_tap), .en_tap(en_live),
         .set_target(gap_run), .clear_target(gap_run), .line(run)
     );
     seq_line #(.SET_SLOT(7), .CLEAR_SLOT(4)) u_keeper (
-        .gap_tap(gap_tap), .en_tap(en_tap),
+        .gap_tap(gap_tap), .en_tap(en_live),
         .set_target(gap_keeper_off), .clear_target(gap_keeper_off), .line(keeper_off)
     );
 
@@ -363,7 +370,7 @@ module vtmon_seq #(
     // node sits above ground when the first steering switch closes. It opens
     // one slot before that closure.
     seq_line #(.SET_SLOT(4), .CLEAR_SLOT(3)) u_park (
-        .gap_tap(gap_tap), .en_tap(en_tap),
+        .gap_tap(gap_tap), .en_tap(en_live),
         .set_target(gap_park), .clear_target(gap_park), .line(park)
     );
 

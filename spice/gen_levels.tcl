@@ -53,9 +53,11 @@ puts $out "* The RTL runs in d_cosim under the model vtmon_seq_model, which the"
 puts $out "* testbench defines with the compiled sequencer of its choice."
 puts $out [wrap [concat .subckt sequencer vddl vss clk en [lmap name $switch_lines {string cat l_$name}] $status_lines] ""]
 puts $out ""
-puts $out "* Input cells"
+puts $out "* Power-on reset and input cells"
+puts $out "xpor vddl vss por_n por"
 puts $out "xclk_in clk_buf clk vddl vss sg13g2_buf_1"
 puts $out "xen_in en_tap0 en vddl vss sg13g2_buf_1"
+puts $out "xpor_in por_tap por_n vddl vss sg13g2_buf_1"
 puts $out ""
 puts $out "* Slot taps of the gap strobe and of en, one slot_delay apart"
 puts $out "xgap_out gap_tap0 b_gap vddl vss sg13g2_buf_1"
@@ -67,15 +69,26 @@ for {set i 1} {$i < 10} {incr i} {
 }
 puts $out ""
 puts $out "* Bridges into the RTL"
-set analog [concat clk_buf [taps en_tap] [taps gap_tap]]
+set analog [concat clk_buf [taps gap_tap]]
 set digital [lmap name $analog {string cat d_$name}]
 puts $out [wrap [concat atap_bridge \[ $analog \] \[ $digital \] tap_bridge] ""]
 puts $out ".model tap_bridge adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p"
 puts $out ""
-puts $out "* Sequencer RTL, one input vector; the output leaves in two vectors"
+puts $out "* The resets and vddl are read low, so that an en tied to vddl reads high"
+puts $out "* when the RTL's registers wake (vddl at 0.4 V), which is before the power-on"
+puts $out "* reset releases at every corner. The RTL wakes on d_vddl_up."
+set analog [concat por_tap [taps en_tap]]
+set digital [lmap name $analog {string cat d_$name}]
+puts $out [wrap [concat areset_bridge \[ $analog \] \[ $digital \] reset_bridge] ""]
+puts $out ".model reset_bridge adc_bridge in_low=0.3 in_high=0.3 rise_delay=10p fall_delay=10p"
+puts $out "awake_bridge \[ vddl \] \[ d_vddl_up \] wake_bridge"
+puts $out ".model wake_bridge adc_bridge in_low=0.4 in_high=0.4 rise_delay=10p fall_delay=10p"
+puts $out ""
+puts $out "* Sequencer RTL, one input vector of at most 32 bits; the output leaves in"
+puts $out "* two vectors"
 set outputs [concat $all_lines gap]
 set digital_out [lmap name $outputs {string cat d_$name}]
-set digital_in [concat d_clk_buf [lreverse [lmap name [taps en_tap] {string cat d_$name}]] [lreverse [lmap name [taps gap_tap] {string cat d_$name}]]]
+set digital_in [concat d_vddl_up d_por_tap d_clk_buf [lreverse [lmap name [taps en_tap] {string cat d_$name}]] [lreverse [lmap name [taps gap_tap] {string cat d_$name}]]]
 puts $out [wrap [concat aseq \[ $digital_in \] \[ [lreverse $digital_out] \] vtmon_seq_model] ""]
 puts $out ""
 puts $out "* Bridges out of the RTL"

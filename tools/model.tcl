@@ -146,7 +146,7 @@ proc model::subtractor_deck {pairs} {
     set levels [format ".param a1=%.6f a2=%.6f b1=%.6f b2=%.6f c1=%.6f c2=%.6f" \
             {*}$a {*}$b {*}$c]
     return "[deck_head {Subtractor at the model's vg pairs}]$levels
-.model vtmon_seq_model d_cosim simulation=\"ivlng\" sim_args=\[\"$root/build/rtl/vtmon_seq_pc2.vvp\"\]
+.model vtmon_seq_model d_cosim simulation=\"ivlng\" sim_args=\[\"$root/build/rtl/vtmon_level_pc2.vvp\"\]
 .include $root/benches/model_subtractor.inc
 .end
 "
@@ -155,7 +155,7 @@ proc model::subtractor_deck {pairs} {
 proc model::whole_deck {} {
     variable root
     return "[deck_head {Whole circuit, product DUT 0.5/0.35 um}].param dut_w=0.5u dut_l=0.35u run_cycles=64 strobes=3 supply_frames=2
-.model vtmon_seq_model d_cosim simulation=\"ivlng\" sim_args=\[\"$root/build/rtl/vtmon_seq_pc2.vvp\"\]
+.model vtmon_seq_model d_cosim simulation=\"ivlng\" sim_args=\[\"$root/build/rtl/vtmon_level_pc2.vvp\"\]
 .include $root/benches/extract_body.inc
 .control
 * VGS1 at the last strobe and VGS2 late in phase 3 of its frame
