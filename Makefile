@@ -5,14 +5,16 @@ export KIT
 CELLS := copier_cell keeper dut steer park swn drv lsh slot_delay por sc_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/seq_line.sv rtl/seq_late_line.sv rtl/vtmon_seq.sv rtl/vtmon_seq_cosim.sv
-VVP := build/rtl/vtmon_level_pc2.vvp build/rtl/vtmon_level_pc4.vvp build/rtl/vtmon_level_wake.vvp build/rtl/vtmon_seq_pc2.vvp
+VVP := build/rtl/vtmon_level_pc2.vvp build/rtl/vtmon_level_pc4.vvp build/rtl/vtmon_level_wake.vvp \
+       build/rtl/vtmon_level_wake_ready.vvp build/rtl/vtmon_seq_pc2.vvp
 WAKE_SEED := 5
+READY_WAKE_SEED := 16
 CONFIG := signoff/vtmon.toml
 CORE_CONFIG := signoff/vtmon_core.toml
 CORNER ?= tt
 VARIANTS := phase_cycles_2 phase_cycles_4 phase_cycles_4_copier slowed_startup slowed_startup_base
 
-.PHONY: all kit netlists rtl layout layout-png levels check-levels tools-test signoff timepoints test sim floor crossings logic logic-params logic-reset flow routed-delays model-records model-noise $(VARIANTS:%=variant-%) doc-tools schematic-png plots plot-runs clean
+.PHONY: all kit netlists rtl layout layout-png levels check-levels tools-test signoff timepoints test sim floor crossings logic logic-params logic-reset flow routed-delays model-records model-noise settling $(VARIANTS:%=variant-%) doc-tools schematic-png plots plot-runs clean
 
 all: netlists rtl layout
 
@@ -47,10 +49,15 @@ build/rtl/vtmon_level_pc%.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -P vtmon_seq_cosim.PHASE_CYCLES=$* -o $@ -s vtmon_seq_cosim $(RTL)
 
-# Registers waking in a fixed random state, for the start-up benches
+# Registers waking in a fixed random state, for the start-up benches. The
+# second state wakes running in the last calibration frame with ready high.
 build/rtl/vtmon_level_wake.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -P vtmon_seq_cosim.WAKE_SEED=$(WAKE_SEED) -o $@ -s vtmon_seq_cosim $(RTL)
+
+build/rtl/vtmon_level_wake_ready.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -P vtmon_seq_cosim.WAKE_SEED=$(READY_WAKE_SEED) -o $@ -s vtmon_seq_cosim $(RTL)
 
 # The RTL alone on its slot taps, power-on reset released, for the core bench
 build/rtl/vtmon_seq_pc2.vvp: $(RTL)
@@ -128,6 +135,23 @@ NOISE_ID ?= 2.2155e-6
 
 model-noise: netlists
 	tclsh tools/model_noise.tcl build/records/noise $(NOISE_ID)
+
+# Long settling runs at tt outside CI: 100 us supply ramps with en rising
+# before, during and after them, strobed 20 frames after ready, two at a time.
+# Each run prints settling_worst_mv, the worst |held vout - final| over every
+# strobe after ready, with the last strobe taken as final.
+SETTLING_SIM := signoff sim benches/settling.toml --corner tt --samples 0
+
+settling: all
+	rm -rf build/settling
+	@mkdir -p build/settling
+	status=0; \
+	$(SETTLING_SIM) settling_en_before --out build/settling/before > build/settling/before.log 2>&1 & before=$$!; \
+	$(SETTLING_SIM) settling_en_during --out build/settling/during > build/settling/during.log 2>&1 || status=1; \
+	wait $$before || status=1; \
+	$(SETTLING_SIM) settling_en_after --out build/settling/after > build/settling/after.log 2>&1 || status=1; \
+	cat build/settling/before.log build/settling/during.log build/settling/after.log; \
+	exit $$status
 
 # Recorded runs of patched copies, outside CI (tools/variant.tcl)
 $(VARIANTS:%=variant-%): variant-%:

@@ -55,7 +55,9 @@ rusage time
 let time_points = length(time)
 echo "time_points = $&time_points"
 
-* Ready, then every strobe after it; the last one is taken as final
+* Ready, then every strobe after it; the last one is taken as final. valid
+* falls on the clock edge that raises ready, so the search starts 100 ns later.
+* The held values must not be named held, which would hide the node.
 meas tran vddl_end find v(vddl) at=110u
 let half = vddl_end / 2
 let t_ready = -1
@@ -68,16 +70,26 @@ else
   let count = 0
   let k = 1
   let t_strobe = 0
-  let held = vector(64)
+  let t_search = t_ready + 100n
+  let held_values = vector(64)
   while k <= 64 and t_strobe > -1
     let t_strobe = -1
-    meas tran t_strobe when v(valid)=$&half fall=$&k td=$&t_ready
+    meas tran t_strobe when v(valid)=$&half fall=$&k td=$&t_search
     if t_strobe > 0
       let t_held = t_strobe + 200n
+      let vout_held = 1e9
       meas tran vout_held find v(held) at=$&t_held
-      let held[count] = vout_held
+      if vout_held > 1e8
+        echo "settling: strobe $&count was not measured"
+        let count = -1000
+        let t_strobe = -1
+      end
+    end
+    if t_strobe > 0
+      let held_values[count] = vout_held
       let strobe_us = 1e6 * t_strobe
-      echo "strobe$&count at $&strobe_us us: held = $&vout_held"
+      echo "strobe_us_s$&count = $&strobe_us"
+      echo "held_v_s$&count = $&vout_held"
       let count = count + 1
     end
     let k = k + 1
@@ -86,11 +98,11 @@ else
   if count < 2
     echo "settling: fewer than two strobes after ready"
   else
-    let final = held[count - 1]
+    let final = held_values[count - 1]
     let worst = 0
     let j = 0
     while j < count
-      let distance = abs(held[j] - final)
+      let distance = abs(held_values[j] - final)
       if distance > worst
         let worst = distance
       end

@@ -1,7 +1,7 @@
-Start-up with en tied to vddl, registers waking in a random state
+Start-up with en tied to vddl, registers waking with ready high
 .param vdd=3.3 vddl=1.2
 .param dut_w=0.5u dut_l=0.35u
-.model vtmon_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vtmon_level_wake.vvp"]
+.model vtmon_seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vtmon_level_wake_ready.vvp"]
 
 * Levels above the leaf cells
 .include ../spice/sequencer.spice
@@ -62,7 +62,8 @@ rusage time
 let time_points = length(time)
 echo "time_points = $&time_points"
 
-* Ready from vddl at 90%, then the first strobe after ready
+* Ready from vddl at 90%, then the first strobe after ready. valid falls on
+* the clock edge that raises ready, so the search starts 100 ns later.
 let t_up = -1
 let t_release = -1
 let t_ready = -1
@@ -75,7 +76,8 @@ meas tran t_up when v(vddl)=$&v_up rise=1
 meas tran t_release when v(xip.xseq.por_n)=$&half rise=last
 meas tran t_ready when v(ready)=$&half rise=1
 if t_ready > 0
-  meas tran t_strobe when v(valid)=$&half fall=1 td=$&t_ready
+  let t_search = t_ready + 100n
+  meas tran t_strobe when v(valid)=$&half fall=1 td=$&t_search
 end
 let dut_min_v = 1e9
 let dut_max_v = 1e9

@@ -49,7 +49,7 @@ module vtmon_seq_cosim #(
         always @(posedge taps[22]) begin
             if (!awake) begin
                 wake();
-                #1 awake = 1'b1;
+                awake = 1'b1;
             end
         end
     end else if (TAP_BITS == 21) begin : g_taps_only
