@@ -153,12 +153,12 @@ module vtmon_model #(
     logic       en_in;
 
     assign en_in   = (vddl > VDDL_LOW) ? en : 1'bx;
+    assign en_tap  = {en_late, en_in};
+    assign gap_tap = {gap_late, gap};
 
     // Power-on reset: held until vddl is up. The cell's own trip and delay
     // are left out, as the benches raise en after vddl.
     assign por_n   = vddl > VDDL_LOW;
-    assign en_tap  = {en_late, en_in};
-    assign gap_tap = {gap_late, gap};
 
     initial begin
         en_late  = '0;
