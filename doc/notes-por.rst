@@ -21,7 +21,7 @@ The cell bench (``benches/por.sp``) ramps vddl from 0 V over 1 us, 100 us and
 the vddl at which the detector fires (trip), the time from the trip to por_n
 at half vddl (delay), the highest por_n before the trip (hold) and the idle
 vddl current. Run: ``signoff sim signoff/vtmon.toml por --corner
-tt,ss_cold,ff_hot --samples 0``, schematic, commit TODO_POR_COMMIT.
+tt,ss_cold,ff_hot --samples 0``, schematic, commit 441cbc4.
 
 =======================  ========  ========  ========
 figure                   tt        ss_cold   ff_hot
@@ -144,8 +144,9 @@ VT at each corner (282.77, 377.3 and 177.5 mV). The lowest DUT node is the
 value at 50 ps, as in the extract benches.
 
 The stuck power-on reset (``tests/faults/por_stuck_released.patch``, the
-input cell reads vddl instead of por_n) was run on a patched copy through
-the same command.
+input cell reads vddl instead of por_n) was run on a patched copy of commit
+441cbc4 through the same command. That copy's deck also saved and wrote six
+more nodes, which moves no figure.
 
 =======================  ========  ========  ========
 figure                   tt        ss_cold   ff_hot
@@ -172,9 +173,63 @@ ramping over 100 us and en rising before (0.1 us), during (50.2 us) and after
 it. Each run prints ``settling_worst_mv``, the worst distance of the held
 output at a strobe after ready from the last strobe's value.
 
-TODO_SETTLING_TABLE
+Runs: ``signoff sim benches/settling.toml settling_en_NAME --corner tt
+--samples 0``, extracted sc_core and the schematic of every other block, at
+commit 441cbc4, the commands that ``make settling`` gives. vdda reaches 3.3 V
+at 100.2 us.
+
+==============================  ==========  ==========  ==========
+figure                          en before   en during   en after
+==============================  ==========  ==========  ==========
+en rises (us)                   0.1         50.2        105
+ready rises (us)                77.25       77.25       124.25
+vdda at ready (V)               2.54        2.54        3.3
+strobes after ready             22          22          21
+final held vout (V)             0.282761    0.282761    0.282761
+settling_worst_mv               189.357     189.357     0.002
+worst from 113.25 us on (mV)    0.190       0.190       0.002
+time points                     43,133      43,153      45,146
+analysis s                      1,169.1     1,170.4     1,099.9
+==============================  ==========  ==========  ==========
+
+With en before or during the ramps, the power-on reset released at vddl near
+0.70 V (58 us), while vdda was near 1.9 V, and ready rose at 77.25 us with
+vdda at 2.54 V, under its 3.0 V minimum. The held output read 205.1, 209.4,
+213.3 and 219.1 mV at the strobes before vdda was up, 93.4 mV at the strobe
+of 107.25 us and 282.571 mV at 113.25 us, and stayed within 0.03 mV of its
+final value from 119.25 us on. The two runs are alike because en rose before
+the release in both. So slow settling after the supplies are up is small
+(0.19 mV 13 us after vdda is up, 0.002 mV with en after the ramps), and the
+large figure comes from ready rising before vdda is up, because the power-on
+reset watches vddl alone. That case stands in ``signoff/pending`` as
+``por_vdda``. A reset that also waits for vdda (or an en that rises after
+both supplies, as the architecture's start-up assumes) would remove it. It is
+not mended here.
 
 Time points
 -----------
 
-TODO_TIMEPOINTS
+Time points and analysis seconds of one run of each new bench, from the runs
+above:
+
+================================  ===========  ==========  ===========
+run                               time points  analysis s  runs in CI
+================================  ===========  ==========  ===========
+por (three cells, 1 ms)           20,113       about 2     3
+startup_por at tt                 10,291       273.1       3
+startup_por, stuck reset, tt      11,258       not kept    3 (fault)
+settling_en_before at tt          43,133       1,169.1     none
+================================  ===========  ==========  ===========
+
+CI gains about 122,000 points (60,300 of them in the small por bench, whose
+1 ms ramp needs the 50 ns ceiling) and about 29 CPU-minutes, mostly the six
+whole-circuit start-up runs, which is about 15 minutes on two cores. Every
+whole-circuit bench also carries the POR cell: extract_product at tt took
+8,984 points against 8,977 before, and its figures did not move
+(``vt_ext_mv`` 282.772, ``error_mv`` 0.134, ``ready_cycles`` 38.303,
+``ready_error_mv`` 0.164, ``supply_ua`` 117.45, in ``signoff sim
+signoff/vtmon.toml extract_product --corner tt --samples 0`` at commit
+441cbc4). startup_stopped at tt took 286 points with its rows met at the same
+commit. The model bench failed at first, because its cell list lacked the
+POR cell that the sequencer level now holds. With it (commit 558b2c2) the
+model bench at tt gave ``vt_error_mv`` 0.491 mV.

@@ -6,9 +6,8 @@
 `define WAKE_LATE(line) `WAKE_LINE(line) line.late_q = $random(seed);
 
 // d_cosim takes its ports in declaration order. The ngspice 45 Icarus shim
-// hangs on a port wider than 32 bits, so the lines leave in two vectors and
-// the input vector must stay at 32 bits or less.
-// They leave uninverted, so that every bridge sits at 0 V in reset and none
+// hangs on a port wider than 32 bits, so the taps stay within 32 bits and
+// the lines leave in two vectors. They leave uninverted, so that every bridge sits at 0 V in reset and none
 // drives a kit cell whose supply is not up yet.
 module vtmon_seq_cosim #(
     parameter int PHASE_CYCLES = 2,
@@ -34,10 +33,11 @@ module vtmon_seq_cosim #(
     // still under it, which resets the registers as no real flop would see.
     // So the registers see a released reset and no clock until the bridge
     // of vddl reads high (taps[22]). They then wake, in a random state from
-    // WAKE_SEED if it is set, and see en and por_n as bridged one picosecond
-    // later. A reset that is low then clears them as a held asynchronous
+    // WAKE_SEED if it is set, and see en and por_n as bridged from the same
+    // step on. A reset that is low then clears them as a held asynchronous
     // reset does, and one that is high, such as a stuck power-on reset,
-    // leaves them as they woke.
+    // leaves them as they woke. Keep the switch in the wake's step: with a
+    // 1 ps delay the Icarus shim left every output low when no reset came.
     //
     // With TAP_BITS = 21 the taps carry no power-on reset and no vddl, as in
     // the core bench, which drives the RTL's taps from its own sources: the
