@@ -48,17 +48,17 @@ to 0.91 V (ss_cold, 1 us ramp), so the rows hold it between 0.4 V and 1.0 V,
 80 mV under the lowest vddl. Note that on a slow ramp at ff_hot the sequencer
 is released near vddl = 0.43 V, where the phase drivers' level shifters may
 not switch yet. With a 1 ms ramp, ready would then rise about 19 us later, at
-vddl near 0.46 V, over frames that ran on a partial supply. No whole-circuit
+vddl near 0.45 V, over frames that ran on a partial supply. No whole-circuit
 run with a ramp that slow was made. A trip that tracks the lowest vddl more
 closely needs a reference that does not follow the thresholds.
 
 POR design failures
 ~~~~~~~~~~~~~~~~~~~
 
-The first detector (Msense 0.3/1 um against a 1/1 um pull-down gated by
-vddl) never fired. sense stayed at 31 mV with vddl at 1.2 V, and the
-detector drew 9.7 uA. Mhold is now 0.15/20 um and gated by det_b, so it
-carries current only during the ramp, and Msense is 1.5/0.5 um.
+The first detector (Msense 0.3/1 um against Mhold at 1/1 um) never fired.
+sense stayed at 31 mV with vddl at 1.2 V, and the detector drew 9.7 uA.
+Mhold is now 0.15/20 um and Msense 1.5/0.5 um. Mhold is gated by det_b, so
+it carries current only during the ramp.
 
 On the 1 ms ramp the release delay first read 43 ns against 230 ns on the
 1 us ramp. The step ceiling of that draft run was 2 us, so the timer's
@@ -160,9 +160,10 @@ analysis s               not kept  315.6     298.1
 ready was high from the wake at tt and ff_hot, so ``startup_por_ready``
 failed there, and at ff_hot the first strobe after ready held 0.775 V
 against a VT of 177.5 mV. The first tt run of the patched copy, with the
-wrapper's 1 ps step (see above), printed no figure at all. At ss_cold the en taps are still low when the registers wake at
-vddl = 0.4 V, so en clears them and the fault is not seen there, although
-ready still came 9 cycles earlier than with the reset in place.
+wrapper's 1 ps step (see above), printed no figure at all. At ss_cold the
+en taps are still low when the registers wake at vddl = 0.4 V, so en clears
+them and the fault is not seen there, although ready still came 9 cycles
+earlier than with the reset in place.
 
 Long settling record
 --------------------
@@ -192,9 +193,10 @@ time points                     43,133      43,153      45,146
 analysis s                      1,169.1     1,170.4     1,099.9
 ==============================  ==========  ==========  ==========
 
-With en before or during the ramps, the power-on reset released at vddl near
-0.70 V (58 us), while vdda was near 1.9 V, and ready rose at 77.25 us with
-vdda at 2.54 V, under its 3.0 V minimum. The held output read 205.1, 209.4,
+With en before or during the ramps, the power-on reset released near 58 us
+(ready less the 38.3 cycles that follow a release), with vddl near 0.70 V and
+vdda near 1.9 V, and ready rose at 77.25 us with vdda at 2.54 V, under its
+3.0 V minimum. The held output read 205.1, 209.4,
 213.3 and 219.1 mV at the strobes before vdda was up, 93.4 mV at the strobe
 of 107.25 us and 282.571 mV at 113.25 us, and stayed within 0.03 mV of its
 final value from 119.25 us on. The two runs are alike because en rose before
@@ -215,7 +217,7 @@ above:
 ================================  ===========  ==========  ===========
 run                               time points  analysis s  runs in CI
 ================================  ===========  ==========  ===========
-por (three cells, 1 ms)           20,113       about 2     3
+por (three cells, 1 ms)           20,113       10.7        3
 startup_por at tt                 10,291       273.1       3
 startup_por, stuck reset, tt      11,258       not kept    3 (fault)
 settling_en_before at tt          43,133       1,169.1     none
