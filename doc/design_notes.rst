@@ -1047,99 +1047,6 @@ drawn core's configuration adds three subtractor runs and the sequencer
 level gained 94 buffers. The 180 CPU-minute budget stays pending
 (cpu_budget).
 
-Block benches at the range crossings
-------------------------------------
-
-.. crossings table begin
-
-Written by ``make crossings`` (tools/crossings.tcl), from signoff sim of
-benches/crossings.toml on the extracted layout of sc_core and the schematic of every other block.
-
-=============  =============  ====================  ==============  =================  ======
-block          crossing       row                   figure          limit              status
-=============  =============  ====================  ==============  =================  ======
-B5 drivers     ss_cold_high   driver_turn_off_ph    5.21008 ns      >= 3 ns, <= 10 ns  met
-B5 drivers     ss_hot         driver_turn_off_ph    8.97198 ns      >= 3 ns, <= 10 ns  met
-B5 drivers     ff_hot_low     driver_turn_off_ph    6.10828 ns      >= 3 ns, <= 10 ns  met
-B5 drivers     ss_bcs         driver_turn_off_ph    4.8823 ns       >= 3 ns, <= 10 ns  met
-B5 drivers     ff_wcs         driver_turn_off_ph    6.36143 ns      >= 3 ns, <= 10 ns  met
-B5 drivers     ss_cold_split  driver_turn_off_ph    5.21025 ns      >= 3 ns, <= 10 ns  met
-B5 drivers     ss_cold_high   driver_turn_off_phb   6.00943 ns      >= 3 ns, <= 10 ns  met
-B5 drivers     ss_hot         driver_turn_off_phb   9.69993 ns      >= 3 ns, <= 10 ns  met
-B5 drivers     ff_hot_low     driver_turn_off_phb   6.24791 ns      >= 3 ns, <= 10 ns  met
-B5 drivers     ss_bcs         driver_turn_off_phb   5.76601 ns      >= 3 ns, <= 10 ns  met
-B5 drivers     ff_wcs         driver_turn_off_phb   6.34748 ns      >= 3 ns, <= 10 ns  met
-B5 drivers     ss_cold_split  driver_turn_off_phb   6.01213 ns      >= 3 ns, <= 10 ns  met
-B5 drivers     ss_cold_high   driver_edge_skew      0.077 ns        <= 1 ns            met
-B5 drivers     ss_hot         driver_edge_skew      0.016 ns        <= 1 ns            met
-B5 drivers     ff_hot_low     driver_edge_skew      0.158 ns        <= 1 ns            met
-B5 drivers     ss_bcs         driver_edge_skew      0.119 ns        <= 1 ns            met
-B5 drivers     ff_wcs         driver_edge_skew      0.191 ns        <= 1 ns            met
-B5 drivers     ss_cold_split  driver_edge_skew      0.071 ns        <= 1 ns            met
-B5 drivers     ss_cold_high   driver_static         0.0179263 nA    <= 100 nA          met
-B5 drivers     ss_hot         driver_static         0.136486 nA     <= 100 nA          met
-B5 drivers     ff_hot_low     driver_static         8.0063 nA       <= 100 nA          met
-B5 drivers     ss_bcs         driver_static         0.00698658 nA   <= 100 nA          met
-B5 drivers     ff_wcs         driver_static         9.76248 nA      <= 100 nA          met
-B5 drivers     ss_cold_split  driver_static         0.00699804 nA   <= 100 nA          met
-B5 drivers     ss_cold_high   driver_swing          1.14911e-07 mV  <= 10 mV           met
-B5 drivers     ss_hot         driver_swing          8.66829e-05 mV  <= 10 mV           met
-B5 drivers     ff_hot_low     driver_swing          0.000836261 mV  <= 10 mV           met
-B5 drivers     ss_bcs         driver_swing          7.56561e-08 mV  <= 10 mV           met
-B5 drivers     ff_wcs         driver_swing          0.00111186 mV   <= 10 mV           met
-B5 drivers     ss_cold_split  driver_swing          1.14911e-07 mV  <= 10 mV           met
-B5 drivers     ss_cold_high   lsh_static            0.00546431 nA   <= 100 nA          met
-B5 drivers     ss_hot         lsh_static            0.0607901 nA    <= 100 nA          met
-B5 drivers     ff_hot_low     lsh_static            3.63084 nA      <= 100 nA          met
-B5 drivers     ss_bcs         lsh_static            0.00264822 nA   <= 100 nA          met
-B5 drivers     ff_wcs         lsh_static            4.37064 nA      <= 100 nA          met
-B5 drivers     ss_cold_split  lsh_static            0.00265636 nA   <= 100 nA          met
-B5 drivers     ss_cold_high   switch_resistance     4.28906 kohm    <= 20 kohm         met
-B5 drivers     ss_hot         switch_resistance     10.3743 kohm    <= 20 kohm         met
-B5 drivers     ff_hot_low     switch_resistance     8.31382 kohm    <= 20 kohm         met
-B5 drivers     ss_bcs         switch_resistance     6.4403 kohm     <= 20 kohm         met
-B5 drivers     ff_wcs         switch_resistance     5.66086 kohm    <= 20 kohm         met
-B5 drivers     ss_cold_split  switch_resistance     4.28906 kohm    <= 20 kohm         met
-B4 amplifier   ss_cold_high   amp_phase_margin      89.9324 deg     >= 55 deg          met
-B4 amplifier   ss_hot         amp_phase_margin      87.7175 deg     >= 55 deg          met
-B4 amplifier   ff_hot_low     amp_phase_margin      85.8885 deg     >= 55 deg          met
-B4 amplifier   ss_bcs         amp_phase_margin      86.7366 deg     >= 55 deg          met
-B4 amplifier   ff_wcs         amp_phase_margin      89.1543 deg     >= 55 deg          met
-B4 amplifier   ss_cold_split  amp_phase_margin      89.9324 deg     >= 55 deg          met
-B4 amplifier   ss_cold_high   amp_startup           0.6108 mV       <= 5 mV            met
-B4 amplifier   ss_hot         amp_startup           0.2802 mV       <= 5 mV            met
-B4 amplifier   ff_hot_low     amp_startup           0.4482 mV       <= 5 mV            met
-B4 amplifier   ss_bcs         amp_startup           0.5069 mV       <= 5 mV            met
-B4 amplifier   ff_wcs         amp_startup           0.6259 mV       <= 5 mV            met
-B4 amplifier   ss_cold_split  amp_startup           0.6108 mV       <= 5 mV            met
-B1 copier      ss_cold_high   copier_ratio_error    24.27 ppm       <= 2000 ppm        met
-B1 copier      ss_hot         copier_ratio_error    85.01 ppm       <= 2000 ppm        met
-B1 copier      ff_hot_low     copier_ratio_error    11.27 ppm       <= 2000 ppm        met
-B1 copier      ss_bcs         copier_ratio_error    2.13 ppm        <= 2000 ppm        met
-B1 copier      ff_wcs         copier_ratio_error    35.68 ppm       <= 2000 ppm        met
-B1 copier      ss_cold_split  copier_ratio_error    33.38 ppm       <= 2000 ppm        met
-B1 copier      ss_cold_high   stretch_copier_ratio  24.27 ppm       <= 600 ppm         met
-B1 copier      ss_hot         stretch_copier_ratio  85.01 ppm       <= 600 ppm         met
-B1 copier      ff_hot_low     stretch_copier_ratio  11.27 ppm       <= 600 ppm         met
-B1 copier      ss_bcs         stretch_copier_ratio  2.13 ppm        <= 600 ppm         met
-B1 copier      ff_wcs         stretch_copier_ratio  35.68 ppm       <= 600 ppm         met
-B1 copier      ss_cold_split  stretch_copier_ratio  33.38 ppm       <= 600 ppm         met
-B3 SC network  ss_cold_high   subtractor_error      0.653 mV        <= 4 mV            met
-B3 SC network  ss_hot         subtractor_error      1.286 mV        <= 4 mV            met
-B3 SC network  ff_hot_low     subtractor_error      1.715 mV        <= 4 mV            met
-B3 SC network  ss_bcs         subtractor_error      2.208 mV        <= 4 mV            met
-B3 SC network  ff_wcs         subtractor_error      1.476 mV        <= 4 mV            met
-B3 SC network  ss_cold_split  subtractor_error      0.485 mV        <= 4 mV            met
-=============  =============  ====================  ==============  =================  ======
-
-.. crossings table end
-
-The table comes from ``make crossings JOBS=8`` on the tree of commit 72fcd6e
-(the drawn core after its seventh attempt, the slot taps at 220 squares, ph of
-``lsh`` as the inverse of phb). Every block row is met at all six crossings,
-ss_cold_split included, and no case needed a row of its own beyond
-driver_swing.
-
 Charge tolerance and the line buffers
 -------------------------------------
 
@@ -3084,3 +2991,925 @@ From 10 kHz up the transfer alone gave 308.6 uV and from 1 Hz to 10 MHz
 and not flicker. The kit's negative thermal noise of a fully-on HV switch
 (see the kit notes) may make the figure read low, and the next stage's own
 kT/C on 2 pF (45 uV) is not included.
+
+One wire load a net
+-------------------
+
+vg had 20 fF in ``spice/vtmon.spice`` and 20 fF in ``spice/dut_stage.spice``,
+out1 and out4 had loads in the top level, the DUT stage and the copier (70 and
+80 fF in all), iref had 30 fF in the copier and 40 fF at the top, and inn,
+which lies inside the drawn core, had 10 fF at the top and in four benches.
+Every net between blocks now has one estimated load, in the level of the block
+that drives it, because that block's output wire is where the net runs. The
+pins and the drawn core's outputs keep theirs at the top.
+
+==========================  =================  ============  ============
+net                         level              before        after
+==========================  =================  ============  ============
+vg                          DUT stage          40 fF         20 fF
+out1                        copier             70 fF         30 fF
+out4                        copier             80 fF         40 fF
+iref                        top (pin)          70 fF         40 fF
+vout, vcas, vcm             top                40, 50, 40    unchanged
+inn, sum                    none (drawn core)  10 fF, none   none
+SC and routing lines        driver level       20 fF each    unchanged
+==========================  =================  ============  ============
+
+Where a net had two estimates, the larger one of a single level was kept (30
+and 40 fF on out1 and out4, which run along the six copier cells, and 40 fF on
+iref). The phase lines had one load each already, in the driver level that
+``spice/gen_levels.tcl`` writes, and no level or bench that holds that level
+adds another. A bench that leaves out a level carries that level's load on its
+own nets: vg has 20 fF in the subtractor, amp_loop and model benches (40 fF
+before, "with the DUT stage's share"). The copier bench holds the copier and
+DUT-stage levels, so it no longer adds vg, out1 and out4 itself. No bench
+loads inn or sum. ``benches/core.sp`` already had 20 fF on vg and nothing on
+inn, and was not changed.
+
+On a copy of commit d0772f8 with main's ``xschem/drv.sch`` (the circuit of
+commit 40fa016), the subtractor bench at ff_hot gave 2.214 mV against 2.206
+mV in the CI run of commit d3f1c1c.
+
+DUT-range rows
+~~~~~~~~~~~~~~
+
+``signoff sim signoff/vtmon.toml extract_product extract_long extract_short
+startup_stopped --corner tt,ss_cold,ff_hot --samples 0 -j 2`` on commit
+40fa016 (one load a net, drv as it was) gave the figures below. Before is the
+table of "Ready one frame earlier" (commit 5643aae) for the extract benches,
+whose extremes the CI run of commit d3f1c1c repeated, and "Whole runs" (commit
+ed34fd1) for startup_stopped.
+
+================  ==========  ==========  =========  =========  ======  ===========  ==========
+bench, corner     dut_min_v   dut_min_v   dut_max_v  dut_max_v  error   time points  analysis s
+                  before      after       before     after      mV
+================  ==========  ==========  =========  =========  ======  ===========  ==========
+product, tt       +0.249 mV   +0.333 mV   0.614 V    0.646 V    0.312   8,994        229.8
+product, ss_cold  +0.232 mV   +0.316 mV   0.682 V    0.705 V    0.001   8,868        228.1
+product, ff_hot   +0.267 mV   +0.351 mV   0.531 V    0.556 V    0.909   8,094        214.3
+long, tt          +0.237 mV   +0.311 mV   0.535 V    0.556 V    0.131   7,330        181.5
+long, ss_cold     +0.221 mV   +0.296 mV   0.598 V    0.601 V    0.543   7,233        184.4
+long, ff_hot      +0.050 mV   +0.046 mV   0.471 V    0.486 V    0.439   6,663        188.8
+short, tt         +0.250 mV   +0.335 mV   0.715 V    0.742 V    1.247   7,319        196.0
+short, ss_cold    +0.233 mV   +0.318 mV   0.787 V    0.813 V    1.048   7,246        187.6
+short, ff_hot     +0.269 mV   +0.354 mV   0.620 V    0.647 V    1.636   6,643        174.3
+startup, tt       +0.249 mV   +0.333 mV   0.413 V    0.419 V    -       279          4.1
+startup, ss_cold  +0.232 mV   +0.316 mV   0.511 V    0.512 V    -       292          4.7
+startup, ff_hot   +0.267 mV   +0.351 mV   0.292 V    0.294 V    -       274          5.9
+================  ==========  ==========  =========  =========  ======  ===========  ==========
+
+Every DUT-range row is met, so the circuit was not changed for them. The
+lowest point is still the long DUT at ff_hot, +0.046 mV at 3.526 us, where
+it was +0.050 mV. Every other minimum lies at the start of the run and rose by
+about 0.08 mV. The highest point rose by up to 26 mV (0.813 V, short DUT at
+ss_cold), because vg now has 20 fF less to hold its steps. Against the CI run
+of commit d3f1c1c the extracted VT moved by -0.12 to -0.19 mV for every DUT
+at every corner (product 282.618, 377.212 and 177.246 mV against 282.772,
+377.341 and 177.427 mV), and the largest error is 1.636 mV (short DUT,
+ff_hot).
+
+Drivers on the real line load
+-----------------------------
+
+The drivers bench loaded ph and phb with 30 fF each, but a phase line of the
+drawn core carries much more. ``make line-load`` runs ``signoff extract
+signoff/vtmon_core.toml sc_core`` and ``tools/line_load.tcl``, which sums the
+extracted capacitors and gate areas of each SC line. The gate uses the kit's
+typical oxide (toxo 7.43 nm, 4.65 fF/um2) with the overlap on both sides. The
+wire column holds every extracted capacitor on the line but the one to its
+complement, which is the coupling column. On the layout of commit be0d177:
+
+========  =======  =======  ========  ========
+line      gate fF  wire fF  coupling  total fF
+========  =======  =======  ========  ========
+scm       1.97     17.52    12.61     32.10
+scm_b     0.99     17.42    12.61     31.01
+free      0.99     16.91    11.40     29.30
+free_b    1.97     15.98    11.40     29.35
+a1g       1.97     16.47    13.97     32.41
+a1g_b     0.99     18.95    13.97     33.91
+a1o       1.97     18.96    15.08     36.02
+a1o_b     0.99     20.09    15.08     36.16
+a2g       1.97     20.30    16.14     38.42
+a2g_b     0.99     21.44    16.14     38.57
+a2o       1.97     21.48    17.25     40.71
+a2o_b     0.99     22.61    17.25     40.85
+a3g       1.97     22.82    18.31     43.11
+a3g_b     0.99     23.96    18.31     43.26
+a3o       1.97     23.97    19.42     45.37
+a3o_b     0.99     25.10    19.42     45.51
+a4g       1.97     25.31    20.49     47.77
+a4g_b     0.99     26.42    20.49     47.89
+a4o       1.97     26.43    21.59     50.00
+a4o_b     0.99     16.61    21.59     39.19
+========  =======  =======  ========  ========
+
+The largest line is a4o, 50.00 fF. ``benches/line_load.inc``, which ``make
+line-load`` writes and the drivers bench includes, puts 28.41 fF (gate and
+wire) from ph and from phb to ground and 21.59 fF between them. ph falls while
+phb rises, so the driver sees that coupling twice over. The bench adds the
+driver level's 20 fF of wire on each. The wire column counts the couplings to
+neighbouring lines as load to ground. Rerun ``make line-load`` after the
+core's layout changes and commit the include with it.
+
+Driver edges on the real load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On that load drv misses both turn-off rows: ph falls in 10.40, 10.55 and 10.37
+ns and phb rises in 11.13, 12.59 and 10.50 ns at tt, ss_cold and ff_hot, and
+the ss_hot crossing gives 16.00 and 17.48 ns. In the whole circuit the lines
+already carried this load, so these are the edges that every earlier whole run
+had. The cell was resized three times, each run as ``signoff sim
+benches/crossings.toml drivers`` at tt, ss_cold, ff_hot and the seven
+crossings (ff_cold was added to ``benches/crossings.toml``: ff, 3.6 V, -20 C,
+vddl 1.32 V, bcs). Sizes are W/L in um:
+
+========================================================  ============  ============  ========
+Mph_down, Mphb_up, Mph_up, Mphb_down, Cph and Cphb        ph_fall ns    phb_rise ns   skew ns
+========================================================  ============  ============  ========
+0.3/2.3, 0.3/0.8, 2/0.5, 1/0.6, 37.5 fF (as kept)         6.87 - 16.00  7.39 - 17.48  0.93
+1: 0.55/2.3, 0.6/0.8, 3/0.5, 1.5/0.6, 37.5 fF             3.85 - 9.34   4.30 - 9.55   0.74
+2: 0.6/2.3, 0.65/0.8, 3/0.5, 1.5/0.6, 37.5 fF             3.54 - 8.60   4.02 - 8.89   0.70
+3: 0.75/2.3, 0.8/0.8, 3/0.5, 1.5/0.6, 73.5 fF (d0772f8)   3.58 - 8.95   4.21 - 9.41   0.57
+========================================================  ============  ============  ========
+
+Each range spans the ten corners, from ff_cold to ss_hot, and the skew is the
+worst of ten. All three attempts met every driver row. On a copy of the bench
+with the smallest line's load (free, 29.30 fF) ph fell in 2.68 ns at ff_cold
+with attempt 2 and in 2.90 ns with attempt 3, whose larger Cph leaves the line
+less of the edge.
+
+Attempt 3 was run whole (commit d0772f8, ``signoff sim signoff/vtmon.toml
+subtractor extract_product extract_long extract_short startup_stopped
+--corner tt,ss_cold,ff_hot --samples 0 -j 2``):
+
+================  ============  =============  ==============
+bench             tt            ss_cold        ff_hot
+================  ============  =============  ==============
+subtractor        2.574 mV      1.718 mV       5.213 mV
+extract_product   2.868 mV      1.916 mV       4.492 mV
+extract_long      2.514 mV      1.387 mV       3.972 mV
+extract_short     3.642 mV      stopped        5.198 mV
+================  ============  =============  ==============
+
+Before, the subtractor gave 0.659, 0.375 and 2.206 mV (CI run of commit
+d3f1c1c) and the product DUT 0.300, 0.068 and 0.826 mV ("Whole runs", commit
+ed34fd1). The subtractor row (at
+most 4 mV) was missed at ff_hot, and extract_short at ss_cold stopped at 8.58
+us with "timestep too small" at node vcm. The same copy with main's drv ran
+extract_short at ss_cold through (``error_mv`` 1.048) and gave extract_product
+0.312 mV at tt, so both come from the driver. In attempt 3 ph crossed
+mid-swing 0.56 ns after phb at ff_hot. With Mphb_up at 0.68 um, which brings
+the two within 0.02 ns at ff_hot (0.44 ns at tt and 1.06 ns at ss_cold), the
+subtractor gave 4.171 mV at ff_hot, so the alignment took about 1 mV off and
+the rest went with the faster edge. A linear edge from this cell
+spans 1.6 times from ff_hot to ss_hot, so with ss_hot inside 10 ns it
+cannot be slower than about 6.2 ns at ff_hot, which would leave the
+subtractor at about 4 mV on the trend of these runs.
+
+drv therefore stays as it was, and the drivers bench judges it on the real
+load, so both turn-off rows are listed in ``signoff/pending`` with these
+attempts. Meeting the edge rows and the subtractor row together needs either a
+turn-off edge whose time varies much less over process, temperature and vdda
+than a saturated device's current, or dummies in the core that cancel the
+charge of a faster edge.
+
+Block benches on commit 40fa016
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/vtmon.toml drivers subtractor amp_loop amp_startup
+copier --corner tt,ss_cold,ff_hot --samples 0 -j 2``, against the CI run of
+commit d3f1c1c (subtractor, copier, amp_startup) and "Core bench on the core
+alone" (amp_loop):
+
+=============================  ======================  ======================  ===============
+figure                         tt                      ss_cold                 ff_hot
+=============================  ======================  ======================  ===============
+drivers ph_fall_ns             10.40                   10.55                   10.37
+drivers phb_rise_ns            11.13                   12.59                   10.50
+drivers edge_skew_ns           0.173                   0.928                   0.187
+subtractor error_mv            0.623 (0.659)           0.410 (0.375)           2.214 (2.206)
+copier ratio_ppm               9.30 (13.92)            2.76 (2.80)             18.46 (21.73)
+amp_loop pm_deg                88.28 (88.18)           89.12 (89.00)           86.94 (86.85)
+amp_startup error_mv           0.5715 (0.5715)         0.4743 (0.4744)         0.6299 (0.6299)
+=============================  ======================  ======================  ===============
+
+On 30 fF the datasheet gives 5.2 to 7.0 ns for both turn-off edges. Every
+row but the two turn-off rows is met. The drivers bench takes 2,191 time points a run, as
+before, and the subtractor 16,597 to 17,061, the copier 4,196 to 4,557,
+amp_startup 231 to 235 and amp_loop 562 frequency points.
+
+Whole circuit at the ss_hot and ff_cold crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim benches/crossings.toml extract_product --corner ss_hot,ff_cold
+--samples 0 -j 2`` runs the whole circuit at these crossings, once on commit
+40fa016 (drv as it was) and once on commit d0772f8 (attempt 3):
+
+=======================  ===========  ===========  ===========  ===========
+figure                   ss_hot       ff_cold      ss_hot       ff_cold
+                         40fa016      40fa016      attempt 3    attempt 3
+=======================  ===========  ===========  ===========  ===========
+vt_ext_mv                294.157      261.233      291.642      258.821
+vt_ref_mv                294.838      261.040      294.839      261.041
+error_mv                 0.681        0.193        3.197        2.220
+edge_spacing_min_ns      6.22         4.04         6.19         3.87
+vg_gap_step_mv           65.80        13.24        7.70         11.76
+ready_error_mv           0.144        0.118        0.134        0.141
+dut_min_v                +0.311 mV    +0.356 mV    +0.310 mV    +0.355 mV
+dut_max_v                0.689 V      0.616 V      0.664 V      0.614 V
+supply_ua                114.6        125.9        116.1        127.6
+time_points              8,403        8,602        8,521        8,719
+analysis_s               252.7        244.9        226.9        225.4
+=======================  ===========  ===========  ===========  ===========
+
+Every row of the bench is met at both crossings. With drv as it was, the
+switch edges stay at least 6.22 ns apart at ss_hot, where the turn-off edges
+take 16 to 17.5 ns on the largest line, so the slow edges did not upset the
+order of the switches there; ff_cold has the least spacing, 4.04 ns.
+
+Block benches at the range crossings
+------------------------------------
+
+``make crossings JOBS=2`` on commit 40fa016 wrote
+the table below. It exits non-zero because signoff sim does when a row is
+missed. Every figure was measured. The nine misses are the two turn-off rows
+of drv as it was, on the real load; every other row is met at every crossing,
+with the subtractor at most 2.953 mV (ff_cold), the copier at most 32.39 ppm
+and the phase margin at least 85.97 degrees.
+
+.. crossings table begin
+
+Written by ``make crossings`` (tools/crossings.tcl), from signoff sim of
+benches/crossings.toml on the extracted layout of sc_core and the schematic of every other block.
+The drivers bench loads ph and phb with the largest SC line of the
+extracted core, a4o (gate 1.97 fF on 1 gate(s), wire 26.43 fF, coupling to its complement 21.59 fF, total 50.00 fF), and 20 fF of wire each.
+
+=============  =============  ====================  ==============  =================  ======
+block          crossing       row                   figure          limit              status
+=============  =============  ====================  ==============  =================  ======
+B5 drivers     ss_cold_high   driver_turn_off_ph    9.27394 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ss_hot         driver_turn_off_ph    16.002 ns       >= 3 ns, <= 10 ns  missed
+B5 drivers     ff_hot_low     driver_turn_off_ph    12.1045 ns      >= 3 ns, <= 10 ns  missed
+B5 drivers     ss_bcs         driver_turn_off_ph    9.65697 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ff_wcs         driver_turn_off_ph    11.3352 ns      >= 3 ns, <= 10 ns  missed
+B5 drivers     ss_cold_split  driver_turn_off_ph    9.27274 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ff_cold        driver_turn_off_ph    6.86497 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ss_cold_high   driver_turn_off_phb   10.8212 ns      >= 3 ns, <= 10 ns  missed
+B5 drivers     ss_hot         driver_turn_off_phb   17.4838 ns      >= 3 ns, <= 10 ns  missed
+B5 drivers     ff_hot_low     driver_turn_off_phb   12.5452 ns      >= 3 ns, <= 10 ns  missed
+B5 drivers     ss_bcs         driver_turn_off_phb   11.54 ns        >= 3 ns, <= 10 ns  missed
+B5 drivers     ff_wcs         driver_turn_off_phb   11.4505 ns      >= 3 ns, <= 10 ns  missed
+B5 drivers     ss_cold_split  driver_turn_off_phb   10.8245 ns      >= 3 ns, <= 10 ns  missed
+B5 drivers     ff_cold        driver_turn_off_phb   7.39074 ns      >= 3 ns, <= 10 ns  met
+B5 drivers     ss_cold_high   driver_edge_skew      0.523 ns        <= 1 ns            met
+B5 drivers     ss_hot         driver_edge_skew      0.531 ns        <= 1 ns            met
+B5 drivers     ff_hot_low     driver_edge_skew      0.039 ns        <= 1 ns            met
+B5 drivers     ss_bcs         driver_edge_skew      0.846 ns        <= 1 ns            met
+B5 drivers     ff_wcs         driver_edge_skew      0.161 ns        <= 1 ns            met
+B5 drivers     ss_cold_split  driver_edge_skew      0.518 ns        <= 1 ns            met
+B5 drivers     ff_cold        driver_edge_skew      0.091 ns        <= 1 ns            met
+B5 drivers     ss_cold_high   driver_static         0.0179088 nA    <= 100 nA          met
+B5 drivers     ss_hot         driver_static         0.136485 nA     <= 100 nA          met
+B5 drivers     ff_hot_low     driver_static         8.00628 nA      <= 100 nA          met
+B5 drivers     ss_bcs         driver_static         0.00699004 nA   <= 100 nA          met
+B5 drivers     ff_wcs         driver_static         9.76245 nA      <= 100 nA          met
+B5 drivers     ss_cold_split  driver_static         0.00698079 nA   <= 100 nA          met
+B5 drivers     ff_cold        driver_static         0.31946 nA      <= 100 nA          met
+B5 drivers     ss_cold_high   driver_swing          1.14811e-07 mV  <= 10 mV           met
+B5 drivers     ss_hot         driver_swing          8.6683e-05 mV   <= 10 mV           met
+B5 drivers     ff_hot_low     driver_swing          0.000836261 mV  <= 10 mV           met
+B5 drivers     ss_bcs         driver_swing          7.56374e-08 mV  <= 10 mV           met
+B5 drivers     ff_wcs         driver_swing          0.00111186 mV   <= 10 mV           met
+B5 drivers     ss_cold_split  driver_swing          1.15031e-07 mV  <= 10 mV           met
+B5 drivers     ff_cold        driver_swing          8.12331e-05 mV  <= 10 mV           met
+B5 drivers     ss_cold_high   lsh_static            0.00546431 nA   <= 100 nA          met
+B5 drivers     ss_hot         lsh_static            0.0607901 nA    <= 100 nA          met
+B5 drivers     ff_hot_low     lsh_static            3.63084 nA      <= 100 nA          met
+B5 drivers     ss_bcs         lsh_static            0.00264824 nA   <= 100 nA          met
+B5 drivers     ff_wcs         lsh_static            4.37064 nA      <= 100 nA          met
+B5 drivers     ss_cold_split  lsh_static            0.00265636 nA   <= 100 nA          met
+B5 drivers     ff_cold        lsh_static            0.065167 nA     <= 100 nA          met
+B5 drivers     ss_cold_high   switch_resistance     4.28906 kohm    <= 20 kohm         met
+B5 drivers     ss_hot         switch_resistance     10.3743 kohm    <= 20 kohm         met
+B5 drivers     ff_hot_low     switch_resistance     8.31382 kohm    <= 20 kohm         met
+B5 drivers     ss_bcs         switch_resistance     6.4403 kohm     <= 20 kohm         met
+B5 drivers     ff_wcs         switch_resistance     5.66086 kohm    <= 20 kohm         met
+B5 drivers     ss_cold_split  switch_resistance     4.28906 kohm    <= 20 kohm         met
+B5 drivers     ff_cold        switch_resistance     3.61571 kohm    <= 20 kohm         met
+B4 amplifier   ss_cold_high   amp_phase_margin      90.0639 deg     >= 55 deg          met
+B4 amplifier   ss_hot         amp_phase_margin      87.8071 deg     >= 55 deg          met
+B4 amplifier   ff_hot_low     amp_phase_margin      85.9672 deg     >= 55 deg          met
+B4 amplifier   ss_bcs         amp_phase_margin      86.835 deg      >= 55 deg          met
+B4 amplifier   ff_wcs         amp_phase_margin      89.2677 deg     >= 55 deg          met
+B4 amplifier   ss_cold_split  amp_phase_margin      90.0639 deg     >= 55 deg          met
+B4 amplifier   ff_cold        amp_phase_margin      88.2207 deg     >= 55 deg          met
+B4 amplifier   ss_cold_high   amp_startup           0.6108 mV       <= 5 mV            met
+B4 amplifier   ss_hot         amp_startup           0.2802 mV       <= 5 mV            met
+B4 amplifier   ff_hot_low     amp_startup           0.4482 mV       <= 5 mV            met
+B4 amplifier   ss_bcs         amp_startup           0.5069 mV       <= 5 mV            met
+B4 amplifier   ff_wcs         amp_startup           0.6259 mV       <= 5 mV            met
+B4 amplifier   ss_cold_split  amp_startup           0.6108 mV       <= 5 mV            met
+B4 amplifier   ff_cold        amp_startup           0.8286 mV       <= 5 mV            met
+B1 copier      ss_cold_high   copier_ratio_error    24.98 ppm       <= 2000 ppm        met
+B1 copier      ss_hot         copier_ratio_error    4.94 ppm        <= 2000 ppm        met
+B1 copier      ff_hot_low     copier_ratio_error    11.51 ppm       <= 2000 ppm        met
+B1 copier      ss_bcs         copier_ratio_error    2.63 ppm        <= 2000 ppm        met
+B1 copier      ff_wcs         copier_ratio_error    29.23 ppm       <= 2000 ppm        met
+B1 copier      ss_cold_split  copier_ratio_error    32.39 ppm       <= 2000 ppm        met
+B1 copier      ff_cold        copier_ratio_error    32.19 ppm       <= 2000 ppm        met
+B1 copier      ss_cold_high   stretch_copier_ratio  24.98 ppm       <= 600 ppm         met
+B1 copier      ss_hot         stretch_copier_ratio  4.94 ppm        <= 600 ppm         met
+B1 copier      ff_hot_low     stretch_copier_ratio  11.51 ppm       <= 600 ppm         met
+B1 copier      ss_bcs         stretch_copier_ratio  2.63 ppm        <= 600 ppm         met
+B1 copier      ff_wcs         stretch_copier_ratio  29.23 ppm       <= 600 ppm         met
+B1 copier      ss_cold_split  stretch_copier_ratio  32.39 ppm       <= 600 ppm         met
+B1 copier      ff_cold        stretch_copier_ratio  32.19 ppm       <= 600 ppm         met
+B3 SC network  ss_cold_high   subtractor_error      0.642 mV        <= 4 mV            met
+B3 SC network  ss_hot         subtractor_error      1.13 mV         <= 4 mV            met
+B3 SC network  ff_hot_low     subtractor_error      1.759 mV        <= 4 mV            met
+B3 SC network  ss_bcs         subtractor_error      2.157 mV        <= 4 mV            met
+B3 SC network  ff_wcs         subtractor_error      1.386 mV        <= 4 mV            met
+B3 SC network  ss_cold_split  subtractor_error      0.633 mV        <= 4 mV            met
+B3 SC network  ff_cold        subtractor_error      2.953 mV        <= 4 mV            met
+=============  =============  ====================  ==============  =================  ======
+
+.. crossings table end
+
+Reset and dummy drawn alike
+---------------------------
+
+The reset switch (``Msw_rst``, gate ``free_b``) and its dummy (``Mdm_rst``,
+gate ``free``) are now drawn alike in layout/sc_core.py, and no shield is
+left bare. Each gate line rises on Metal3 from its tap between two vss
+shields, one 0.825 um to either side, from the tap up to the vss track.
+Each inn tap therefore has a shield on either side: its own device's inner
+shield and the next device's outer shield. The dummy's Metal1 to Metal2 vias
+and its inn bar stand where the switch has them (``tap_finger`` of ``mos``
+places them as for a 0.6 um finger), although its finger is 0.3 um wide.
+The pair has 3 um between the two devices and 1 um more on the left for the
+outer shield, so every device to the right of the reset moved 2 um.
+``RESET_BARE`` is gone.
+
+The first draft only closed the bare part of the shield, so that each gate
+line had a full shield against its own inn tap. In Magic's extraction free
+then coupled 0.337 fF onto inn against 0.155 fF from free_b, because the
+dummy's gate line ran 3.8 um from the switch's inn tap with nothing between
+them. A shield there took 0.139 fF off free, and the dummy's vias placed as
+the switch's another 0.027 fF.
+
+``signoff extract signoff/vtmon_core.toml sc_core`` gives these couplings
+onto inn:
+
+=====================================  =========  ===========
+layout                                 free, fF   free_b, fF
+=====================================  =========  ===========
+5.5 um bare (commit be0d177)           0.3373     0.3234
+drawn alike, dummy where drawn         0.1675     0.1484
+drawn alike, dummy 1 um to the left    0.1677     0.1485
+drawn alike, dummy 1 um to the right   0.1674     0.1483
+=====================================  =========  ===========
+
+The remaining 0.019 fF does not change when the dummy moves, so it is taken
+to lie in the devices' own shapes: the dummy has inn on both strips and the
+switch on one.
+
+Balance records
+~~~~~~~~~~~~~~~
+
+The layout script takes ``-rd reset_offset=UM``, which moves the dummy with
+its shields and taps along the row and leaves every other device where it
+is. The product is drawn with 0. signoff/vtmon_core.toml takes the GDS name
+from its ``core_gds`` variable (default ``sc_core``), so a shifted copy runs
+through the same bench with ``-D core_gds=NAME``. ``make reset-offset``
+(outside CI) runs the core bench at tt and ff_hot on the product layout and
+on copies with the dummy 1 um to the left and to the right
+(build/records/reset_0, reset_m1 and reset_p1).
+
+On the layout of commit 8ca9824 the core bench gave (``error_mv``, and the
+largest change of any level and edge setting against the product layout):
+
+==========================  ==========  ===========  ==========  ===========
+layout                      tt, mV      change, mV   ff_hot, mV  change, mV
+==========================  ==========  ===========  ==========  ===========
+5.5 um bare (be0d177)       2.282                    2.552
+drawn alike                 2.084       0            2.540       0
+dummy 1 um to the left      2.073       0.055        2.526       0.022
+dummy 1 um to the right     2.100       0.032        2.561       0.026
+==========================  ==========  ===========  ==========  ===========
+
+The be0d177 figures are those of the sign-off run of commit 8f84bd3 (the
+same layout and bench), and a rerun of that layout through that commit's
+bench (``-D core_gds`` on a GDS of commit be0d177) gave 2.282 mV at tt
+again. Before, 1 um of bare shield moved the output by about 0.7 mV.
+
+The whole chain (``signoff sim signoff/vtmon.toml subtractor --corner C
+--samples 0``, extracted core, the other blocks on their schematics) gave,
+against the be0d177 layout in the same working tree:
+
+=======  =============  ==============  ===========  ==========
+corner   be0d177, mV    drawn alike     time points  analysis s
+=======  =============  ==============  ===========  ==========
+tt       0.659          0.629           16,753       204.8
+ff_hot   2.206          1.951           16,612       208.6
+=======  =============  ==============  ===========  ==========
+
+The levels at ff_hot ran from +0.027 mV at 0.4 V to -1.951 mV at 1.0 V, and
+at tt from +0.395 to -0.629 mV. ``signoff run signoff/vtmon_core.toml -j 1``
+on the same working tree ended SIGNOFF PASS (DRC, LVS, extraction, the lock, the row
+and the planted array fault), with the row at 2.084, 1.834 and 2.540 mV at
+tt, ss_cold and ff_hot (12,386, 12,315 and 12,606 time points, 30.1, 28.9
+and 31.6 s). The layout is 380.8 by 173.3 um (``sc_core.area_um2`` =
+65992). The other benches that reach
+the core, on this layout through ``signoff sim signoff/vtmon.toml BENCH
+--samples 0``, gave:
+
+==================================  ==========================  ============================
+bench                               this layout                 recorded before
+==================================  ==========================  ============================
+subtractor, ss_cold                 0.409 mV (17,028 points)    0.353 mV (commit f166ee7)
+amp_loop, tt / ss_cold / ff_hot     88.18 / 89.00 / 86.85 deg   88.18 / 89.00 / 86.85 deg
+amp_startup, tt / ss_cold / ff_hot  0.572 / 0.474 / 0.630 mV    0.57 mV at tt
+copier, tt                          13.95 ppm                   13.92 ppm
+==================================  ==========================  ============================
+
+amp_loop's crossovers were 4.59, 4.11 and 5.20 MHz. The "recorded before"
+column comes from the design notes ("Gain error of the extracted core",
+"Amplifier start-up operating point" and "Copier cascode-bias fault").
+
+Gain error at ff_hot
+~~~~~~~~~~~~~~~~~~~~
+
+The whole chain at ff_hot still falls by about 3.3 mV/V over the sweep. The
+core bench shows the same slope (-2.0 mV/V with 3 ns edges, -2.4 mV/V with
+10 ns), and it runs in 34 s, so the trace used it. Copies of its ff_hot run
+folder (build/records/reset_0) were run with ngspice alone, each with some
+capacitors of the extracted core taken out. The unchanged copy repeated the
+signoff run to the microvolt.
+
+=====================================================  ========  ===========  ===========
+capacitors taken out (ff_hot, core bench)              count     3 ns, mV/V   10 ns, mV/V
+=====================================================  ========  ===========  ===========
+none                                                   0         -2.02        -2.37
+vout or ao to inn, sum and p1 to p4 (0.50 fF)          8         +1.08        +0.73
+vout to p1 to p4 (0.30 fF)                             4         -0.54        -0.89
+vout or ao to inn and sum (0.20 fF)                    4         -0.40        -0.75
+vg to vout (0.72 fF)                                   2         -2.02        -2.36
+vg to inn, sum and p1 to p4 (1.91 fF)                  6         -2.02        -2.35
+phase lines to inn, sum and p1 to p4 (11.9 fF)         84        -2.24        -2.63
+phase lines to vout, ao and vg (6.3 fF)                58        -1.94        -2.27
+=====================================================  ========  ===========  ===========
+
+The slope is the error at 1.0 V less that at 0.4 V, over 0.6 V. The gain
+error thus comes from vout's couplings onto the nets that float while vout
+moves: 0.071 to 0.076 fF onto each plate (together about 1.5 mV/V) and
+0.057 fF (vout) and 0.092 fF (ao) onto inn with 0.015 and 0.039 fF onto sum
+(together about 1.6 mV/V). The phase lines' capacitors shift the offset by
+up to 0.4 mV but hardly the slope.
+
+Where they lie, from the layout script and from extractions of changed
+copies (no simulation):
+
+- vout to each plate lies in the vout-side switch itself (a1o to a4o), whose
+  plate strip and vout strip face each other across the gate. vout runs
+  under the row and the plates above it, so they meet nowhere else. Moving
+  the switches' vout bars 1.6 um further down took only 0.012 fF off each.
+- vout to inn lies, by the same reading, in the reset switch, whose inn and
+  vout strips face each other in the same way.
+- ao to inn comes from two crossings: Mno's ao tap (x = 92 um) crosses the
+  inn track, and the input pair's inn tap crosses the ao track, which runs
+  to the left edge for its label. ao to sum is Mno's ao tap over the sum
+  track.
+
+One attempt was not kept. The inn and ao tracks were ended at their own taps
+(labels there), which took ao to inn from 0.092 to 0.046 fF and ao to sum,
+ao to vbn (6.3 fF) and ao to vcas (4.7 fF) to nothing. The whole chain gave
+0.802 mV at tt and 1.953 mV at ff_hot, so the ff_hot slope did not move, and
+tt was worse.
+
+Core bench with unequal inputs
+------------------------------
+
+The core bench (benches/core.sp) holds VGS1 at each level and adds
+``dvgs`` in phases 2 and 3 through a second source (vg moves 100 ns into the
+gaps after phases 1 and 3, as in the model bench's subtractor frames). With
+``dvgs`` = 0 and ``v_low`` = 0.4 V it is the row's sweep, 0.4 to 1.0 V. With
+others VGS1 steps from ``v_low`` in seven levels so that VGS2 ends at 1.0 V.
+The deck reads VGS1 at the strobe and VGS2 2.8 us earlier, late in phase 3,
+and prints vout - (2 VGS1 - VGS2) as each level's error. tools/core_post.tcl
+checks that VGS2 lies ``dvgs`` above VGS1 and names the levels to 0.01 V
+off the row's sweep.
+
+``make core-unequal`` (outside CI) runs the bench through ``signoff sim
+signoff/vtmon_core.toml subtractor --at dvgs=D`` at the three corners for D
+= 0, 0.12 and 0.3 V, and with ``--at v_low=0.2`` for D = 0.12 V, then
+``tclsh tools/core_unequal.tcl`` writes build/records/core_unequal.txt. The
+table fails when a run folder, a run log or any level of a run is missing,
+or a figure is garbled. signoff judges the row on these runs too and fails it
+where the error exceeds 4 mV; the target does not use that verdict.
+
+The DUTs' own points, from the ``make floor`` sweeps at the delivered ID,
+lie at VGS2 - VGS1 = 0.087 to 0.135 V, with VGS1 from 0.235 V (long DUT,
+ff_hot, output 0.120 V) to 0.629 V (short DUT, ss_cold).
+
+On commit 8ca9824 the errors in mV at 3 ns / 10 ns turn-off edges
+were:
+
+==========  ======  ==========  ================  ================  ================
+VGS1, V     dvgs    2VGS1-VGS2  tt                ss_cold           ff_hot
+==========  ======  ==========  ================  ================  ================
+0.400       0       0.400       -0.39 / +2.08     -0.25 / +1.83     -0.61 / +2.54
+1.000       0       1.000       -1.41 / +0.87     -1.04 / +0.24     -1.82 / +1.12
+0.400       0.12    0.280       -0.35 / +2.69     -0.43 / +1.72     -2.18 / +3.15
+0.640       0.12    0.520       -1.80 / +1.00     -1.44 / +0.63     -1.71 / +1.61
+0.880       0.12    0.760       -1.70 / +0.82     -1.56 / -0.03     -3.01 / +0.31
+0.200       0.12    0.080       +0.14 / +8.99     -0.17 / +3.32     -1.49 / +16.16
+0.313       0.12    0.193       -0.47 / +3.77     -0.44 / +1.81     -2.17 / +6.65
+0.427       0.12    0.307       -0.55 / +2.33     -0.66 / +1.49     -2.13 / +2.57
+0.400       0.3     0.100       -1.25 / +6.89     -1.85 / +1.48     -3.05 / +13.26
+0.500       0.3     0.200       -1.70 / +2.74     -1.67 / +0.62     -3.38 / +5.63
+0.700       0.3     0.400       -2.41 / +0.35     -2.45 / -0.51     -2.77 / +1.19
+==========  ======  ==========  ================  ================  ================
+
+build/records/core_unequal.txt holds every level. The runs took 12,327 to
+12,871 time points and 31 to 38 s of analysis each.
+
+From an output of 0.28 V up the error stays within -3.43 and +3.15 mV at
+every corner and step, inside the 4 mV of the row. Below that the error
+with 10 ns edges rises steeply whatever the step: +16.2 mV at 0.08 V and
++6.7 mV at 0.19 V at ff_hot, while the 3 ns edges stay within -3.6 and
++0.2 mV. The rise follows the output level, not VGS2 - VGS1 (0.08 V with a
+0.12 V step and 0.10 V with a 0.3 V step give +16.2 and +13.3 mV at
+ff_hot).
+
+Copies of the ff_hot run from VGS1 = 0.2 V were run with ngspice alone, each
+with some line pairs of the 10 ns copy given the 3 ns edges. The 10 ns
+copy's errors from the lowest level (output 0.08 V) up were:
+
+=============================  ================================================
+line pairs on 3 ns edges       10 ns copy, mV, outputs 0.08 to 0.76 V
+=============================  ================================================
+none                           +16.16 +6.65 +2.57 +1.76 +1.42 +1.28 +0.31
+a1o to a4o                     +0.71 +0.01 +0.20 +0.94 +0.92 +0.83 -0.13
+free                           +2.50 +0.38 +0.35 +1.10 +1.22 +1.14 +0.34
+scm                            +15.06 +5.68 +1.56 +0.75 +0.42 +0.35 -0.80
+a1g to a4g                     +17.09 +6.82 +2.14 +0.51 -0.22 -0.51 -1.55
+=============================  ================================================
+
+The rise thus needs both the slow edges of the vout-side switches and those
+of the reset's pair, whose slow edges are the reset closing (free_b rising)
+and its dummy opening (free falling) in the gaps after phases 2 and 5, where
+vout moves from about vg to about vcm (see "Gain error of the extracted
+core"). How the two interact was not traced with saved waveforms.
+
+The whole circuit, with the drivers' own 5.5 to 7 ns edges, does not show
+the rise at the long DUT's point at ff_hot
+(output 0.120 V): ``signoff sim signoff/vtmon.toml extract_long --corner
+ff_hot --samples 0`` on this layout gave ``error_mv`` 0.167 and
+``circuit_error_mv`` +2.096 (6,684 time points, 163.4 s). The row judges
+equal inputs from 0.4 V, so no limit covers outputs below 0.4 V on the core
+bench, and the 10 ns case is left open.
+
+``tclsh tools/core_unequal.tcl`` also prints the change of the mean of both
+edge settings with the step at VGS1 = 0.4 V: -4.0 and +25.7 mV/V at ff_hot
+(0 to 0.12 and 0.12 to 0.3 V), +2.7 and +9.2 mV/V at tt, -1.2 and -4.6 mV/V
+at ss_cold. The second interval reaches the low outputs above.
+
+Circuit error of the extract benches
+------------------------------------
+
+tools/extract_post.tcl now prints ``two_point_mv`` (2 VGS1 - VGS2 of the
+regression sweep at the delivered ID) and ``circuit_error_mv``, the extracted
+VT less that value, signed. It equals ``error_mv`` with its sign less
+``floor_mv``. tests/extract_post.test runs the post on a trimmed copy of the
+run below and on broken copies of it.
+
+========================================  =============  ==============
+extract_product, tt                       be0d177        drawn alike
+========================================  =============  ==============
+vt_ext_mv                                 282.772        282.789
+two_point_mv                              280.844        280.842
+circuit_error_mv                          +1.928         +1.947
+error_mv                                  0.134          0.115
+time points                               8,977          8,939
+analysis s                                217.9          201.0
+========================================  =============  ==============
+
+Both ran through ``signoff sim signoff/vtmon.toml extract_product --corner
+tt --samples 0``, the first on the be0d177 layout with this post script.
+The other extract runs made on the new layout (``signoff sim
+signoff/vtmon.toml BENCH --corner C --samples 0``) met every row and gave:
+
+==================  ========  =============  ================  =========  ===========  ==========
+bench, corner       error_mv  floor_mv       circuit_error_mv  dut_min_v  time points  analysis s
+==================  ========  =============  ================  =========  ===========  ==========
+product, ss_cold    0.111     -1.725         +1.836            +0.231 mV  8,838        228.9
+product, ff_hot     0.637     -2.377         +1.740            +0.266 mV  8,139        234.1
+long, ff_hot        0.167     -2.263         +2.096            +0.050 mV  6,684        163.4
+short, tt           1.049     -2.674         +1.626            +0.249 mV  7,267        184.0
+short, ff_hot       1.365     -3.001         +1.636            +0.268 mV  6,654        200.4
+==================  ========  =============  ================  =========  ===========  ==========
+
+The circuit's own error thus lies between +1.6 and +2.1 mV at every corner
+and geometry run.
+
+Where it comes from
+~~~~~~~~~~~~~~~~~~~
+
+Most of it is the next stage's sampler, not the drawn core and not the
+difference of the inputs. The core bench holds 2 pF on vout at every
+instant. In the whole circuit the 2 pF hangs on vout through the sampler
+only while valid is high, so in the gaps, where the SC switches open, vout
+carries no load, and their charge splits differently. A development copy
+of the core bench (outside the repository) put its 2 pF behind an ideal
+switch closed by valid. At tt and VGS1 = 0.4 V it gave, in mV at 3 ns /
+10 ns edges:
+
+=====================  ===============  ===============  ===============  ===============
+vout load              extracted, 0     extracted, 0.12  schematic, 0     schematic, 0.12
+=====================  ===============  ===============  ===============  ===============
+2 pF always            -0.39 / +2.08    -0.35 / +2.69    -2.24 / +1.84    -2.54 / +7.95
+2 pF while valid       +1.53 / +4.84    +0.90 / +5.48    +0.19 / +4.48    -0.12 / +9.75
+=====================  ===============  ===============  ===============  ===============
+
+The column heads give the core view and VGS2 - VGS1 in V. The sampler
+raises the error by 1.9 to 2.8 mV at equal inputs, on the schematic as on
+the extracted core. On the extracted core the 0.12 V step moves it by
+-0.63 to +0.64 mV. The model bench's own subtractor run, which carries the
+sampler, agrees: at tt on commit be09405 it gave +2.73 mV at VGS1 = VGS2 =
+0.400 V and +2.34 mV at the pair (see "Subtractor block against the whole
+circuit"). On the schematic the slow edges make the error far more sensitive
+to the step (+6.1 mV for 0.12 V), so the schematic's own circuit error in the
+whole run depends on where the drivers' edges fall between 3 and 10 ns.
+
+The model's subtractor term
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``sub_slope_diff`` in rtl/vtmon_model.sv already comes from a run with
+unequal inputs. tools/model.tcl runs benches/model_subtractor.inc at the
+pairs (VGS1, VGS1), (VGS2, VGS2) and (VGS1, VGS2) from the DUT curve at the
+copier's I1 and I2, and tools/model_params.tcl fits the plane through the
+three errors (-3.26 mV/V at tt in benches/logic_model.params). It stays fed
+from there. That run carries the next stage's sampler and the drivers'
+own edges, as the whole circuit does, and the core bench holds a fixed 2 pF
+with edges at both ends of the drivers' range, so its slopes above differ
+from the circuit's by the sampler's part.
+
+Time points of the core bench with a second vg source
+-----------------------------------------------------
+
+The second vg source adds breakpoints to the core bench even with ``dvgs``
+= 0. On the be0d177 layout at tt the row's run went from 12,265 (commit
+fb5fc9b, see "Core bench strobes after ready moved") to 12,369 time points, and on the new layout from 12,284 to 12,386 (ff_hot 12,606),
+about 100 a corner, or about 300 in CI. The extract benches only print two
+more figures.
+
+Design failures of the reset redraw and the unequal-input target
+----------------------------------------------------------------
+
+- ``make core-unequal`` first stopped after the 0.3 V runs, because
+  ``signoff sim`` exits non-zero when the row is missed. The target now
+  ignores signoff's verdict on these runs and leaves the judgment to
+  tools/core_unequal.tcl, which fails on any missing run or level.
+- The first symmetric draft of the reset left the dummy's gate line
+  unshielded beside the switch's inn tap (see above), so free still coupled
+  0.18 fF more than free_b onto inn. A shield on both sides of each inn tap
+  and the dummy's vias placed as the switch's fixed it.
+
+Power-on reset
+--------------
+
+The ``por`` cell on vddl holds the sequencer in reset until vddl is up, and
+its output por_n joins every en tap in the sequencer's RTL, so a release with
+en high starts the load as an en edge does. ready is also cleared in the
+pre-load and load frames. The cell is a threshold detector followed by a
+timer:
+
+- Msense, a PMOS diode from vddl, lifts the sense node against Mhold, a long
+  NMOS gated by det_b. The detector inverter fires when sense crosses its
+  threshold, and Msnap then pulls sense to vddl while Mhold turns off, so the
+  detector snaps over on a 1 ms ramp as on a 1 us one.
+- After the trip, Mcharge (0.15/10 um) charges Ctimer (96 fF), and two
+  inverters give por_n.
+- Once released, the cell draws no current but leakage, because Mhold is off
+  and every other path is an inverter at rest. It is not a brown-out detector.
+
+The cell bench (``benches/por.sp``) ramps vddl from 0 V over 1 us, 100 us and
+1 ms, one cell on each ramp loaded with the sequencer's input cell. It prints
+the vddl at which the detector fires (trip), the time from the trip to por_n
+at half vddl (delay), the highest por_n before the trip (hold) and the idle
+vddl current. Run: ``signoff sim signoff/vtmon.toml por --corner
+tt,ss_cold,ff_hot --samples 0``, schematic, commit 441cbc4.
+
+=======================  ========  ========  ========
+figure                   tt        ss_cold   ff_hot
+=======================  ========  ========  ========
+trip, 1 us ramp (V)      0.767     0.907     0.518
+trip, 100 us ramp (V)    0.690     0.875     0.433
+trip, 1 ms ramp (V)      0.683     0.868     0.425
+delay, 1 us ramp (us)    0.229     0.202     0.292
+delay, 100 us ramp (us)  0.448     0.325     0.857
+delay, 1 ms ramp (us)    0.474     0.354     0.929
+hold_max_v (V)           0.018     0.021     0.042
+idle_na (nA)             0.35      0.03      15.3
+time points              20,113    20,115    20,108
+=======================  ========  ========  ========
+
+The rows (``por_trip_low`` at least 0.4 V, ``por_trip_high`` at most 1.0 V,
+``por_delay_short`` at least 0.1 us, ``por_delay_long`` at most 2 us,
+``por_hold`` at most 0.1 V and ``por_idle`` at most 100 nA) were met at every
+corner. The delay is longest on slow ramps at ff_hot, because the timer then
+starts at the lowest vddl.
+
+The trip follows the devices' thresholds and spans 0.42 V (ff_hot, 1 ms ramp)
+to 0.91 V (ss_cold, 1 us ramp), so the rows hold it between 0.4 V and 1.0 V,
+80 mV under the lowest vddl. Note that on a slow ramp at ff_hot the sequencer
+is released near vddl = 0.43 V, where the phase drivers' level shifters may
+not switch yet. With a 1 ms ramp, ready would then rise about 19 us later, at
+vddl near 0.45 V, over frames that ran on a partial supply. No whole-circuit
+run with a ramp that slow was made. A trip that tracks the lowest vddl more
+closely needs a reference that does not follow the thresholds.
+
+POR design failures
+~~~~~~~~~~~~~~~~~~~
+
+The first detector (Msense 0.3/1 um against Mhold at 1/1 um) never fired.
+sense stayed at 31 mV with vddl at 1.2 V, and the detector drew 9.7 uA.
+Mhold is now 0.15/20 um and Msense 1.5/0.5 um. Mhold is gated by det_b, so
+it carries current only during the ramp.
+
+On the 1 ms ramp the release delay first read 43 ns against 230 ns on the
+1 us ramp. The step ceiling of that draft run was 2 us, so the timer's
+rise had a few points. With a 50 ns ceiling the delay read 479 ns, and with
+250 ns it read 399 ns (17% short). The bench keeps 50 ns.
+
+Before the output inverters could drive, por_n followed vddl to 0.28 V on the
+1 us ramp at ss_cold (vddl near 0.43 V). Cbuf (timer_b to vddl) and Cout
+(por_n to vss), 24 fF each, now hold it under 42 mV at every corner.
+
+Power-up in the co-simulation
+-----------------------------
+
+Flops on vddl hold no state until vddl is up, and the tap bridges read a tap
+tied to vddl as low while vddl is under their fixed threshold (vddl/2 of the
+nominal supply). Before this change the registers woke at time 0, so with en
+tied to vddl they were reset by that low reading, as no real flop would be,
+and a stuck power-on reset could not be seen. The model now works as follows:
+
+- The d_cosim wrapper (``rtl/vtmon_seq_cosim.sv``) shows the registers a
+  released reset and no clock until a bridge of vddl reads high (0.4 V).
+  They then wake, in the random state of WAKE_SEED if it is set, and from
+  then on see en and por_n as bridged. A reset that is low at the wake clears
+  them as a held asynchronous reset does, and a released one leaves them as
+  they woke.
+- The en taps and por_n are bridged at 0.3 V, so that an en tied to vddl
+  reads high at the wake. The power-on reset releases above 0.42 V at every
+  corner, so it is still holding at the wake. The clock and gap taps keep
+  their vddl/2 threshold.
+- The RTL's input vector is 23 bits (vddl, por_n, clk, ten en taps and ten gap
+  taps), under the 32 bits at which the Icarus shim of ngspice 45 hangs.
+- The builds behind ``spice/sequencer.spice`` are
+  ``build/rtl/vtmon_level_pc2.vvp``, ``_pc4`` and ``_wake`` (WAKE_SEED = 5),
+  and ``_wake_ready`` (WAKE_SEED = 16, which wakes running in the last
+  calibration frame with ready high). ``build/rtl/vtmon_seq_pc2.vvp`` keeps
+  the 21-bit taps of the core bench, with the power-on reset released and
+  the registers awake from time 0.
+
+d_cosim lost a 1 ps step
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The wrapper first switched its inputs 1 ps after the wake (``#1``). Under
+the Icarus shim of ngspice 45, a run whose reset stayed released then left
+every output low: ready never rose in the stuck-reset run, where Icarus alone
+kept ready high from the wake state. A deck of four sources and the
+wrapper reproduced it when en taps 1 to 9 were still low at the wake, and
+without the step the same deck kept ready high. The wrapper now switches its
+inputs in the same step, after the registers have woken.
+
+Start-up with en tied to vddl
+-----------------------------
+
+``benches/startup_por.sp`` runs the whole circuit with en tied to vddl
+through 100 ohm, both supplies ramping together over 10 us from 0.2 us, the
+clock running from the start and the registers waking with ready high
+(``vtmon_level_wake_ready.vvp``). It ends at 46 us, after the first strobe
+after ready. ready_cycles counts from vddl at 90% (9.2 us), and the bench
+prints no figure when ready never rises or no strobe follows it.
+
+Run: ``signoff sim signoff/vtmon.toml startup_por --corner CORNER --samples
+0``, extracted sc_core and the schematic of every other block, at commit
+441cbc4. release is the time of the power-on reset's release from vddl at 90%
+(9.2 us), and held vout is the next stage's sample at the first strobe after
+ready.
+
+=======================  ========  ========  ========
+figure                   tt        ss_cold   ff_hot
+=======================  ========  ========  ========
+release (us)             -2.71     -0.38     -4.00
+ready_cycles             33.10     38.10     30.10
+held vout (V)            0.2828    0.3772    0.1775
+dut_min_v (mV)           +0.249    +0.232    +0.267
+dut_max_v (V)            0.617     0.682     0.536
+time points              10,291    9,736     9,476
+analysis s               273.1     265.4     278.7
+=======================  ========  ========  ========
+
+Every row was met (``startup_por_ready`` from 0 to the specification's 128
+cycles, ``startup_por_dut_low`` at least 0 V, ``startup_por_dut_high`` at most
+1.2 V). Ready comes 38.3 cycles after the release at every corner, as after
+an en edge in extract_product, and the held output equals extract_product's
+VT at each corner (282.77, 377.3 and 177.5 mV). The lowest DUT node is the
+value at 50 ps, as in the extract benches.
+
+The stuck power-on reset (``tests/faults/por_stuck_released.patch``, the
+input cell reads vddl instead of por_n) was run on a patched copy of commit
+441cbc4 through the same command. That copy's deck also saved and wrote six
+more nodes, which moves no figure.
+
+=======================  ========  ========  ========
+figure                   tt        ss_cold   ff_hot
+=======================  ========  ========  ========
+ready_cycles             -8.00     29.12     -8.00
+held vout (V)            0.2860    0.3773    0.7747
+time points              11,258    10,616    9,989
+analysis s               not kept  315.6     298.1
+=======================  ========  ========  ========
+
+ready was high from the wake at tt and ff_hot, so ``startup_por_ready``
+failed there, and at ff_hot the first strobe after ready held 0.775 V
+against a VT of 177.5 mV. The first tt run of the patched copy, with the
+wrapper's 1 ps step (see above), printed no figure at all. At ss_cold the
+en taps are still low when the registers wake at vddl = 0.4 V, so en clears
+them and the fault is not seen there, although ready still came 9 cycles
+earlier than with the reset in place.
+
+Long settling record
+--------------------
+
+``make settling`` (outside CI) runs the whole circuit at tt with both supplies
+ramping over 100 us and en rising before (0.1 us), during (50.2 us) and after
+(105 us) the ramps, strobed at every valid fall from ready to 20 frames after
+it. Each run prints ``settling_worst_mv``, the worst distance of the held
+output at a strobe after ready from the last strobe's value.
+
+Runs: ``signoff sim benches/settling.toml settling_en_NAME --corner tt
+--samples 0``, extracted sc_core and the schematic of every other block, at
+commit 441cbc4, the commands that ``make settling`` gives. vdda reaches 3.3 V
+at 100.2 us.
+
+==============================  ==========  ==========  ==========
+figure                          en before   en during   en after
+==============================  ==========  ==========  ==========
+en rises (us)                   0.1         50.2        105
+ready rises (us)                77.25       77.25       124.25
+vdda at ready (V)               2.54        2.54        3.3
+strobes after ready             22          22          21
+final held vout (V)             0.282761    0.282761    0.282761
+settling_worst_mv               189.357     189.357     0.002
+worst from 113.25 us on (mV)    0.190       0.190       0.002
+time points                     43,133      43,153      45,146
+analysis s                      1,169.1     1,170.4     1,099.9
+==============================  ==========  ==========  ==========
+
+With en before or during the ramps, the power-on reset released near 58 us
+(ready less the 38.3 cycles that follow a release), with vddl near 0.70 V and
+vdda near 1.9 V, and ready rose at 77.25 us with vdda at 2.54 V, under its
+3.0 V minimum. The held output read 205.1, 209.4,
+213.3 and 219.1 mV at the strobes before vdda was up, 93.4 mV at the strobe
+of 107.25 us and 282.571 mV at 113.25 us, and stayed within 0.03 mV of its
+final value from 119.25 us on. The two runs are alike because en rose before
+the release in both. So slow settling after the supplies are up is small
+(0.19 mV 13 us after vdda is up, 0.002 mV with en after the ramps), and the
+large figure comes from ready rising before vdda is up, because the power-on
+reset watches vddl alone. That case stands in ``signoff/pending`` as
+``por_vdda``. A reset that also waits for vdda (or an en that rises after
+both supplies, as the architecture's start-up assumes) would remove it. It is
+not mended here.
+
+Time points of the power-on reset benches
+-----------------------------------------
+
+Time points and analysis seconds of one run of each new bench, from the runs
+above:
+
+================================  ===========  ==========  ===========
+run                               time points  analysis s  runs in CI
+================================  ===========  ==========  ===========
+por (three cells, 1 ms)           20,113       10.7        3
+startup_por at tt                 10,291       273.1       3
+startup_por, stuck reset, tt      11,258       not kept    3 (fault)
+settling_en_before at tt          43,133       1,169.1     none
+================================  ===========  ==========  ===========
+
+CI gains about 122,000 points (60,300 of them in the small por bench, whose
+1 ms ramp needs the 50 ns ceiling) and about 29 CPU-minutes, mostly the six
+whole-circuit start-up runs, which is about 15 minutes on two cores. Every
+whole-circuit bench also carries the POR cell: extract_product at tt took
+8,984 points against 8,977 before, and its figures did not move
+(``vt_ext_mv`` 282.772, ``error_mv`` 0.134, ``ready_cycles`` 38.303,
+``ready_error_mv`` 0.164, ``supply_ua`` 117.45, in ``signoff sim
+signoff/vtmon.toml extract_product --corner tt --samples 0`` at commit
+441cbc4). startup_stopped at tt took 286 points with its rows met at the same
+commit. The model bench failed at first, because its cell list lacked the
+POR cell that the sequencer level now holds. With it (commit 558b2c2) the
+model bench at tt gave ``vt_error_mv`` 0.491 mV.

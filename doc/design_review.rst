@@ -282,3 +282,97 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
        ff_hot) on benches/core.sp, whose post fails on a wrong opening order
        in the bottom-plate gap (design notes, "Core bench on the core
        alone").
+   * - DR21
+     - The sequencer's reset was en alone. With en tied to vddl, or rising
+       with it, the registers woke in any state and were never cleared, so
+       ready could wake high over an uncalibrated output.
+     - ready_time and the DUT range at power-up
+     - A ``por`` cell on vddl (a threshold detector with a snap-over, then a
+       timer) joins every en tap in the sequencer's asynchronous reset, and
+       ready is cleared in the pre-load and load frames. The co-simulation
+       wakes the registers when vddl reads 0.4 V, so that an en tied to vddl
+       does not clear them there as it would not in silicon.
+     - The ``por`` bench (1 us, 100 us and 1 ms vddl ramps) and its six rows
+       of the project's own, and ``startup_por`` (en tied to vddl, 10 us
+       ramps, registers waking with ready high) with ready_cycles, dut_min_v
+       and dut_max_v rows, at every corner. The planted fault
+       ``por_stuck_released`` turns ``startup_por_ready`` failing at tt and
+       ff_hot. At ss_cold en still reads low when the registers wake, so the
+       fault is not seen there. The reset test in Icarus has a POR case. The
+       reset watches vddl alone, which the long settling record (DR26) shows
+       to be too little (``por_vdda`` in ``signoff/pending``).
+   * - DR22
+     - vg, out1 and out4 carried wire loads at two or three levels, and inn
+       had one at the top level and in the benches although it lies inside
+       the drawn core. The extra capacitance divided the dips that the
+       DUT-floor rows judge.
+     - Flattered dut_low
+     - One estimated load a net, in the level of the block that drives it,
+       and none on inn or sum anywhere (design notes, "One wire load a
+       net").
+     - ``dut_min_v`` and ``dut_max_v`` of every extract bench and of
+       startup_stopped, rerun at three corners on commit 40fa016 and in the
+       sign-off. The lowest stays the long DUT at ff_hot (+0.046 mV against
+       +0.050 mV before), with no circuit change needed.
+   * - DR23
+     - The driver edge rows judged 30 fF, while an SC line carries its wire,
+       the drawn core's gate and line capacitance and the coupling to its
+       complement.
+     - Edges outside 3 to 10 ns; slot order at risk
+     - The drivers bench carries the largest line's extracted load (a4o,
+       50.41 fF with 21.79 fF of it to a4o_b, written by ``make line-load``)
+       and its 20 fF of wire. On it drv turns off in 10.4 to 12.6 ns at the
+       three corners and in up to 17.5 ns at the ss_hot crossing. Three
+       resized drivers met the edges but raised subtractor_error at ff_hot to
+       5.21 and 4.17 mV, so drv was kept and both turn-off rows stand in
+       ``signoff/pending`` with those attempts.
+     - The driver rows at every corner on the real load and ``make
+       crossings`` at seven crossings (design notes, "Driver edges on the
+       real load"). extract_product at the ss_hot and ff_cold crossings gave
+       error_mv 0.681 and 0.193, edge_spacing_min_ns 6.22 and 4.04 and
+       vg_gap_step_mv 65.80 and 13.24, so slot order held with the slow
+       edges. The core bench's slow edge stays at 10 ns
+       (``core_bench_edges`` in ``signoff/pending``).
+   * - DR24
+     - The drawn core's reset coupling was balanced by 5.5 um of bare
+       shield, tuned at tt, about 0.7 mV of output a micrometre.
+     - A fragile balance
+     - The reset switch and its dummy are drawn alike, each gate line
+       between two vss shields, with the dummy's vias where the switch has
+       them. free and free_b now couple 0.168 and 0.148 fF onto inn,
+       against 0.337 and 0.323 fF.
+     - ``make reset-offset`` runs the core bench with the dummy moved 1 um
+       either way: the error moved by at most 0.055 mV at tt and 0.026 mV at
+       ff_hot. The ff_hot gain error is traced to vout's couplings inside the
+       vout-side and reset switches and two ao crossings (design notes, "Gain
+       error at ff_hot").
+   * - DR25
+     - The subtractor row holds VGS1 = VGS2, and the extraction carried
+       about +2 mV of the circuit's own error against the ideal two-point
+       result.
+     - Hid a circuit error
+     - None in the circuit. The extract benches print ``circuit_error_mv``
+       and ``two_point_mv``, and ``make core-unequal`` runs the core bench
+       with VGS2 - VGS1 of 0.12 and 0.3 V at three corners.
+     - circuit_error_mv lies between +1.6 and +2.1 mV in every extract run.
+       A core bench with its 2 pF behind a switch closed by valid traced 1.9
+       to 2.8 mV of it to the next stage's sampler, and a 0.12 V step moved
+       the extracted core's error by at most 0.64 mV, so the drawn core does
+       not add an error that grows with the step. From an output of 0.28 V
+       up the core's error stays within -3.43 and +3.15 mV. Below it, with
+       10 ns edges, it rises to +16.2 mV at 0.08 V (ff_hot), which no row
+       covers and which the whole circuit did not show (long DUT at ff_hot,
+       0.167 mV).
+   * - DR26
+     - ready_accuracy read "final" two frames after ready from one 0.5 us
+       supply ramp.
+     - Could hide a slow drift
+     - None in the circuit for settling after the supplies are up. The
+       record found that the power-on reset, which watches vddl alone, lets
+       ready rise while vdda is still ramping; that is not mended
+       (``por_vdda`` in ``signoff/pending``).
+     - ``make settling`` at tt with 100 us ramps, strobed 20 frames after
+       ready: 0.002 mV with en after the ramps, and 189.4 mV with en before
+       or during them, where ready rose at 77 us with vdda at 2.54 V. From
+       13 us after vdda was up the output stayed within 0.19 mV (design
+       notes, "Long settling record").
