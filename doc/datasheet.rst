@@ -82,8 +82,10 @@ Ports
    * - en
      - input
      - vddl
-     - Enable, asynchronous. Each rising edge restarts loading and
-       calibration.
+     - Enable, asynchronous. Each rising edge, and the power-on reset's
+       release while en is high, restarts loading and calibration. en may
+       be tied to vddl when vdda is up before vddl (see "Enable and
+       start-up").
    * - vout
      - output
      - 0.1 to 1.1 V
@@ -208,6 +210,17 @@ While ``en`` is low the sequencer is held in reset, every copier gate is
 held at vdda, a keeper carries ``iref``, the DUT carries no current and
 ``ready`` is low.
 
+A power-on reset cell on vddl holds every sequencer register in reset
+until vddl is up, and its release starts the load as an ``en`` edge does,
+so ``en`` may be tied to vddl or rise with it. The cell trips at 0.42 to
+0.91 V of vddl and releases 0.2 to 0.9 us later, over vddl ramps of 1 us to
+1 ms (``por`` bench, every corner). It watches vddl alone. If vdda is still
+ramping when the sequencer is released, ``ready`` can rise over an output
+that is not yet valid: with both supplies ramping over 100 us and ``en``
+high from the start, ``ready`` rose with vdda at 2.54 V and the output was
+189 mV off until vdda was up (``make settling`` at tt). Bring vdda up
+before vddl, or raise ``en`` once vdda is within its range.
+
 After ``en`` rises it passes a two-flop synchroniser. After a one-cycle
 pre-load step, one load frame refreshes every copier cell once while both
 copier outputs flow into the dump. Two calibration frames follow, and
@@ -220,7 +233,7 @@ and ``ready`` falls.
 
    Start-up of the whole circuit with the product DUT at tt: ``vout``, the
    next stage's sampled value, ``en``, ``valid`` and ``ready``. Run: the
-   clean-clone CI run of commit c7474c1 (``startup.txt`` of extract_product
+   clean-clone CI run of commit 80b5f35 (``startup.txt`` of extract_product
    at tt; extracted sc_core, every other block from its schematic), drawn by
    ``make plots``.
 
@@ -250,12 +263,10 @@ logic-params`` writes it again). Compile the model with
 Electrical characteristics
 --------------------------
 
-Every figure below was printed by the clean-clone CI run of commit c7474c1
-(``signoff run`` of ``signoff/vtmon.toml`` and of
-``signoff/vtmon_core.toml``; its spec checks passed, and its faults check
-stopped on a planted-fault patch that no longer applied, mended in commit
-ce5cb05). The circuit figures are the same as those of the CI run of commit
-d3f1c1c. Typical is tt. Worst is the worst of tt,
+Every figure below was printed by the clean-clone CI run of commit 80b5f35
+(``signoff run`` of ``signoff/vtmon.toml``, which ends SIGNOFF OPEN on the
+two pending driver rows, and of ``signoff/vtmon_core.toml``, which ends
+SIGNOFF PASS). Typical is tt. Worst is the worst of tt,
 ss_cold and ff_hot, with its corner, except where a row is held at tt
 alone. The source column says whether a figure comes from the schematic,
 from the extracted layout of ``sc_core`` with every other block from its
@@ -277,43 +288,43 @@ Sign-off rows
      - Source
    * - Extraction error, product DUT 0.5/0.35 um, \|VT - regression VT\|
      - 10 mV
-     - 0.13 mV
-     - 0.70 mV (ff_hot)
+     - 0.29 mV
+     - 0.84 mV (ff_hot)
      - extracted core
    * - Extraction error, check DUT 2/1 um
      - 10 mV
-     - 0.30 mV
-     - 0.69 mV (ss_cold)
+     - 0.15 mV
+     - 0.51 mV (ss_cold)
      - extracted core
    * - Extraction error, check DUT 0.3/0.13 um
      - 10 mV
-     - 1.06 mV
-     - 1.42 mV (ff_hot)
+     - 1.23 mV
+     - 1.57 mV (ff_hot)
      - extracted core
    * - Extraction error, product DUT, 16 fixed-seed mismatch samples at tt
      - 10 mV
      -
-     - 0.41 mV (sample 11)
+     - 0.67 mV (sample 16)
      - extracted core
    * - Subtractor error, VGS1 = VGS2 from 0.4 to 1.0 V, whole chain
      - 4 mV
-     - 0.66 mV
-     - 2.21 mV (ff_hot)
+     - 0.78 mV
+     - 2.09 mV (ff_hot)
      - extracted core
    * - Subtractor error of ``sc_core`` alone, 3 ns and 10 ns turn-off edges
      - 4 mV
-     - 2.28 mV
-     - 2.55 mV (ff_hot)
+     - 2.08 mV
+     - 2.54 mV (ff_hot)
      - extracted core
    * - Copier ratio error \|(I2 - 4 I1) / I2\|, ID = 2 uA
      - 2000 ppm
-     - 13.9 ppm
-     - 21.7 ppm (ff_hot)
+     - 9.3 ppm
+     - 18.5 ppm (ff_hot)
      - schematic
    * - Amplifier phase margin, transfer configuration, 2 pF load
      - 55 deg min
-     - 88.2 deg
-     - 86.8 deg (ff_hot)
+     - 88.3 deg
+     - 86.9 deg (ff_hot)
      - extracted core
    * - Enable to ready, output within 2 mV of final
      - 128 cycles
@@ -332,13 +343,13 @@ Sign-off rows
      - extracted core
    * - DUT node, lowest, from the supply ramp on
      - 0 V min
-     - +0.24 mV (long DUT)
-     - +0.050 mV (long DUT, ff_hot)
+     - +0.31 mV (long DUT)
+     - +0.046 mV (long DUT, ff_hot)
      - extracted core
    * - DUT node, highest, from the supply ramp on
      - 1.2 V
-     - 0.72 V (short DUT)
-     - 0.79 V (short DUT, ss_cold)
+     - 0.74 V (short DUT)
+     - 0.81 V (short DUT, ss_cold)
      - extracted core
    * - Amplifier and its bias after a supply ramp from 0 V, \|output -
        input\| in unity feedback 10 us after the ramp
@@ -348,19 +359,44 @@ Sign-off rows
      - extracted core
    * - DUT node range at start-up with clk held low
      - 0 to 1.2 V
-     - +0.25 mV to 0.41 V
-     - +0.23 mV (ss_cold) to 0.51 V (ss_cold)
+     - +0.33 mV to 0.42 V
+     - +0.31 mV (ss_cold) to 0.51 V (ss_cold)
      - schematic
-   * - Phase driver turn-off edge of ph and phb, 10 to 90%, 30 fF load
+   * - Start-up with en tied to vddl and 10 us ramps of both supplies,
+       clock cycles from vddl at 90% to ready (the project's own row)
+     - 128 cycles
+     - 33.1 cycles
+     - 38.1 cycles (ss_cold)
+     - extracted core
+   * - Start-up with en tied to vddl, DUT node (the project's own rows)
+     - 0 to 1.2 V
+     - +0.33 mV to 0.65 V
+     - +0.31 mV (ss_cold) to 0.71 V (ss_cold)
+     - extracted core
+   * - Power-on reset trip level, vddl ramps of 1 us, 100 us and 1 ms
+       (the project's own rows)
+     - 0.4 to 1.0 V
+     - 0.68 to 0.77 V
+     - 0.42 V (ff_hot) and 0.91 V (ss_cold)
+     - schematic
+   * - Power-on reset release delay after the trip, same ramps
+     - 0.1 to 2 us
+     - 0.23 to 0.47 us
+     - 0.20 us (ss_cold) and 0.93 us (ff_hot)
+     - schematic
+   * - Phase driver turn-off edge of ph and phb, 10 to 90%, on the largest
+       SC line (a4o: 50.4 fF of the extracted core and 20 fF of wire).
+       Missed, and pending
      - 3 to 10 ns
-     - 5.6 and 5.9 ns
-     - 5.2 ns (ff_hot) and 7.0 ns (ss_cold)
+     - 10.45 and 11.18 ns
+     - 10.59 and 12.65 ns (ss_cold); 16.0 and 17.5 ns at the ss_hot
+       crossing
      - schematic
    * - Model against the transistors, \|model VT - transistor VT\|, product
        DUT, model fed by the same corner's block runs
      - 3 mV
-     - 0.49 mV
-     - 0.49 mV (held at tt)
+     - 0.60 mV
+     - 0.60 mV (held at tt)
      - model and extracted core
    * - Self-checking logic bench around the model: failed checks
      - 0
@@ -380,7 +416,7 @@ Sign-off rows
    * - Sequencer setup slack, slow and fast corners, 5% derate
      - 0 ns min
      - no tt run
-     - 1.14 ns (slow; fast 1.65 ns)
+     - 1.15 ns (slow; fast 1.66 ns)
      - routed sequencer
    * - Sequencer hold slack, slow and fast corners, 5% derate
      - 0 ns min
@@ -389,8 +425,15 @@ Sign-off rows
      - routed sequencer
 
 The two stretch rows are met as well: the extraction error of the product
-DUT at tt on the extracted core is 0.13 mV against 3 mV, and the copier
-ratio error is 21.7 ppm (ff_hot) against 600 ppm.
+DUT at tt on the extracted core is 0.29 mV against 3 mV, and the copier
+ratio error is 18.5 ppm (ff_hot) against 600 ppm.
+
+The extraction error holds the circuit's own error against the ideal
+two-point result of the same DUT (``circuit_error_mv``), +1.1 to +2.1 mV
+over the three geometries and corners, and the extraction floor (``floor_mv``),
+-1.6 to -3.0 mV, which largely cancel. Most of the circuit's own error comes
+from the next stage's sampler, which loads vout only while ``valid`` is
+high.
 
 Other characteristics
 ~~~~~~~~~~~~~~~~~~~~~
@@ -409,37 +452,43 @@ fast corners, so the line-delay spread has no tt figure.
      - ss_cold / ff_hot
      - Source
    * - Amplifier loop gain at low frequency, transfer configuration
-     - 65.2 dB
-     - 66.2 / 63.9 dB
+     - 65.3 dB
+     - 66.3 / 64.0 dB
      - extracted core
    * - Loop unity-gain frequency, transfer configuration
-     - 4.60 MHz
-     - 4.12 / 5.20 MHz
+     - 4.63 MHz
+     - 4.15 / 5.23 MHz
      - extracted core
-   * - Supply current after ready
+   * - Supply current after ready, vdda and vddl (the sequencer's
+       registers run in the co-simulation and draw none)
      - 117 uA
      - 95 / 152 uA
      - extracted core
+   * - Sequencer power from the stock flow's report, default activity
+     - no tt run
+     - 23.3 uW (slow, 1.08 V) / 35.1 uW (fast, 1.32 V)
+     - routed sequencer
    * - Delivered ID at the testbench's iref sink
      - 2.22 uA
      - 2.19 / 2.26 uA
      - extracted core
-   * - Mid-swing skew between a dummy's edge and its switch's
-     - 0.08 ns
-     - 0.22 / 0.21 ns
+   * - Mid-swing skew between a dummy's edge and its switch's, on the
+       largest SC line
+     - 0.18 ns
+     - 0.94 / 0.19 ns
      - schematic
    * - On-resistance of an SC switch at 1.2 V
      - 5.8 kohm
      - 6.4 / 5.7 kohm
      - schematic
    * - Drawn area of ``sc_core``
-     - 65,645 um2
+     - 65,992 um2
      -
      - layout
    * - Spread of the routed sequencer's line delays (limit 1 ns, so that
        the 2 ns order at the drivers holds)
      - no tt run
-     - 0.38 / 0.15 ns
+     - 0.60 / 0.23 ns
      - routed sequencer
 
 The extraction floor is the two-point result against the regression on the
@@ -459,8 +508,9 @@ model-records`` on a working tree whose benches, model and tools were those
 of commit c7474c1 (``build/records/model_records.csv``).
 The two-point value is 2 VGS(I1) - VGS(I2) of the DUT's own swept curve at
 the copier's currents, so the model's VT less it is the IP's own error as
-the model sees it. The model agrees with the transistors to 0.49 mV at tt
-(table above); its agreement at the other points was not run.
+the model sees it. The model agreed with the transistors to 0.49 mV at tt
+on that tree (0.60 mV in the CI run of commit 80b5f35, table above); its
+agreement at the other points was not run.
 
 .. list-table::
    :header-rows: 1
@@ -559,7 +609,7 @@ Typical performance
 
    Signed extraction error (extracted VT minus the regression's VT on the
    same DUT) for the three geometries at tt, ss_cold and ff_hot. Run: the
-   clean-clone CI run of commit c7474c1 (``vt_ext_mv`` and ``vt_ref_mv`` of
+   clean-clone CI run of commit 80b5f35 (``vt_ext_mv`` and ``vt_ref_mv`` of
    each extract bench's log), drawn by ``make plots``.
 
 .. figure:: loop_gain.png
@@ -567,7 +617,7 @@ Typical performance
    Amplifier loop gain and phase in the transfer configurations of phases
    3 and 6, with the next stage's 2 pF load, extracted core at tt. The
    dashed line marks the 55 degree margin. Run: the clean-clone CI run of
-   commit c7474c1 (``loop_gain.txt`` of the amp_loop bench at tt), drawn by
+   commit 80b5f35 (``loop_gain.txt`` of the amp_loop bench at tt), drawn by
    ``make plots``.
 
 .. figure:: model_vs_transistors.png
@@ -575,13 +625,13 @@ Typical performance
    ``vout`` of the real-number model against ``vout`` of the whole circuit
    (extracted core, product DUT at tt), from en to the last strobe, and the
    last two frames enlarged. Run: the model bench of the clean-clone CI run
-   of commit c7474c1, drawn by ``make plots``.
+   of commit 80b5f35, drawn by ``make plots``.
 
 .. figure:: subtractor_error.png
 
    Subtractor error (vout - vg) at each input level with VGS1 = VGS2, whole
    chain with the extracted core. Run: the clean-clone CI run of commit
-   c7474c1 (``error_*_mv`` of the subtractor bench's log), drawn by ``make
+   80b5f35 (``error_*_mv`` of the subtractor bench's log), drawn by ``make
    plots``.
 
 Schematics
@@ -614,6 +664,6 @@ Layout
    Drawn core ``sc_core``: the amplifier, every SC switch with its dummy,
    and the common-centroid array of C1 to C4 and Cc. It passes the kit's
    KLayout DRC and a netgen LVS match (``signoff run
-   signoff/vtmon_core.toml`` in the clean-clone CI run of commit c7474c1,
+   signoff/vtmon_core.toml`` in the clean-clone CI run of commit 80b5f35,
    SIGNOFF PASS). The picture is
    drawn by ``make layout-png``.

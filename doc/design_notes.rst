@@ -3913,3 +3913,70 @@ signoff/vtmon.toml extract_product --corner tt --samples 0`` at commit
 commit. The model bench failed at first, because its cell list lacked the
 POR cell that the sequencer level now holds. With it (commit 558b2c2) the
 model bench at tt gave ``vt_error_mv`` 0.491 mV.
+
+The three parts on one tree
+---------------------------
+
+The power-on reset, the wire loads with the drivers' real load, and the
+balanced core were merged in commit 06f779b, and ``make line-load`` was run
+again on the merged layout (commit dc9b083): a4o stays the largest line, at
+50.41 fF (gate 1.97 fF, wire 26.64 fF, 21.79 fF to a4o_b). A clean-clone
+``.ci/run`` of commit 80b5f35 (empty HOME, CI=true, pinned to six cores)
+exited 0 in 38 min with 148 CPU-minutes. signoff/vtmon.toml ended SIGNOFF
+OPEN: 45 of 47 spec items passed, the two that failed are the pending
+driver turn-off rows, and the four planted faults failed their rows.
+signoff/vtmon_core.toml ended SIGNOFF PASS. The figures of that run:
+
+==============================  ==========  ==========  ==========
+figure                          tt          ss_cold     ff_hot
+==============================  ==========  ==========  ==========
+error_mv, product DUT           0.292       0.038       0.840
+error_mv, long DUT              0.151       0.507       0.368
+error_mv, short DUT             1.229       1.091       1.573
+circuit_error_mv, product       +1.767      +1.684      +1.533
+circuit_error_mv, long          +2.059      +2.103      +1.891
+circuit_error_mv, short         +1.441      +1.132      +1.424
+subtractor_error (mV)           0.775       0.562       2.087
+core_subtractor_error (mV)      2.084       1.834       2.540
+edge_spacing_min_ns             4.23        6.26        3.35
+ph / phb turn-off (ns)          10.45 /     10.59 /     10.42 /
+                                11.18       12.65       10.55
+startup_por ready_cycles        33.10       38.10       30.10
+==============================  ==========  ==========  ==========
+
+The mismatch samples gave at most 0.675 mV (sample 16), and the model
+agreed with the transistors to 0.597 mV at tt (0.491 mV before the merge:
+the model's parameters come from block runs whose wire loads changed, and
+the whole circuit moved with them). The sequencer's routed line-delay
+spread at the slow corner rose from 0.38 to 0.60 ns with the por_n input,
+under the 1 ns of the project's row.
+
+``make timepoints`` on that run gave 474,721 time points in 65 runs and
+8,790 s of analysis, against 352,905 at commit 2ca07b8:
+
+========================================  ====  ===========  ==========
+bench                                     runs  time points  analysis s
+========================================  ====  ===========  ==========
+extract_product (with 16 samples)         19    169,283      4,383.2
+por                                       3     60,336       25.6
+subtractor                                3     50,365       505.6
+vtmon_core subtractor                     3     37,307       119.3
+startup_por, fault por_stuck_released     3     31,781       864.4
+startup_por                               3     29,433       770.8
+extract_long                              3     21,183       613.2
+extract_short                             3     21,148       533.8
+model                                     4     18,950       428.6
+copier and its fault                      6     26,235       500.0
+others                                    15    8,700        45.8
+========================================  ====  ===========  ==========
+
+The run grew by the por bench (a 1 ms ramp at a 50 ns step ceiling, cheap
+in seconds), and by six whole-circuit start-up runs, three of them the
+planted stuck reset. A second clean clone of commit 80b5f35, pinned to two
+cores (``taskset -c 0,1 bash .ci/run``, empty HOME, CI=true), exited 0 in
+76 min 58 s with 141 CPU-minutes: 3,820 s for the spec rows of
+signoff/vtmon.toml and 788 s for its faults, with the same verdicts and
+474,721 time points. It ran beside the six-core run for that run's 38
+minutes, on the machine's other cores, so its time may read a little long.
+That is within the 90 minutes, 13 minutes more than the 64 min 10 s of
+commit 2ca07b8, nearly all of it the six start-up runs.

@@ -219,8 +219,10 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
        a clean-clone CI run pinned to two cores took 59 min 48 s. With the
        model, logic and flow benches and two more faults, the two-core run
        of commit 2ca07b8 took 64 min 10 s and 352,905 points (design notes,
-       "Time points of the whole sign-off"). The 300,000-point budget stays
-       pending (``time_point_budget``).
+       "Time points of the whole sign-off"). With the power-on reset's
+       benches and fault, the two-core run of commit 80b5f35 took 76 min 58
+       s and 474,721 points (design notes, "The three parts on one tree").
+       The 300,000-point budget stays pending (``time_point_budget``).
    * - DR15
      - Plain level shifters on 24 routing lines save at most 216 of about 795
        devices, so the first revised budget of 300 s cannot be met by them
