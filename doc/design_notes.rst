@@ -3980,3 +3980,17 @@ signoff/vtmon.toml and 788 s for its faults, with the same verdicts and
 minutes, on the machine's other cores, so its time may read a little long.
 That is within the 90 minutes, 13 minutes more than the 64 min 10 s of
 commit 2ca07b8, nearly all of it the six start-up runs.
+
+The first command of the README
+-------------------------------
+
+``make sim BENCH=extract_product CORNER=tt`` used to end with signoff's
+table, whose figure list is cut after a few dozen names ("and 38 more"), so
+the extracted VT never showed. ``make sim`` now ends by printing the bench's
+own figures through ``tools/sim_figures.tcl``, from the post script's log
+where the bench has one and else from the run's log, and fails on a missing
+folder or log, a garbled figure or a log with none. On a fresh clone of
+commit 2d9c7d8 the command exited 0 in 3 min 24 s (197.4 s of analysis,
+8,924 time points) and ended with ``vt_ext_mv`` 282.6370, ``vt_ref_mv``
+282.9285, ``error_mv`` 0.2915 and ``circuit_error_mv`` +1.7665, the figures
+of the CI run of commit 80b5f35.

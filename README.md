@@ -26,7 +26,8 @@ The whole circuit at typical, on the product DUT:
 
     make sim BENCH=extract_product CORNER=tt
 
-It builds every view, runs the bench for about ten minutes and prints
+It builds every view, runs the bench (3 min 24 s on a fresh clone of commit
+2d9c7d8, with the machine's other cores busy) and prints
 signoff's rows, then the bench's own figures: the extracted VT
 (`vt_ext_mv`), the regression reference (`vt_ref_mv`), their difference
 (`error_mv`) and the circuit's own error against the ideal two-point result
