@@ -15,7 +15,7 @@ CORNER ?= tt
 VARIANTS := phase_cycles_2 phase_cycles_4 phase_cycles_4_copier slowed_startup slowed_startup_base
 
 .PHONY: reset-offset core-unequal
-.PHONY: all kit netlists rtl layout layout-png levels check-levels tools-test signoff timepoints test sim floor crossings logic logic-params logic-reset flow routed-delays model-records model-noise settling $(VARIANTS:%=variant-%) line-load doc-tools schematic-png plots plot-runs clean
+.PHONY: all kit netlists rtl layout layout-png levels check-levels tools-test signoff timepoints test sim floor crossings logic logic-params logic-reset flow routed-delays model-records model-noise settling $(VARIANTS:%=variant-%) line-load check-line-load doc-tools schematic-png plots plot-runs clean
 
 all: netlists rtl layout
 
@@ -85,6 +85,13 @@ line-load: layout
 	signoff extract $(CORE_CONFIG) sc_core
 	tclsh tools/line_load.tcl build/extracted/sc_core.spice benches/line_load.inc
 
+# Fail when the committed line load no longer matches the drawn core
+check-line-load: layout
+	@mkdir -p build/levels
+	signoff extract $(CORE_CONFIG) sc_core
+	tclsh tools/line_load.tcl build/extracted/sc_core.spice build/levels/line_load.inc
+	diff -q build/levels/line_load.inc benches/line_load.inc
+
 tools-test:
 	tclsh tests/all.tcl
 
@@ -106,7 +113,7 @@ TIMEPOINT_RUNS := build/signoff/vtmon build/signoff/vtmon_core
 timepoints:
 	tclsh tools/timepoints.tcl $(TIMEPOINT_RUNS)
 
-test: all check-levels tools-test signoff timepoints
+test: all check-levels check-line-load tools-test signoff timepoints
 
 # One bench at one corner; signoff's table shortens long figure lists, so the
 # bench's own figures follow it
