@@ -214,11 +214,12 @@ A power-on reset cell on vddl holds every sequencer register in reset
 until vddl is up, and its release starts the load as an ``en`` edge does,
 so ``en`` may be tied to vddl or rise with it. The cell trips at 0.42 to
 0.91 V of vddl and releases 0.2 to 0.9 us later, over vddl ramps of 1 us to
-1 ms (``por`` bench, every corner). It watches vddl alone. If vdda is still
+1 ms (``por`` bench at every corner, clean-clone CI run of commit
+80b5f35). It watches vddl alone. If vdda is still
 ramping when the sequencer is released, ``ready`` can rise over an output
 that is not yet valid: with both supplies ramping over 100 us and ``en``
 high from the start, ``ready`` rose with vdda at 2.54 V and the output was
-189 mV off until vdda was up (``make settling`` at tt). Bring vdda up
+189 mV off until vdda was up (``make settling`` at tt on commit 441cbc4). Bring vdda up
 before vddl, or raise ``en`` once vdda is within its range.
 
 After ``en`` rises it passes a two-flop synchroniser. After a one-cycle

@@ -3970,6 +3970,19 @@ copier and its fault                      6     26,235       500.0
 others                                    15    8,700        45.8
 ========================================  ====  ===========  ==========
 
+The core bench's turn-off edges (3 and 10 ns) were meant to span what the
+drivers give on their real load, but drv now gives up to 12.65 ns there
+(phb, ss_cold). The core bench at 13 ns (``signoff sim
+signoff/vtmon_core.toml subtractor --corner tt,ss_cold,ff_hot --at
+off_slow=13n`` on commit dc9b083) gave no figure at any corner: its post
+found 1.44 ns between the vg side of C1 and C2 and the reset, against the
+3.17 ns slot. The bench's ideal lines reach mid-swing at a fixed time after
+each sequencer edge, so a slower ramp starts earlier and crosses a switch's
+threshold out of order, which the whole circuit at the ss_hot crossing (16
+to 17.5 ns edges, 6.22 ns least spacing) did not show. The slow end stays at
+10 ns and ``core_bench_edges`` is listed in ``signoff/pending`` until the
+drivers' edges are mended.
+
 The run grew by the por bench (a 1 ms ramp at a 50 ns step ceiling, cheap
 in seconds), and by six whole-circuit start-up runs, three of them the
 planted stuck reset. A second clean clone of commit 80b5f35, pinned to two
