@@ -3994,6 +3994,15 @@ minutes, on the machine's other cores, so its time may read a little long.
 That is within the 90 minutes, 13 minutes more than the 64 min 10 s of
 commit 2ca07b8, nearly all of it the six start-up runs.
 
+The last code commit, 3ffeaf3 (the same circuit and benches, plus
+``make check-line-load`` in ``make test``), was run as the landing runs it:
+a clean clone beside a copy of the design documents, an empty HOME,
+CI=true and every core of the machine. ``.ci/run`` exited 0 in 25 min 49 s
+with 142 CPU-minutes, 300 tool tests passed, the line-load check matched,
+signoff/vtmon.toml ended SIGNOFF OPEN on the two pending driver rows
+(faults 4 of 4) and signoff/vtmon_core.toml SIGNOFF PASS, with 474,721 time
+points.
+
 The first command of the README
 -------------------------------
 
