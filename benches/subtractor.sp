@@ -80,7 +80,8 @@ xcw_a4o_b a4o_b 0 cparasitic c=20f
 xcore vdda 0 vg vcm vcm vcas vout vout inn sum scm scm_b free free_b a1g a1g_b a1o a1o_b
 + a2g a2g_b a2o a2o_b a3g a3g_b a3o a3o_b a4g a4g_b a4o a4o_b sc_core
 
-* Next stage: 2 pF sampling load
+* Next stage: 2 pF fixed on vout at every instant, where the extract benches
+* hold it behind a sampler closed while valid is high
 xcload vout 0 cap_cmim w=36.5u l=36.5u
 
 * Copier cascode gates on vcas, outputs of valid and ready

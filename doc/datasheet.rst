@@ -307,7 +307,8 @@ Sign-off rows
      -
      - 0.67 mV (sample 16)
      - extracted core
-   * - Subtractor error, VGS1 = VGS2 from 0.4 to 1.0 V, whole chain
+   * - Subtractor error, VGS1 = VGS2 from 0.4 to 1.0 V, whole chain, fixed
+       2 pF on vout
      - 4 mV
      - 0.78 mV
      - 2.09 mV (ff_hot)
@@ -424,6 +425,10 @@ Sign-off rows
      - no tt run
      - 0.12 ns (fast; slow 0.29 ns)
      - routed sequencer
+
+With the next stage's sampler, which loads vout only while ``valid`` is
+high, the subtractor error at 0.4 V is about 2.8 mV higher at tt (design
+notes, "Subtractor block against the whole circuit").
 
 The two stretch rows are met as well: the extraction error of the product
 DUT at tt on the extracted core is 0.29 mV against 3 mV, and the copier
@@ -631,9 +636,9 @@ Typical performance
 .. figure:: subtractor_error.png
 
    Subtractor error (vout - vg) at each input level with VGS1 = VGS2, whole
-   chain with the extracted core. Run: the clean-clone CI run of commit
-   80b5f35 (``error_*_mv`` of the subtractor bench's log), drawn by ``make
-   plots``.
+   chain with the extracted core and a fixed 2 pF on vout. Run: the
+   clean-clone CI run of commit 80b5f35 (``error_*_mv`` of the subtractor
+   bench's log), drawn by ``make plots``.
 
 Schematics
 ----------

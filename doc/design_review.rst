@@ -378,3 +378,9 @@ which does not exist yet says so, and its part stands in ``signoff/pending``.
        or during them, where ready rose at 77 us with vdda at 2.54 V. From
        13 us after vdda was up the output stayed within 0.19 mV (design
        notes, "Long settling record").
+   * - DR27
+     - The subtractor row's figures omitted their fixed 2 pF on vout.
+     - Misleads an error budget
+     - README and datasheet name the load, and the sampler's 2.8 mV more at
+       0.4 V (tt).
+     - Design notes, "Subtractor block against the whole circuit"

@@ -66,7 +66,7 @@ the design notes explain each.
 | extraction error, long DUT 2/1 um | 10 mV | 0.51 mV (ss_cold); circuit error +1.89 to +2.10 mV | met |
 | extraction error, short DUT 0.3/0.13 um | 10 mV | 1.57 mV (ff_hot); circuit error +1.13 to +1.44 mV | met |
 | extraction error, 16 mismatch samples of the product DUT at tt | 10 mV | 0.67 mV (sample 16, extracted core) | met |
-| subtractor error, VGS1 = VGS2 from 0.4 to 1.0 V | 4 mV | 2.09 mV (ff_hot), 0.78 mV (tt), extracted core | met |
+| subtractor error, VGS1 = VGS2 from 0.4 to 1.0 V, fixed 2 pF on vout; about 2.8 mV higher at 0.4 V (tt) with the next stage's sampler | 4 mV | 2.09 mV (ff_hot), 0.78 mV (tt), extracted core | met |
 | subtractor error of `sc_core` alone, 3 ns and 10 ns turn-off edges | 4 mV | 2.54 mV (ff_hot, extracted core; `signoff run signoff/vtmon_core.toml`, SIGNOFF PASS) | met |
 | copier ratio error | 2000 ppm | 18.5 ppm (ff_hot) | met |
 | amplifier phase margin, transfer configuration | 55 deg min | 86.9 deg (ff_hot, extracted core) | met |
