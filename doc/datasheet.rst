@@ -427,8 +427,10 @@ Sign-off rows
      - routed sequencer
 
 With the next stage's sampler, which loads vout only while ``valid`` is
-high, the subtractor error at 0.4 V is about 2.8 mV higher at tt (design
-notes, "Subtractor block against the whole circuit").
+high, the subtractor error at 0.4 V is about 2.8 mV higher at tt. That
+figure comes not from the CI run but from a development copy of the model
+bench's subtractor deck (design notes, "Subtractor block against the whole
+circuit").
 
 The two stretch rows are met as well: the extraction error of the product
 DUT at tt on the extracted core is 0.29 mV against 3 mV, and the copier

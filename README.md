@@ -53,7 +53,9 @@ schematic. The figures below were printed by the clean-clone CI run of
 commit 80b5f35 (`signoff run` of both configurations), the worst of tt,
 ss_cold and ff_hot unless a corner is named, on the extracted core where the
 row runs through it. The driver edges at the crossings come from
-`make crossings` on commit 40fa016.
+`make crossings` on commit 40fa016, and the subtractor row's 2.8 mV with the
+next stage's sampler from a development copy of the model bench's subtractor
+deck at tt (design notes, "Subtractor block against the whole circuit").
 `circuit_error_mv` is the extracted VT against the ideal two-point result of
 the same DUT at the delivered ID, signed, which is `error_mv` less the floor.
 `signoff/pending` lists every row that is not met yet, with its reason, and
